@@ -161,9 +161,13 @@ def _flatten(rects, plane_types):
 def mag_text(layout):
     if not isinstance(layout, Layout):
         raise MagError(f"expected a Layout, got {type(layout).__name__}")
-    if not layout.name or not layout.name.replace("_", "").isalnum():
-        raise MagError(f"cell name '{layout.name}' is missing or not a plain identifier")
-    width, height = to_grid(layout.width), to_grid(layout.height)
+    name = layout.name
+    if not isinstance(name, str) or not name.isascii() or not name.isidentifier():
+        raise MagError(f"cell name '{name}' is missing or not a plain identifier")
+    try:
+        width, height = to_grid(layout.width), to_grid(layout.height)
+    except TemplateError as error:
+        raise MagError(f"{name}: cell size {layout.width} x {layout.height}: {error}") from None
     if width <= 0 or height <= 0:
         raise MagError(f"{layout.name}: cell size {layout.width} x {layout.height} is not positive")
 

@@ -2,6 +2,7 @@
 # template.py : rule table of the 2.38 um row
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, fields, replace
 
 GRID = 0.005
@@ -13,6 +14,8 @@ class TemplateError(ValueError):
 
 def to_grid(um):
     """Micrometres to Magic internal units (5 nm at magscale 1 2)."""
+    if isinstance(um, bool) or not isinstance(um, (int, float)) or not math.isfinite(um):
+        raise TemplateError(f"{um!r} is not a length in um")
     units = round(um / GRID)
     if abs(units * GRID - um) > 1e-9:
         raise TemplateError(f"{um} um is off the {GRID} um grid")
@@ -99,9 +102,11 @@ class Template:
 
     def __post_init__(self):
         for field in fields(self):
-            value = getattr(self, field.name)
-            if isinstance(value, float):
-                to_grid(value)
+            if field.type is float:
+                try:
+                    to_grid(getattr(self, field.name))
+                except TemplateError as error:
+                    raise TemplateError(f"{field.name}: {error}") from None
         self.check()
 
     # --------------------------------------------------------------------------
