@@ -64,6 +64,7 @@ class Template:
     nfet:            str   = "nfet_01v8"
     pfet:            str   = "pfet_01v8_hvt"
     length:          float = 0.15
+    aoi21_b1_length: float = 0.50
     min_width:       float = 0.42
 
     # kit rules (sky130 periphery rules, Magic drc(full) values)
@@ -182,6 +183,7 @@ class Template:
         need(self.min_width >= self.model_min_width - eps,
              f"least width {self.min_width} is below the least modelled width {self.model_min_width}")
         need(self.length >= self.poly_width - eps, "default length is under poly.1a")
+        need(self.aoi21_b1_length >= self.poly_width - eps, "aoi21 B1 nMOS length is under poly.1a")
         need(self.max_nwidth >= self.min_width - eps,
              f"nMOS band allows only {self.max_nwidth} um of gate width")
         need(self.max_pwidth >= self.min_width - eps,
