@@ -68,6 +68,7 @@ class Template:
     pfet:            str   = "pfet_01v8_hvt"
     length:          float = 0.15
     aoi21_b1_length: float = 0.50
+    oai21_a_length:  float = 0.18
     min_width:       float = 0.42
 
     # kit rules (sky130 periphery rules, Magic drc(full) values)
@@ -82,6 +83,7 @@ class Template:
     diff_licon_encl: float = 0.04    # licon.5a
     diff_licon_encl_corner: float = 0.06  # licon.5c, on one of two adjacent sides
     licon_gate_space: float = 0.055  # licon.11
+    licon_gate_space_sc: float = 0.05  # licon.11a, gates inside areaid.sc
     poly_licon_encl: float = 0.05    # licon.8
     poly_licon_encl_end: float = 0.08  # licon.8a
     poly_licon_ndiff: float = 0.19   # licon.14
@@ -97,6 +99,8 @@ class Template:
     mcon_space:      float = 0.19    # ct.2
     met1_width:      float = 0.14    # m1.1
     met1_space:      float = 0.14    # m1.2
+    met1_mcon_encl:  float = 0.03    # m1.4
+    met1_mcon_encl_end: float = 0.06  # m1.5, on one of two adjacent sides
     tap_licon_encl_end: float = 0.12  # licon.7
     nwell_tap_encl:  float = 0.18    # difftap.10
     model_min_width: float = 0.42    # least width with a model bin in the combined library
@@ -189,12 +193,13 @@ class Template:
              f"least width {self.min_width} is below the least modelled width {self.model_min_width}")
         need(self.length >= self.poly_width - eps, "default length is under poly.1a")
         need(self.aoi21_b1_length >= self.poly_width - eps, "aoi21 B1 nMOS length is under poly.1a")
+        need(self.oai21_a_length >= self.poly_width - eps, "oai21 A1 and A2 nMOS length is under poly.1a")
         need(self.max_nwidth >= self.min_width - eps,
              f"nMOS band allows only {self.max_nwidth} um of gate width")
         need(self.max_pwidth >= self.min_width - eps,
              f"pMOS band allows only {self.max_pwidth} um of gate width")
         need(self.li_rail_width >= self.li_width - eps, "li1 rail is under li.1")
-        need(self.rail_width >= self.mcon + 2 * 0.06 - eps, "met1 rail cannot enclose mcon")
+        need(self.rail_width >= self.mcon + 2 * self.met1_mcon_encl_end - eps, "met1 rail cannot enclose mcon")
         if problems:
             raise TemplateError("; ".join(problems))
 
