@@ -1,0 +1,130 @@
+..
+   ==============================================================================
+   design_review.rst : findings of the design review and their status
+   ==============================================================================
+
+EMTAL Design Review Findings
+============================
+
+1 Findings of the Plan Review
+-----------------------------
+
+The plan review found the nine cases below before any layout was drawn. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test does not exist yet, the row names the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - A gate-contact band of 0.56 um cannot hold a poly licon in Magic's full rules (licon.14 to n diffusion, licon.9 with psd.5a to p diffusion). The KLayout deck does not code licon.9, so only Magic sees it.
+     - Rule table ``emtal/template.py``: nMOS diffusion at y = 0.165 to 0.715, poly licon at y = 0.905 to 1.075, implant boundary at y = 1.185, each checked against the kit rules when the table is built.
+     - ``signoff run signoff/central.toml``, checks drc (KLayout deck and Magic's full rules) and abutment on every central cell. ``tests/test_template.py`` rejects a licon band 0.005 um closer to either diffusion.
+   * - 2
+     - high
+     - aoi21_1 with L = 0.15 um everywhere misses the skew bound of 2.0 on pin B1 with A1 high and A2 low.
+     - The rule table sets L per device. aoi21_1 draws its B1 nMOS at L = 0.50 um, which makes its nMOS row 2.09 um long, so the cell takes 5 sites. oai21_1 also missed the bound with L = 0.15 um (2.035 at tt on pin A2), so its A1 and A2 nMOS are drawn at L = 0.18 um, within 4 sites.
+     - ``benches/aoi21_b1.sp`` on the netlist of ``signoff extract`` gives 1.73 at tt and 1.60 at ss on pin B1 with A1 high and A2 low. The oai21_1 and nand2_1 ratios come from scratch transients of every pin on extracted netlists, which are not committed. The spec rows aoi21_skew, nand2_skew and oai21_skew are judged once the skew bench exists.
+   * - 3
+     - high
+     - With one hold1 device removed from th23w2_1, X floats in the held pattern {B} while Z stays within 3 % of its rail for 100 us, so a droop limit on Z alone passes the faulty cell.
+     - The hold bench will report the droop of X as well, probed by a label in the layout. The redundant hold1 branch gated by A is left out, and two faults drop the Z-gated and the B-gated hold1 devices.
+     - Not built. th23w2_1 with its X label comes with the threshold-gate issue, the hold bench and both hold1 faults with the bench issue.
+   * - 4
+     - high
+     - ``make spread`` runs ``--only spec``, which leaves out the faults check, so a fault placed in ``spread.toml`` is never tried.
+     - Every fault entry goes in ``central.toml`` or ``emtal.toml``, which CI runs whole.
+     - The faults check of ``signoff run`` in CI, from the threshold-gate issue on. No fault exists yet.
+   * - 5
+     - high
+     - ABC maps the output monitors of mult4 to nand2 and nor2 alone, so the block would hold no aoi21_1 or oai21_1 and the routed check fails.
+     - The monitors are a structural netlist written by hand.
+     - Not built. Comes with mult4 (routed check of ``signoff/emtal.toml`` and a test that counts every core cell).
+   * - 6
+     - medium
+     - The kit's KLayout technology has an empty LEF/DEF layer map, so routing streamed with it lands on unnumbered layers.
+     - ``flow/stream.py`` reads the sky130hd platform's layer map under $FLOW_HOME at run time.
+     - Not built. Comes with the central block (routed check and a stream test).
+   * - 7
+     - medium
+     - The threshold gates wake up unknown and have no reset, so a testbench that starts with a DATA wave fails at its first pair.
+     - Block testbenches start with a NULL wave and check that it clears every output. The cell models keep no initial value.
+     - Not built. Comes with the Icarus tests of the central block and of mult4.
+   * - 8
+     - medium
+     - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
+     - The budget is a measured run of ``taskset -c 0,1 bash .ci/run``.
+     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``.
+   * - 9
+     - medium
+     - A pass fraction of at least 0.99 over 200 samples allows two misses and bounds the miss rate only below 1.5 % or 3.1 % at 95 % confidence.
+     - The hold study reports the misses and the 95 % upper bound, and claims no yield for a block.
+     - Not built. Comes with the hold study (``make spread``).
+
+2 Findings of the Row Template
+------------------------------
+
+Drawing the first cells on the row found the cases below, which the plan did not name. Each was met in a ``signoff run`` of the cells before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - A gate on n diffusion from y = 0.165 ends its poly (poly.8, 0.13 um) at y = 0.035, 0.07 um from the poly of the flipped row below, where poly.2 needs 0.21 um. The same holds at the VPWR edge for p diffusion up to y = 2.21.
+     - The rule table keeps gate diffusion within y = 0.235 to 0.715 (n) and 1.31 to 2.145 (p), so nMOS W is at most 0.48 um and pMOS W at most 0.835 um. Diffusion without a gate may still reach y = 0.165 and 2.21.
+     - abutment check (flipped rows); ``tests/test_template.py`` checks the derived extents against the hand sum 0.21 / 2 + 0.13.
+   * - T2
+     - medium
+     - A li1 rail 0.48 um wide leaves 0.325 um of height between the rail and the li1 of the gate contacts for an nMOS drain contact, whose li1 needs 0.33 um with its licon enclosure (li.5).
+     - li1 rails are 0.17 um wide, as in the kit's cells; the met1 rails stay 0.48 um.
+     - drc of every cell.
+   * - T3
+     - medium
+     - A tap that swaps the implant bands at the cell edge meets the implant of a tap offset by one site in the next row corner to corner, which fails nsdm.1 and nsdm.2 in the KLayout deck.
+     - Every row cell's bands run 0.19 um into the next row, and the tap keeps 0.19 um strips of the row's own implants along both row edges. Its swapped regions stay one implant width (0.38 um) from the neighbours' bands, and overlap each other only away from the taps.
+     - abutment check of every pair and flip, tap included.
+   * - T4
+     - low
+     - nwell drawn only across the cell width encloses the p diffusion, 0.135 um inside the side, by less than difftap.8 (0.18 um) in a lone cell.
+     - nwell runs 0.19 um past both sides, as in the kit's cells.
+     - drc of every cell.
+   * - T5
+     - medium
+     - In 4 sites the nMOS row of oai21_1 has its node between the A devices and B1 at both ends, and the output contact between them leaves no li1 path from one end to the other.
+     - The node is joined on met1 along horizontal track 1 and listed as an obstruction in the LEF. This blocks met1 access to the A1 and A2 pins on track 2, and leaves track 3.
+     - lef check (the strap is under an OBS). Pin access is judged only by the routed block, which comes later.
+   * - T6
+     - low
+     - With licon.11 (0.055 um from contact to gate) the longer A1 and A2 nMOS of oai21_1 do not fit 4 sites.
+     - oai21_1 keeps licon.11a (0.05 um), which holds inside areaid.sc, as in Magic's rules for standard-cell devices. The rule table holds both values.
+     - drc of oai21_1 in the KLayout deck and Magic's full rules.
+
+3 Cases of the Second Review
+----------------------------
+
+A second reading of the plan raised the case below. It concerns a part that is not built yet, so its rule is recorded here and as a ``brief:`` row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Case
+     - Rule for the part
+     - Status
+   * - R2.1
+     - The planned 256-pair test of mult4 never states that ncl_ki rises and mt_sleep falls in the DATA waves, so the registers may never load, and a register with swapped rails or a ko stuck high would pass.
+     - In each DATA wave the mult4 testbench raises ncl_ki and lowers mt_sleep, checks that ncl_q equals product bits 1 and 0 and mt_q equals bit 2, and that both ko outputs fall. After the NULL wave it checks that they rise again.
+     - Not built. Listed as ``brief:test:mult4_registers`` in ``signoff/pending``.

@@ -1,0 +1,46 @@
+# EMTAL
+
+EMTAL is a standard-cell library for SKY130 (sky130A, devices from sky130_fd_pr) on a row of 2.38 um, seven tracks of 0.34 um, against the 2.72 um of the kit's sky130_fd_sc_hd. It holds static CMOS complex gates and the threshold gates from which NCL and MTNCL pipelines are built. Every layout is generated in Python from one rule table, `emtal/template.py`, and Magic 8.3 writes its GDS and LEF.
+
+## 1 Cells
+
+The cells drawn so far are listed below with the kit's cell of the same function. Widths and areas are those that `signoff run signoff/central.toml` measured on the drawn layouts.
+
+| Cell | Function | Sites | Width (um) | Area (um2) | Kit cell | Kit area (um2) |
+|---|---|---|---|---|---|---|
+| emtal_nand2_1 | Y = !(A & B) | 3 | 1.38 | 3.2844 | nand2_1 | 3.7536 |
+| emtal_aoi21_1 | Y = !((A1 & A2) \| B1) | 5 | 2.30 | 5.474 | a21oi_1 | 5.0048 |
+| emtal_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 1.84 | 4.3792 | o21ai_1 | 5.0048 |
+| emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
+| emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
+
+aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`.
+
+## 2 Build and Test
+
+A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, Python 3.11 and the sky130A kit under `$PDK_ROOT`) needs two commands.
+
+| Command | Does |
+|---|---|
+| `make` | builds the cells (`.mag`, GDS, LEF) and runs the sign-off |
+| `make test` | runs the project tests with pytest, then the sign-off |
+
+Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF just built into `lef/`, whose files are committed.
+
+## 3 Sign-off
+
+The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. `make signoff` runs it on each configuration under `signoff/` in turn and stops at the first that fails. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
+
+## 4 Repository
+
+The folders hold the following.
+
+| Path | Holds |
+|---|---|
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators |
+| `cells/` | schematics, written by hand |
+| `lef/` | site and cell LEF, generated and committed |
+| `signoff/` | configurations, locked limits, pending list |
+| `benches/` | ngspice decks run on extracted netlists |
+| `tests/` | pytest suite |
+| `doc/` | design review table |
