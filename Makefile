@@ -19,7 +19,7 @@ all: cells signoff
 $(VENV)/stamp: requirements.txt
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "Python 3.11 or newer is needed"; exit 1; }
 	$(PYTHON) -m venv $(VENV)
-	$(VPY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(VPY) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
