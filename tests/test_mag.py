@@ -127,19 +127,12 @@ def test_port_numbered_twice():
         mag_text(layout)
 
 
-def test_port_numbers_with_gap():
+@pytest.mark.parametrize("number, numbers", [(3, r"\[1, 3\]"), (1, r"\[1, 1\]")])
+def test_port_numbers_not_in_sequence(number, numbers):
     layout = probe()
     layout.rect("metal1", 0.1, 2.2, 0.36, 2.38)
-    layout.label("metal1", 0.1, 2.2, 0.36, 2.38, "VPWR", 3, "power", "bidirectional")
-    with pytest.raises(MagError, match=r"port numbers \[1, 3\] are not 1 to 2"):
-        mag_text(layout)
-
-
-def test_two_ports_one_number():
-    layout = probe()
-    layout.rect("metal1", 0.1, 2.2, 0.36, 2.38)
-    layout.label("metal1", 0.1, 2.2, 0.36, 2.38, "VPWR", 1, "power", "bidirectional")
-    with pytest.raises(MagError, match=r"port numbers \[1, 1\] are not 1 to 2"):
+    layout.label("metal1", 0.1, 2.2, 0.36, 2.38, "VPWR", number, "power", "bidirectional")
+    with pytest.raises(MagError, match=rf"port numbers {numbers} are not 1 to 2"):
         mag_text(layout)
 
 
