@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from .mag import Layout
-from .template import TEMPLATE
+from .template import GRID, TEMPLATE
 
 
 def r3(value):
@@ -73,7 +73,7 @@ class RowCell:
         if hvtp:
             self.layout.hint("HVTP", 0, t.nwell_bottom, w, r3(t.height + over))
         if npc:
-            grow = 0.1
+            grow = t.npc_licon_encl
             self.layout.hint("NPC", 0, r3(t.gate_contact_bottom - grow), w, r3(t.gate_contact_top + grow))
 
     def frame(self):
@@ -96,7 +96,7 @@ class RowCell:
         count = int((y1 - y0 - t.licon) / pitch + 1e-6) + 1
         span = t.licon + (count - 1) * pitch
         start = r3(y0 + (y1 - y0 - span) / 2)
-        start = round(start / 0.005) * 0.005
+        start = round(start / GRID) * GRID
         for index in range(count):
             self.cut(kind, x, r3(start + index * pitch))
         return r3(start), r3(start + span)

@@ -88,6 +88,7 @@ class Template:
     poly_licon_encl_end: float = 0.08  # licon.8a
     poly_licon_ndiff: float = 0.19   # licon.14
     poly_licon_psdm: float = 0.11    # licon.9
+    npc_licon_encl:  float = 0.1     # npc.5
     implant_encl:    float = 0.125   # nsd.5a, psd.5a
     implant_width:   float = 0.38    # nsd.1, psd.1
     nwell_pdiff_encl: float = 0.18   # difftap.8
