@@ -120,6 +120,28 @@ class RowCell:
         self.layout.label("locali", r3(x0), r3(y0), r3(x1), r3(y1), name,
                           self.ports[name], "signal", direction)
 
+    # --------------------------------------------------------------------------
+    # Bands shared by every logic cell
+    # --------------------------------------------------------------------------
+
+    @property
+    def pin_band(self):
+        """Input pins span the mcon footprints of horizontal tracks 2 and 3."""
+        t = self.t
+        return r3(t.htrack(2) - t.mcon / 2), r3(t.htrack(3) + t.mcon / 2)
+
+    @property
+    def pad_band(self):
+        t = self.t
+        return (r3(t.gate_contact_bottom - t.poly_licon_encl_end),
+                r3(t.gate_contact_top + t.poly_licon_encl_end))
+
+    @property
+    def low_cut(self):
+        """Lowest licon of an nMOS signal contact whose li1 clears the VGND rail."""
+        t = self.t
+        return r3(t.li_rail_width / 2 + t.li_space + t.li_licon_encl_end)
+
     def track_box(self, i, j):
         """The mcon footprint at vertical track i and horizontal track j."""
         t = self.t

@@ -40,7 +40,7 @@ def build(t=TEMPLATE):
     nbottom, ntop = t.gate_ndiff_bottom, t.ndiff_top
     pbottom, ptop = t.pdiff_bottom, t.gate_pdiff_top
     cb, ct = t.gate_contact_bottom, t.gate_contact_top
-    pad_bottom, pad_top = r3(cb - t.poly_licon_encl_end), r3(ct + t.poly_licon_encl_end)
+    pad_bottom, pad_top = cell.pad_band
 
     # diffusion and gates
     cell.rect("ndiff", ndiff_left, nbottom, ndiff_right, ntop)
@@ -69,9 +69,8 @@ def build(t=TEMPLATE):
 
     # source and drain contacts
     corner = t.diff_licon_encl_corner
-    low_cut = r3(t.li_rail_width / 2 + t.li_space + li_end)
-    pin_bottom = r3(t.htrack(2) - t.mcon / 2)
-    pin_top = r3(t.htrack(3) + t.mcon / 2)
+    low_cut = cell.low_cut
+    pin_bottom, pin_top = cell.pin_band
     ground_cut = r3(nbottom + corner)
     cell.cut("ndiffc", left, ground_cut)
     cell.cut("ndiffc", ground_right, ground_cut)

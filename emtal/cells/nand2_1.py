@@ -37,7 +37,7 @@ def build(t=TEMPLATE):
 
     # gate contacts, pads reaching outwards to tracks 0 and 2
     cb, ct = t.gate_contact_bottom, t.gate_contact_top
-    pad_bottom, pad_top = r3(cb - t.poly_licon_encl_end), r3(ct + t.poly_licon_encl_end)
+    pad_bottom, pad_top = cell.pad_band
     edge_pad = r3(t.poly_space / 2)
     b_cut = r3(edge_pad + t.poly_licon_encl)
     a_cut = r3(cell.w - edge_pad - t.poly_licon_encl - c)
@@ -48,13 +48,12 @@ def build(t=TEMPLATE):
 
     # source and drain contacts
     li_end = t.li_licon_encl_end
-    low_cut = r3(t.li_rail_width / 2 + t.li_space + li_end)
+    low_cut = cell.low_cut
     corner = t.diff_licon_encl_corner
     cell.cut("ndiffc", left, r3(nbottom + corner))
     cell.cut("ndiffc", right, low_cut)
     top_n = r3(nbottom + corner + c)
-    pin_bottom = t.htrack(2) - t.mcon / 2
-    pin_top = t.htrack(3) + t.mcon / 2
+    pin_bottom, pin_top = cell.pin_band
     vdd_low, _ = cell.cut_column("pdiffc", left, r3(pin_top + t.li_space + li_end), ptop - t.diff_licon_encl)
     cell.cut_column("pdiffc", right, r3(pin_top + t.li_space + li_end), ptop - t.diff_licon_encl)
     y_low, y_high = cell.cut_column("pdiffc", middle, pbottom + t.diff_licon_encl, ptop - t.diff_licon_encl)

@@ -23,12 +23,11 @@ def build(t=TEMPLATE):
     nbottom, ntop = t.gate_ndiff_bottom, t.ndiff_top
     pbottom, ptop = t.pdiff_bottom, t.gate_pdiff_top
     cb, ct = t.gate_contact_bottom, t.gate_contact_top
-    pad_bottom, pad_top = r3(cb - t.poly_licon_encl_end), r3(ct + t.poly_licon_encl_end)
+    pad_bottom, pad_top = cell.pad_band
 
     # pins and the output column, left to right at li.1 and li.3
     left = r3(t.diff_edge + t.diff_licon_encl)
-    pin_bottom = r3(t.htrack(2) - t.mcon / 2)
-    pin_top = r3(t.htrack(3) + t.mcon / 2)
+    pin_bottom, pin_top = cell.pin_band
     a1_cut = r3(t.poly_space / 2 + t.poly_licon_encl)
     y_column = r3(max(a1_cut, left) + c + t.li_space)
     a2_cut = r3(y_column + t.li_width + t.li_space)
@@ -72,7 +71,7 @@ def build(t=TEMPLATE):
         cell.cut("polycont", x, cb)
 
     # source and drain contacts
-    low_cut = r3(t.li_rail_width / 2 + t.li_space + li_end)
+    low_cut = cell.low_cut
     corner = t.diff_licon_encl_corner
     for x in (left, inner, middle):
         cell.cut("ndiffc", x, low_cut)
