@@ -39,7 +39,7 @@ def build(t=TEMPLATE):
 
     nbottom, ntop = t.gate_ndiff_bottom, t.ndiff_top
     pbottom, ptop = t.pdiff_bottom, t.gate_pdiff_top
-    cb, ct = t.gate_contact_bottom, t.gate_contact_top
+    cb = t.gate_contact_bottom
     pad_bottom, pad_top = cell.pad_band
 
     # diffusion and gates

@@ -36,7 +36,7 @@ def build(t=TEMPLATE):
         cell.rect("poly", x, nbottom - t.poly_endcap, x + length, ptop + t.poly_endcap)
 
     # gate contacts, pads reaching outwards to tracks 0 and 2
-    cb, ct = t.gate_contact_bottom, t.gate_contact_top
+    cb = t.gate_contact_bottom
     pad_bottom, pad_top = cell.pad_band
     edge_pad = r3(t.poly_space / 2)
     b_cut = r3(edge_pad + t.poly_licon_encl)

@@ -22,7 +22,7 @@ def build(t=TEMPLATE):
     li_end = t.li_licon_encl_end
     nbottom, ntop = t.gate_ndiff_bottom, t.ndiff_top
     pbottom, ptop = t.pdiff_bottom, t.gate_pdiff_top
-    cb, ct = t.gate_contact_bottom, t.gate_contact_top
+    cb = t.gate_contact_bottom
     pad_bottom, pad_top = cell.pad_band
 
     # pins and the output column, left to right at li.1 and li.3
