@@ -34,12 +34,12 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - high
      - With one hold1 device removed from th23w2_1, X floats in the held pattern {B} while Z stays within 3 % of its rail for 100 us, so a droop limit on Z alone passes the faulty cell.
      - The hold bench will report the droop of X as well, probed by a label in the layout. The redundant hold1 branch gated by A is left out, and two faults drop the Z-gated and the B-gated hold1 devices.
-     - Not built. th23w2_1 with its X label comes with the threshold-gate issue, the hold bench and both hold1 faults with the bench issue.
+     - th23w2_1 has 15 devices and labels X in its top cell without a port (``tests/test_th23w2.py``); ``benches/th23w2_tran.sp`` reads v(xdut.x) on the extracted netlist. The hold bench and both hold1 faults are not built yet and come with the bench issue.
    * - 4
      - high
      - ``make spread`` runs ``--only spec``, which leaves out the faults check, so a fault placed in ``spread.toml`` is never tried.
      - Every fault entry goes in ``central.toml`` or ``emtal.toml``, which CI runs whole.
-     - The faults check of ``signoff run`` in CI, from the threshold-gate issue on. No fault exists yet.
+     - The faults check of ``signoff run signoff/central.toml`` in CI, which plants ``lvs_weight_swap`` and ``sleep_licon_cut``; both fail lvs. The logic and hold1 faults are not planted yet.
    * - 5
      - high
      - ABC maps the output monitors of mult4 to nand2 and nor2 alone, so the block would hold no aoi21_1 or oai21_1 and the routed check fails.
@@ -110,6 +110,17 @@ Drawing the first cells on the row found the cases below, which the plan did not
      - With licon.11 (0.055 um from contact to gate) the longer A1 and A2 nMOS of oai21_1 do not fit 4 sites.
      - oai21_1 keeps licon.11a (0.05 um), which holds inside areaid.sc, as in Magic's rules for standard-cell devices. The rule table holds both values.
      - drc of oai21_1 in the KLayout deck and Magic's full rules.
+
+   * - T7
+     - medium
+     - th23w2_1 has two gate columns for each of A, B and C in each row, and on a single diffusion row the two columns of B and of C cannot be neighbours without a diffusion break. Gate pads, which occupy the gate-contact band, then leave li1 too few levels for the inputs, X and Z. A search over the 4,054 orders of the 15 devices, with a satisfiability model of the li1 levels, gate pads and met1 tracks (solved with z3, a design aid that is not in the repository), found no order routable on li1 alone, and none within 10 sites under the model's spacing rules.
+     - th23w2_1 takes 11 sites (target 8 to 10) and uses met1 inside the cell on all five tracks, listed as OBS in its LEF. Each input keeps one crossing of track 2 or 3 clear of met1 for pin access. The cell is drawn by ``emtal/slots.py`` from a column list and a routing table.
+     - drc, lvs and lef of ``signoff run``; pin access is judged only by the routed block.
+   * - T8
+     - low
+     - A pMOS contact on the li1 level of horizontal track 4 has no room for li.5 above or below the licon, so its li1 must reach 0.08 um past the licon on both sides.
+     - ``emtal/slots.py`` draws that enclosure sideways, and a routing table keeps the neighbouring columns of that level free or on the same net.
+     - drc of th23w2s_1 and th23w2_1.
 
 3 Cases of the Second Review
 ----------------------------
