@@ -7,10 +7,12 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 VPY     := $(VENV)/bin/python
 CONFIGS := central
+CORNERS := tt_025C_1v80 ss_100C_1v60
+LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1
 
-.PHONY: all cells views signoff test clean
+.PHONY: all cells extract characterise models views signoff test clean
 
-all: cells signoff
+all: models signoff
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -29,15 +31,40 @@ $(VENV)/stamp: requirements.txt
 cells: $(VENV)/stamp
 	$(VPY) -m emtal.build --build $(BUILD)
 
-# Refreshes the committed LEF from the last build.
-views: cells
+# ------------------------------------------------------------------------------
+# Characterisation, Liberty and Verilog
+# ------------------------------------------------------------------------------
+
+extract: cells
+	signoff extract signoff/central.toml $(LOGIC)
+
+# One worker a corner, each with its own folder and one ngspice session.
+characterise: extract
+	@pids=""; for corner in $(CORNERS); do \
+		$(VPY) -m emtal.characterise $$corner --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
+
+models: characterise
+	mkdir -p $(BUILD)/lib $(BUILD)/verilog
+	for corner in $(CORNERS); do \
+		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/emtal_$$corner.lib || exit 1; \
+	done
+	$(VPY) -m emtal.verilog $(BUILD)/lib/emtal_tt_025C_1v80.lib $(BUILD)/verilog/emtal.v
+
+# Refreshes the committed views from the last build.
+views: cells models
 	cp $(BUILD)/lef/emtal_*.lef lef/
+	mkdir -p lib verilog
+	cp $(BUILD)/lib/emtal_*.lib lib/
+	cp $(BUILD)/verilog/emtal.v verilog/
 
 # ------------------------------------------------------------------------------
 # Sign-off, one configuration after another
 # ------------------------------------------------------------------------------
 
-signoff: cells
+signoff: cells models
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done

@@ -1,0 +1,497 @@
+# ==============================================================================
+# test_verilog.py : Verilog models from hand-made Liberty
+# ==============================================================================
+
+import re
+import shutil
+import subprocess
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from emtal.verilog import (Arc, Table, VerilogError, main, next_states, read_library,
+                           slowest_middle, specify_path, write_models)
+
+CASES  = Path(__file__).resolve().parent / "cases"
+CASE   = CASES / "verilog_central.lib"
+ROOT   = Path(__file__).resolve().parent.parent
+MIDDLE = 0.072
+POWER  = {"VGND": "0", "VNB": "0", "VPB": "1", "VPWR": "1"}
+
+# the boolean cells as the architecture states them
+FUNCTIONS = {
+    "emtal_nand2_1":   (("A", "B"),           "Y", lambda A, B: not (A and B)),
+    "emtal_aoi21_1":   (("A1", "A2", "B1"),   "Y", lambda A1, A2, B1: not ((A1 and A2) or B1)),
+    "emtal_oai21_1":   (("A1", "A2", "B1"),   "Y", lambda A1, A2, B1: not ((A1 or A2) and B1)),
+    "emtal_th23w2s_1": (("A", "B", "C", "S"), "Z", lambda A, B, C, S: (not S) and (A or (B and C))),
+}
+
+PORTS = {
+    "emtal_nand2_1":   "A B VGND VNB VPB VPWR Y",
+    "emtal_aoi21_1":   "A1 A2 B1 VGND VNB VPB VPWR Y",
+    "emtal_oai21_1":   "A1 A2 B1 VGND VNB VPB VPWR Y",
+    "emtal_th23w2_1":  "A B C VGND VNB VPB VPWR Z",
+    "emtal_th23w2s_1": "A B C S VGND VNB VPB VPWR Z",
+    "emtal_tap":       "VGND VPWR",
+    "emtal_fill_1":    "VGND VNB VPB VPWR",
+}
+
+# table bases of the case file, rise and fall; th23w2_1 A rise is the slowest of three when groups
+BASES = {
+    ("emtal_nand2_1",   "A"):  (0.0201, 0.0152),
+    ("emtal_nand2_1",   "B"):  (0.0233, 0.0187),
+    ("emtal_aoi21_1",   "A1"): (0.0312, 0.0144),
+    ("emtal_aoi21_1",   "A2"): (0.0345, 0.0161),
+    ("emtal_aoi21_1",   "B1"): (0.0298, 0.0213),
+    ("emtal_oai21_1",   "A1"): (0.0276, 0.0221),
+    ("emtal_oai21_1",   "A2"): (0.0291, 0.0239),
+    ("emtal_oai21_1",   "B1"): (0.0187, 0.0264),
+    ("emtal_th23w2_1",  "A"):  (0.0500, 0.0400),
+    ("emtal_th23w2_1",  "B"):  (0.0600, 0.0550),
+    ("emtal_th23w2_1",  "C"):  (0.0620, 0.0570),
+    ("emtal_th23w2s_1", "A"):  (0.0350, 0.0250),
+    ("emtal_th23w2s_1", "B"):  (0.0380, 0.0270),
+    ("emtal_th23w2s_1", "C"):  (0.0390, 0.0280),
+    ("emtal_th23w2s_1", "S"):  (0.0410, 0.0190),
+}
+
+
+def th23w2(a, b, c, z):
+    if a or (b and c):
+        return 1
+    if not (a or b or c):
+        return 0
+    return z
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    path = tmp_path_factory.mktemp("models") / "emtal.v"
+    write_models(CASE, path)
+    return path
+
+
+@pytest.fixture(scope="module", params=["- H H", "L H H"])
+def gate_models(request, tmp_path_factory):
+    # both ways of writing the BC set row: with A free, and with A low
+    folder = tmp_path_factory.mktemp("gate")
+    case = folder / "verilog_gate.lib"
+    case.write_text(edited("emtal_th23w2_1", "- H H : - : H", f"{request.param} : - : H"))
+    write_models(case, folder / "emtal.v")
+    return folder / "emtal.v"
+
+
+def simulate(folder, sources, specify=False):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    program = folder / "sim.vvp"
+    command = ["iverilog", "-g2012", "-s", "tb", "-o", str(program)]
+    command += ["-gspecify"] if specify else []
+    built = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    run = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("= ")]
+
+
+def bench(folder, cell, inputs, output, steps, power=POWER):
+    connections = [f".{pin}({pin})" for pin in inputs]
+    connections += [f".{pin}(1'b{level})" for pin, level in power.items() if pin in PORTS[cell].split()]
+    connections += [f".{output}({output})"]
+    lines = ["`timescale 1ns / 1ps",
+             "module tb;"]
+    lines += [f"  reg  {pin};" for pin in inputs]
+    lines += [f"  wire {output};",
+              f"  {cell} dut ({', '.join(connections)});",
+              "  initial begin",
+              f'    #1 $display("= %b", {output});']
+    for step in steps:
+        assignments = " ".join(f"{pin} = 1'b{level};" for pin, level in step.items())
+        lines.append(f'    {assignments} #1 $display("= %b", {output});')
+    lines += ["    $finish;", "  end", "endmodule", ""]
+    path = folder / "tb.v"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def run_steps(folder, models, cell, steps):
+    inputs, output = PORTS[cell].split()[:-1], PORTS[cell].split()[-1]
+    inputs = [pin for pin in inputs if pin not in POWER]
+    values = [value for value, in simulate(folder, [models, bench(folder, cell, inputs, output, steps)])]
+    assert len(values) == len(steps) + 1
+    return values
+
+
+def section(text, cell):
+    start = text.index(f'cell ("{cell}")')
+    end = text.find("    cell (", start + 1)
+    return start, len(text) if end < 0 else end
+
+
+def edited(cell, old, new, text=None, count=1):
+    text = CASE.read_text() if text is None else text
+    start, end = section(text, cell)
+    part = text[start:end]
+    if isinstance(old, re.Pattern):
+        part, found = old.subn(new, part, count=count)
+    else:
+        found = part.count(old)
+        part = part.replace(old, new, count)
+    assert found, f"{old} is not in {cell}"
+    return text[:start] + part + text[end:]
+
+
+def specify_lines(text):
+    delays = {}
+    module = None
+    for line in text.splitlines():
+        match = re.match(r"module (\w+) ", line)
+        module = match.group(1) if match else module
+        match = re.match(r"\s+\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", line)
+        if match:
+            delays[(module, match.group(1))] = (float(match.group(3)), float(match.group(4)))
+    return delays
+
+
+# ------------------------------------------------------------------------------
+# File and ports
+# ------------------------------------------------------------------------------
+
+def test_header_names_generator_and_source(models):
+    head = models.read_text().splitlines()[:3]
+    assert head[0].startswith("// ====")
+    assert "generated by emtal/verilog.py from tests/cases/verilog_central.lib" in head[1]
+    assert "`timescale 1ns / 1ps" in models.read_text()
+
+
+def test_ports_in_alphabetical_order(models):
+    found = dict(re.findall(r"^module (\w+) \(([^)]*)\);", models.read_text(), re.M))
+    assert {cell: ports.replace(",", "") for cell, ports in found.items()} == PORTS
+
+
+def test_ports_match_schematics(models):
+    found = dict(re.findall(r"^module (\w+) \(([^)]*)\);", models.read_text(), re.M))
+    for cell, ports in found.items():
+        subckt = (ROOT / "cells" / f"{cell}.spice").read_text()
+        match = re.search(rf"^\.subckt {cell} (.*)$", subckt, re.M)
+        assert match.group(1).split() == ports.replace(",", "").split()
+
+
+def test_power_pins_are_inputs(models):
+    text = models.read_text()
+    for pin in POWER:
+        assert f"  input  {pin};" in text
+        assert not re.search(rf"(assign|state_\w+ \().*\b{pin}\b", text)
+
+
+def test_physical_cells_left_out_when_absent(tmp_path):
+    text = CASE.read_text()
+    start, _ = section(text, "emtal_tap")
+    case = tmp_path / "verilog_no_tap.lib"
+    case.write_text(text[:start] + "}\n")
+    write_models(case, tmp_path / "emtal.v")
+    modules = re.findall(r"^module (\w+)", (tmp_path / "emtal.v").read_text(), re.M)
+    assert modules == [cell for cell in PORTS if cell not in ("emtal_tap", "emtal_fill_1")]
+
+
+def test_same_input_same_text(tmp_path, models):
+    write_models(CASE, tmp_path / "emtal.v")
+    assert (tmp_path / "emtal.v").read_text() == models.read_text()
+
+
+def test_command_line_writes_models(tmp_path, capsys):
+    out = tmp_path / "verilog" / "emtal.v"
+    main([str(CASE), str(out)])
+    assert "7 cells" in capsys.readouterr().out
+    assert out.read_text().count("endmodule") == 7
+
+
+def test_command_line_fails_on_missing_liberty(tmp_path):
+    out = tmp_path / "emtal.v"
+    with pytest.raises(SystemExit) as stop:
+        main([str(tmp_path / "nothing.lib"), str(out)])
+    assert "nothing.lib" in str(stop.value.code)
+    assert not out.exists()
+
+
+# ------------------------------------------------------------------------------
+# Boolean cells, every input combination
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", FUNCTIONS)
+def test_boolean_cell_truth_table(tmp_path, models, cell):
+    inputs, _, function = FUNCTIONS[cell]
+    combinations = list(product("01", repeat=len(inputs)))
+    values = run_steps(tmp_path, models, cell, [dict(zip(inputs, bits)) for bits in combinations])
+    expected = [str(int(function(*(bit == "1" for bit in bits)))) for bits in combinations]
+    assert values[1:] == expected
+
+
+@pytest.mark.parametrize("supplies", [{"VGND": "1", "VNB": "1", "VPB": "0", "VPWR": "0"},
+                                      {"VGND": "z", "VNB": "z", "VPB": "z", "VPWR": "z"}])
+def test_power_pins_leave_logic_alone(tmp_path, models, supplies):
+    inputs, output, function = FUNCTIONS["emtal_aoi21_1"]
+    combinations = list(product("01", repeat=len(inputs)))
+    steps = [dict(zip(inputs, bits)) for bits in combinations]
+    path = bench(tmp_path, "emtal_aoi21_1", inputs, output, steps, supplies)
+    values = [value for value, in simulate(tmp_path, [models, path])]
+    assert values[1:] == [str(int(function(*(bit == "1" for bit in bits)))) for bits in combinations]
+
+
+def test_sleep_forces_low_over_unknown_data(tmp_path, models):
+    steps = [{"A": "x", "B": "x", "C": "x", "S": "1"},
+             {"A": "1", "B": "1", "C": "1", "S": "1"},
+             {"A": "1", "B": "1", "C": "1", "S": "0"},
+             {"A": "x", "B": "1", "C": "1", "S": "0"}]
+    assert run_steps(tmp_path, models, "emtal_th23w2s_1", steps)[1:] == ["0", "0", "1", "1"]
+
+
+# ------------------------------------------------------------------------------
+# Threshold gate with hysteresis
+# ------------------------------------------------------------------------------
+
+def test_statetable_agrees_with_threshold_rule(gate_models):
+    case = gate_models.parent / "verilog_gate.lib"
+    cell = {cell.name: cell for cell in read_library(case)}["emtal_th23w2_1"]
+    table = cell.states["Z"]
+    for a, b, c, z in product((0, 1), repeat=4):
+        assert next_states(table, [str(a), str(b), str(c)], str(z)) == {str(th23w2(a, b, c, z))}
+
+
+def gate_steps(patterns):
+    # Each step moves its inputs one way only: the UDP sees every pattern in between,
+    # as the gate would, so a mixed step could pass through a set or reset.
+    previous = "xxx"
+    for pattern in patterns:
+        moves = {(before, after) for before, after in zip(previous, pattern) if "x" not in (before, after)}
+        assert not ({("0", "1"), ("1", "0")} <= moves), f"{previous} to {pattern} is not monotonic"
+        previous = pattern
+    return [dict(zip("ABC", pattern)) for pattern in patterns]
+
+
+def test_every_pattern_from_both_states(tmp_path, gate_models):
+    patterns, expected = [], []
+    for state, setting in ((0, "000"), (1, "111")):
+        for bits in product("01", repeat=3):
+            patterns += [setting, "".join(bits)]
+            expected += [str(state), str(th23w2(*(int(bit) for bit in bits), state))]
+    assert run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps(patterns))[1:] == expected
+
+
+@pytest.mark.parametrize("held", ["010", "001"])
+@pytest.mark.parametrize("state", ["000", "111"])
+def test_held_pattern_keeps_state(tmp_path, gate_models, held, state):
+    values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps([state, held]))
+    assert values[2] == values[1] == state[0]
+
+
+def test_set_and_reset(tmp_path, gate_models):
+    patterns = ["000", "100", "000", "011", "010", "000", "001", "011", "001", "000", "110", "000"]
+    values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps(patterns))
+    assert values[1:] == ["0", "1", "0", "1", "1", "0", "0", "1", "1", "0", "1", "0"]
+
+
+@pytest.mark.parametrize("held", ["010", "001"])
+def test_output_unknown_until_null(tmp_path, gate_models, held):
+    values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps([held, "000"]))
+    assert values == ["x", "x", "0"]
+
+
+@pytest.mark.parametrize("held, data", [("001", "011"), ("010", "011"), ("010", "110")])
+def test_output_unknown_until_data(tmp_path, gate_models, held, data):
+    values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps([held, data]))
+    assert values == ["x", "x", "1"]
+
+
+def test_unknown_input_that_cannot_change_z(tmp_path, gate_models):
+    patterns = ["000", "0x0", "00x", "011", "01x", "x1x", "x00"]
+    values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps(patterns))
+    assert values[1:] == ["0", "0", "0", "1", "1", "1", "x"]
+
+
+def test_state_function_form_gives_same_model(tmp_path):
+    case = tmp_path / "verilog_state_function.lib"
+    case.write_text(edited("emtal_th23w2_1", 'internal_node : "IQ";', 'state_function : "IQ";'))
+    write_models(CASE, tmp_path / "node.v")
+    write_models(case, tmp_path / "function.v")
+    body = [path.read_text().split("\n", 3)[3] for path in (tmp_path / "node.v", tmp_path / "function.v")]
+    assert body[0] == body[1]
+
+
+# ------------------------------------------------------------------------------
+# Path delays
+# ------------------------------------------------------------------------------
+
+def test_specify_delays_are_middle_points(models):
+    delays = specify_lines(models.read_text())
+    assert set(delays) == set(BASES)
+    for key, (rise, fall) in BASES.items():
+        assert delays[key] == pytest.approx((rise + MIDDLE, fall + MIDDLE), abs=1e-9), key
+
+
+def test_time_unit_scales_delays(tmp_path):
+    case = tmp_path / "verilog_100ps.lib"
+    case.write_text(CASE.read_text().replace('time_unit : "1ns";', 'time_unit : "100ps";'))
+    write_models(case, tmp_path / "emtal.v")
+    rise, fall = specify_lines((tmp_path / "emtal.v").read_text())[("emtal_nand2_1", "A")]
+    assert (rise, fall) == pytest.approx((0.00921, 0.00872), abs=1e-12)
+
+
+def grid(base):
+    return Table(f"base {base}", np.array([[base + 0.012 * i + 0.004 * j * j for j in range(7)] for i in range(7)]))
+
+
+@pytest.mark.parametrize("order", [(0.050, 0.030), (0.030, 0.050)])
+def test_slowest_side_state_in_both_orders(order):
+    assert slowest_middle([grid(base) for base in order]) == pytest.approx(0.050 + MIDDLE)
+
+
+def test_middle_point_of_uneven_grids():
+    assert Table("1 x 4", np.array([[1.0, 2.0, 3.0, 4.0]])).middle() == 2.0
+    assert Table("3 x 2", np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]])).middle() == 3.0
+
+
+def test_specify_delay_takes_effect(tmp_path, models):
+    bench_text = "\n".join([
+        "`timescale 1ns / 1ps",
+        "module tb;",
+        "  reg A, B, C;",
+        "  wire Y, Z;",
+        "  emtal_nand2_1  nand2 (.A(A), .B(B), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1), .Y(Y));",
+        "  emtal_th23w2_1 th23w2 (.A(A), .B(C), .C(C), .VGND(1'b0), .VNB(1'b0), .VPB(1'b1), .VPWR(1'b1), .Z(Z));",
+        "  initial begin",
+        "    A = 0; B = 1; C = 0;",
+        "    #10 A = 1;",
+        "    #10 A = 0;",
+        "    #10 $finish;",
+        "  end",
+        '  always @(Y) $display("= Y %0.0f %b", $realtime * 1000, Y);',
+        '  always @(Z) $display("= Z %0.0f %b", $realtime * 1000, Z);',
+        "endmodule", ""])
+    (tmp_path / "tb.v").write_text(bench_text)
+    events = sorted((name, int(time), value)
+                    for name, time, value in simulate(tmp_path, [models, tmp_path / "tb.v"], specify=True))
+    nand_rise, nand_fall = (round((base + MIDDLE) * 1000) for base in BASES[("emtal_nand2_1", "A")])
+    gate_rise, gate_fall = (round((base + MIDDLE) * 1000) for base in BASES[("emtal_th23w2_1", "A")])
+    assert events == [("Y", nand_rise, "1"), ("Y", 10000 + nand_fall, "0"), ("Y", 20000 + nand_rise, "1"),
+                      ("Z", gate_fall, "0"), ("Z", 10000 + gate_rise, "1"), ("Z", 20000 + gate_fall, "0")]
+
+
+# ------------------------------------------------------------------------------
+# Range of a written delay
+# ------------------------------------------------------------------------------
+
+RISE = Table("rise", np.array([[0.020, 0.050], [0.080, 0.200]]))
+FALL = Table("fall", np.array([[0.010, 0.030], [0.060, 0.100]]))
+STEP = 1e-6
+
+
+def test_delays_at_range_limits_are_written():
+    arc = Arc("A", "Y", [RISE], [FALL])
+    assert specify_path(arc, 0.020, 0.100) == "(A => Y) = (0.02, 0.1);"
+    assert specify_path(arc, 0.200, 0.010) == "(A => Y) = (0.2, 0.01);"
+
+
+@pytest.mark.parametrize("rise, fall", [(0.020 - STEP, 0.050), (0.200 + STEP, 0.050),
+                                        (0.100, 0.010 - STEP), (0.100, 0.100 + STEP)])
+def test_delay_past_range_is_refused(rise, fall):
+    with pytest.raises(VerilogError, match="outside its tables' range"):
+        specify_path(Arc("A", "Y", [RISE], [FALL]), rise, fall)
+
+
+def test_range_spans_every_when_table():
+    other = Table("rise, other side state", np.array([[0.250, 0.300], [0.350, 0.400]]))
+    arc = Arc("A", "Y", [RISE, other], [FALL])
+    assert specify_path(arc, 0.400, 0.050).startswith("(A => Y)")
+    with pytest.raises(VerilogError, match="outside"):
+        specify_path(arc, 0.400 + STEP, 0.050)
+
+
+def test_negative_delay_is_refused():
+    early = Table("rise", np.array([[-0.020, -0.010]]))
+    with pytest.raises(VerilogError, match="negative"):
+        specify_path(Arc("A", "Y", [early], [FALL]), -0.015, 0.050)
+
+
+def test_missing_edge_is_refused():
+    with pytest.raises(VerilogError, match="no cell_fall table from A to Y"):
+        specify_path(Arc("A", "Y", [RISE], []), 0.050, 0.050)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled Liberty
+# ------------------------------------------------------------------------------
+
+CELL_RISE = re.compile(r' *cell_rise \("delay_7x7"\) \{.*?\n *\}\n', re.S)
+PG_PIN    = re.compile(r' *pg_pin \("\w+"\) \{.*?\n *\}\n', re.S)
+STATE     = "emtal_th23w2_1"
+
+GARBLED = {
+    "no cell_rise table":       (lambda: edited("emtal_nand2_1", CELL_RISE, ""),
+                                 "no cell_rise table from A to Y"),
+    "every table of a timing":  (lambda: edited("emtal_nand2_1", CELL_RISE, "", edited(
+                                    "emtal_nand2_1", re.compile(r' *cell_fall \("delay_7x7"\) \{.*?\n *\}\n', re.S), "")),
+                                 "neither a cell_rise nor a cell_fall"),
+    "unknown function syntax":  (lambda: edited("emtal_nand2_1", '"!(A & B)"', '"!(A @ B)"'),
+                                 "function '!\\(A @ B\\)' does not parse"),
+    "function on unknown pin":  (lambda: edited("emtal_nand2_1", '"!(A & B)"', '"!(A & D)"'),
+                                 "names D, which is not an input"),
+    "function misses an input": (lambda: edited("emtal_nand2_1", '"!(A & B)"', '"!A"'),
+                                 "input B drives no output"),
+    "output without logic":     (lambda: edited("emtal_nand2_1", 'function : "!(A & B)";', ""),
+                                 "pin Y: has no function, internal_node or state_function"),
+    "short values row":         (lambda: edited("emtal_nand2_1", '"0.0201, 0.0241, ', '"0.0241, '),
+                                 "call for 7 x 7"),
+    "value not a number":       (lambda: edited("emtal_nand2_1", "0.0201", "0.02o1"),
+                                 "is not a list of numbers"),
+    "value not finite":         (lambda: edited("emtal_nand2_1", "0.0201", "nan"),
+                                 "not finite"),
+    "undefined template":       (lambda: edited("emtal_nand2_1", 'cell_rise ("delay_7x7")', 'cell_rise ("delay_9x9")'),
+                                 "template 'delay_9x9' is not defined"),
+    "related pin not an input": (lambda: edited("emtal_nand2_1", 'related_pin : "B";', 'related_pin : "D";'),
+                                 "related_pin 'D' is not an input"),
+    "no related pin":           (lambda: edited("emtal_nand2_1", 'related_pin : "B";', ""),
+                                 "has no 'related_pin'"),
+    "no pg_pin":                (lambda: edited("emtal_nand2_1", PG_PIN, "", count=0),
+                                 "has no pg_pin"),
+    "statetable row missing":   (lambda: edited(STATE, "L H L : - : N, \\\n", ""),
+                                 "gives no next IQ for A=0 B=1 C=0"),
+    "statetable rows disagree": (lambda: edited(STATE, "L L H : - : N", "L - H : - : L"),
+                                 "rows disagree for A=0 B=1 C=1"),
+    "statetable edge":          (lambda: edited(STATE, "H - - : - : H", "R - - : - : H"),
+                                 "uses 'R'"),
+    "statetable short row":     (lambda: edited(STATE, "H - - : - : H", "H - : - : H"),
+                                 "does not have 3 input values"),
+    "node without statetable":  (lambda: edited(STATE, 'internal_node : "IQ";', 'internal_node : "QN";'),
+                                 "internal_node 'QN' has no statetable"),
+    "unknown time unit":        (lambda: CASE.read_text().replace('"1ns"', '"1fortnight"'),
+                                 "time_unit '1fortnight'"),
+    "truncated file":           (lambda: CASE.read_text()[:len(CASE.read_text()) // 2],
+                                 "does not parse as Liberty"),
+    "empty file":               (lambda: "",
+                                 "does not parse as Liberty"),
+    "no cell":                  (lambda: 'library ("empty") {\n    time_unit : "1ns";\n}\n',
+                                 "holds no cell"),
+    "cell given twice":         (lambda: CASE.read_text().replace('cell ("emtal_fill_1")', 'cell ("emtal_tap")'),
+                                 "given twice"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_liberty_fails(tmp_path, name):
+    make, message = GARBLED[name]
+    case = tmp_path / "verilog_garbled.lib"
+    case.write_text(make())
+    with pytest.raises(VerilogError, match=message):
+        write_models(case, tmp_path / "emtal.v")
+    assert not (tmp_path / "emtal.v").exists()
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(VerilogError, match="No such file"):
+        read_library(tmp_path / "absent.lib")

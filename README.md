@@ -20,14 +20,23 @@ aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn 
 
 ## 2 Build and Test
 
-A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, Python 3.11 and the sky130A kit under `$PDK_ROOT`) needs two commands.
+A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yosys, Icarus Verilog, Python 3.11 and the sky130A kit under `$PDK_ROOT`) needs two commands.
 
 | Command | Does |
 |---|---|
-| `make` | builds the cells (`.mag`, GDS, LEF) and runs the sign-off |
-| `make test` | runs the project tests with pytest, then the sign-off |
+| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views and runs the sign-off |
+| `make test` | runs the project tests with pytest, then everything that `make` does |
 
-Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF just built into `lef/`, whose files are committed.
+Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
+
+The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models, at the two corners of the specification. Each corner runs as one ngspice session in its own folder under `build/char/`, and both run at once.
+
+| Corner | Process | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
+| ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
+
+Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. `verilog/emtal.v` holds a model of every cell, with th23w2_1 as a user-defined primitive that holds its state and starts unknown.
 
 ## 3 Sign-off
 
@@ -39,9 +48,11 @@ The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
+| `lib/` | Liberty at each corner, generated and committed |
+| `verilog/` | cell models, generated and committed |
 | `signoff/` | configurations, locked limits, pending list |
 | `benches/` | ngspice decks run on extracted netlists |
 | `tests/` | pytest suite |
