@@ -10,9 +10,9 @@ CONFIGS := central
 CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1
 
-.PHONY: all cells extract characterise models views signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates blocks signoff test clean
 
-all: models signoff
+all: models blocks signoff
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -53,23 +53,50 @@ models: characterise
 	done
 	$(VPY) -m emtal.verilog $(BUILD)/lib/emtal_tt_025C_1v80.lib $(BUILD)/verilog/emtal.v
 
+# ------------------------------------------------------------------------------
+# Benches and the study beside the kit's complex gates
+# ------------------------------------------------------------------------------
+
+benches: $(VENV)/stamp
+	$(VPY) -m emtal.benches
+
+complex-gates: models
+	$(VPY) -m emtal.benches study
+
 # Refreshes the committed views from the last build.
-views: cells models
+views:
 	cp $(BUILD)/lef/emtal_*.lef lef/
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/emtal_*.lib lib/
 	cp $(BUILD)/verilog/emtal.v verilog/
 
 # ------------------------------------------------------------------------------
+# Blocks: place, route and stream
+# ------------------------------------------------------------------------------
+
+TECH_LEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_tap.lef
+
+blocks: cells
+	mkdir -p $(BUILD)/central
+	BLOCK=central OUT=$(BUILD)/central openroad -no_init -exit flow/route.tcl > $(BUILD)/central/route.log 2>&1 \
+		|| { tail -20 $(BUILD)/central/route.log; exit 1; }
+	$(VPY) -m emtal.block $(BUILD)/central/central.def $(BUILD)/central/route.log $(ROW_LEFS) > $(BUILD)/central/summary.txt \
+		|| { cat $(BUILD)/central/summary.txt; exit 1; }
+	cat $(BUILD)/central/summary.txt
+	$(PYTHON_EXE) flow/stream.py --def $(BUILD)/central/central.def --lef $(TECH_LEF) lef/emtal_site.lef $(ROW_LEFS) \
+		--gds $(BUILD)/gds/emtal_*.gds --top central --out $(BUILD)/central/final.gds
+
+# ------------------------------------------------------------------------------
 # Sign-off, one configuration after another
 # ------------------------------------------------------------------------------
 
-signoff: cells models
+signoff: cells models blocks
 	@for config in $(CONFIGS); do \
 		signoff run signoff/$$config.toml || exit 1; \
 	done
 
-test: $(VENV)/stamp
+test: $(VENV)/stamp blocks
 	$(VPY) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -28,18 +28,18 @@ The plan review found the nine cases below before any layout was drawn. The tabl
    * - 2
      - high
      - aoi21_1 with L = 0.15 um everywhere misses the skew bound of 2.0 on pin B1 with A1 high and A2 low.
-     - The rule table sets L per device. aoi21_1 draws its B1 nMOS at L = 0.50 um, which makes its nMOS row 2.09 um long, so the cell takes 5 sites. oai21_1 also missed the bound with L = 0.15 um (2.035 at tt on pin A2), so its A1 and A2 nMOS are drawn at L = 0.18 um, within 4 sites.
-     - ``benches/aoi21_b1.sp`` on the netlist of ``signoff extract`` gives 1.73 at tt and 1.60 at ss on pin B1 with A1 high and A2 low. The oai21_1 and nand2_1 ratios come from scratch transients of every pin on extracted netlists, which are not committed. The spec rows aoi21_skew, nand2_skew and oai21_skew are judged once the skew bench exists.
+     - The rule table sets L per device. aoi21_1 draws its B1 nMOS at L = 0.50 um, which makes its nMOS row 2.09 um long, so the cell takes 5 sites. oai21_1 also missed the bound with L = 0.15 um (2.035 at tt on pin A2), so its A1 and A2 nMOS are drawn at L = 0.18 um, within 4 sites. The skew bench then found aoi21_1 at 2.088 on pin A1 (A2 high, B1 low) at tt, so its A1 and A2 nMOS are drawn at L = 0.18 um too (row T9).
+     - Spec rows nand2_skew, aoi21_skew and oai21_skew of ``signoff run signoff/central.toml``, judged by ``benches/skew.sp`` over every pin and side state on the extracted netlists. The run of 2026-12-20 gave nand2_1 1.236 (tt) and 1.017 (ss), aoi21_1 1.967 and 1.823, and oai21_1 1.951 and 1.776. ``doc/complex_gates.rst`` gives the same measurement on the kit's cells.
    * - 3
      - high
      - With one hold1 device removed from th23w2_1, X floats in the held pattern {B} while Z stays within 3 % of its rail for 100 us, so a droop limit on Z alone passes the faulty cell.
-     - The hold bench will report the droop of X as well, probed by a label in the layout. The redundant hold1 branch gated by A is left out, and two faults drop the Z-gated and the B-gated hold1 devices.
-     - th23w2_1 has 15 devices and labels X in its top cell without a port (``tests/test_th23w2.py``); ``benches/th23w2_tran.sp`` reads v(xdut.x) on the extracted netlist. The hold bench and both hold1 faults are not built yet and come with the bench issue.
+     - The hold bench reports the droop of X as well, probed by its label in the layout. The redundant hold1 branch gated by A is left out, and two faults drop the Z-gated and the B-gated hold1 devices from schematic and layout.
+     - Spec rows th23w2_hold_droop and th23w2_hold_node, judged by ``benches/hold.sp`` over every partial pattern and order, each held 100 us. The run of 2026-12-20 gave a Z droop of 5.9e-5 (tt) and 3.0e-4 (ss) of VDD, and an X droop of 2.6e-4 and 5.3e-4. The faults hold1_z_removed and hold1_b_removed fail th23w2_hold_node with an X droop of 0.377 and 0.213 of VDD at tt. th22_1 is not drawn, so th22_hold_node is not judged yet.
    * - 4
      - high
      - ``make spread`` runs ``--only spec``, which leaves out the faults check, so a fault placed in ``spread.toml`` is never tried.
      - Every fault entry goes in ``central.toml`` or ``emtal.toml``, which CI runs whole.
-     - The faults check of ``signoff run signoff/central.toml`` in CI, which plants ``lvs_weight_swap`` and ``sleep_licon_cut``; both fail lvs. The logic and hold1 faults are not planted yet.
+     - The faults check of ``signoff run signoff/central.toml`` in CI plants all five faults of the central stage. ``lvs_weight_swap`` and ``sleep_licon_cut`` fail lvs, ``logic_weight_swap`` fails logic, and ``hold1_z_removed`` and ``hold1_b_removed`` fail spec th23w2_hold_node.
    * - 5
      - high
      - ABC maps the output monitors of mult4 to nand2 and nor2 alone, so the block would hold no aoi21_1 or oai21_1 and the routed check fails.
@@ -48,13 +48,13 @@ The plan review found the nine cases below before any layout was drawn. The tabl
    * - 6
      - medium
      - The kit's KLayout technology has an empty LEF/DEF layer map, so routing streamed with it lands on unnumbered layers.
-     - ``flow/stream.py`` reads the sky130hd platform's layer map under $FLOW_HOME at run time.
-     - Not built. Comes with the central block (routed check and a stream test).
+     - ``flow/stream.py`` reads the LEF/DEF layer map of the sky130hd platform's KLayout technology under $FLOW_HOME at run time, takes the cells from their GDS, and stops on any layer that the map does not number.
+     - Routed check of ``signoff run signoff/central.toml``, which passes DRC (Magic and KLayout) and LVS (330 devices) on ``build/central/final.gds``. ``tests/test_stream.py`` streams a small routed net and finds its met1 on 68/20 and its pin label on 69/5, and fails on an empty or missing layer map.
    * - 7
      - medium
      - The threshold gates wake up unknown and have no reset, so a testbench that starts with a DATA wave fails at its first pair.
      - Block testbenches start with a NULL wave and check that it clears every output. The cell models keep no initial value.
-     - Not built. Comes with the Icarus tests of the central block and of mult4.
+     - ``tests/central_tb.v`` on the routed netlist of the central block (``tests/test_central_sim.py``) starts with a NULL wave and checks that it clears every output, then runs every input pattern as a DATA and a NULL wave, whole and one rail at a time (465 checks). A threshold gate model that never resets fails at that first NULL. The mult4 test comes with mult4.
    * - 8
      - medium
      - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
@@ -69,7 +69,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
 2 Findings of the Row Template
 ------------------------------
 
-Drawing the first cells on the row found the cases below, which the plan did not name. Each was met in a ``signoff run`` of the cells before the fix.
+Drawing, characterising and routing the central cells found the cases below, which the plan did not name. Each was met in a ``signoff run`` of the cells or in a bench before the fix.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ Drawing the first cells on the row found the cases below, which the plan did not
      - medium
      - In 4 sites the nMOS row of oai21_1 has its node between the A devices and B1 at both ends, and the output contact between them leaves no li1 path from one end to the other.
      - The node is joined on met1 along horizontal track 1 and listed as an obstruction in the LEF. This blocks met1 access to the A1 and A2 pins on track 2, and leaves track 3.
-     - lef check (the strap is under an OBS). Pin access is judged only by the routed block, which comes later.
+     - lef check (the strap is under an OBS). The central block, with six oai21_1, routes with no violation (routed check; section 4).
    * - T6
      - low
      - With licon.11 (0.055 um from contact to gate) the longer A1 and A2 nMOS of oai21_1 do not fit 4 sites.
@@ -115,12 +115,22 @@ Drawing the first cells on the row found the cases below, which the plan did not
      - medium
      - th23w2_1 has two gate columns for each of A, B and C in each row, and on a single diffusion row the two columns of B and of C cannot be neighbours without a diffusion break. Gate pads, which occupy the gate-contact band, then leave li1 too few levels for the inputs, X and Z. A search over the 4,054 orders of the 15 devices, with a satisfiability model of the li1 levels, gate pads and met1 tracks (solved with z3, a design aid that is not in the repository), found no order routable on li1 alone, and none within 10 sites under the model's spacing rules.
      - th23w2_1 takes 11 sites (target 8 to 10) and uses met1 inside the cell on all five tracks, listed as OBS in its LEF. Each input keeps one crossing of track 2 or 3 clear of met1 for pin access. The cell is drawn by ``emtal/slots.py`` from a column list and a routing table.
-     - drc, lvs and lef of ``signoff run``; pin access is judged only by the routed block.
+     - drc, lvs and lef of ``signoff run``. The central block, with six th23w2_1, routes with no violation (routed check; section 4).
    * - T8
      - low
      - A pMOS contact on the li1 level of horizontal track 4 has no room for li.5 above or below the licon, so its li1 must reach 0.08 um past the licon on both sides.
      - ``emtal/slots.py`` draws that enclosure sideways, and a routing table keeps the neighbouring columns of that level free or on the same net.
      - drc of th23w2s_1 and th23w2_1.
+   * - T9
+     - high
+     - With A1 and A2 nMOS at L = 0.15 um, aoi21_1 measured 2.088 on pin A1 (A2 high, B1 low) at tt in the skew bench, over the bound of 2.0. The plan's estimate had covered pin B1 only.
+     - aoi21_1 draws its A1 and A2 nMOS at L = 0.18 um, wide up to the gate pad and at 0.15 um through the pMOS, within 5 sites. L = 0.17 um gave 2.002 at tt.
+     - spec row aoi21_skew; ``tests/test_aoi21.py`` checks which lengths fit 5 sites.
+   * - T10
+     - medium
+     - ngspice run without the kit's set-up file gave fall delays of the L = 0.18 um nMOS about 5 % slower than sign-off's runs, because the kit's ``spinit`` selects the HSPICE compatibility mode (ngbehavior=hsa). The arcs check failed on aoi21_1 at ss (217.3 ps in the table against 204.8 ps).
+     - The characteriser and the study copy the kit's ``spinit`` into each run folder as ``.spiceinit`` and stop if ngspice does not report that mode.
+     - arcs check at both corners; ``tests/test_characterise.py`` fails a run without the mode.
 
 3 Cases of the Second Review
 ----------------------------
@@ -139,3 +149,30 @@ A second reading of the plan raised the case below. It concerns a part that is n
      - The planned 256-pair test of mult4 never states that ncl_ki rises and mt_sleep falls in the DATA waves, so the registers may never load, and a register with swapped rails or a ko stuck high would pass.
      - In each DATA wave the mult4 testbench raises ncl_ki and lowers mt_sleep, checks that ncl_q equals product bits 1 and 0 and mt_q equals bit 2, and that both ko outputs fall. After the NULL wave it checks that they rise again.
      - Not built. Listed as ``brief:test:mult4_registers`` in ``signoff/pending``.
+
+4 Central Block
+---------------
+
+The central block, ``rtl/central.v``, holds six slices that each compute a | (b & c) from three of four dual-rail inputs, once in NCL with th23w2_1 and once in MTNCL with th23w2s_1, with aoi21_1, oai21_1 and nand2_1 for the false rail and a completion output. ``make blocks`` places and routes it with ``flow/route.tcl`` and streams it with ``flow/stream.py``. The run of 2026-12-20 gave the figures below, which ``python -m emtal.block`` reads from the DEF and the router's log into ``build/central/summary.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Logic cells
+     - 42 (12 nand2_1, 6 aoi21_1, 6 oai21_1, 6 th23w2_1, 12 th23w2s_1)
+   * - Taps and fill
+     - 6 emtal_tap, 264 emtal_fill_1
+   * - Core area
+     - 558.348 um2 (10 rows of 51 sites)
+   * - Utilisation
+     - 48.2 % (logic and taps over the core)
+   * - Routed wire length
+     - 1071 um
+   * - Detailed router
+     - 4 passes; 27 violations after the first (26 met1 shorts, 1 met2 short), then 40, 26 and 0
+   * - Tap reach
+     - 13.34 um at most, from a cell side to a tap of the same well
+
+``tapcell -distance 14`` placed one tap at x = 16.56 um in rows 0, 2, 4, 6, 8 and 9. Each of the other rows shares its nwell with the row below and its pwell with the row above, both of which have a tap. The reach is measured along the row only, because a shared well runs unbroken across the rail between the two rows.

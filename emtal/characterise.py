@@ -189,14 +189,31 @@ def physical(name):
             "leakage": [], "arcs": []}
 
 
-def models():
+def combined(name):
+    """A file of the kit's combined ngspice set-up."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CharacteriseError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / name
     if not path.is_file():
         raise CharacteriseError(f"{path} is missing")
     return path
+
+
+def models():
+    return combined("sky130.lib.spice")
+
+
+def kit_spiceinit(folder):
+    """The kit's ngspice set-up as .spiceinit of a run folder. Its HSPICE
+    compatibility mode (ngbehavior=hsa) moved the fall delays of the
+    L = 0.18 um nMOS by 5 %, so every run takes it, as sign-off does."""
+    shutil.copyfile(combined("spinit"), Path(folder) / ".spiceinit")
+
+
+def check_mode(output, log):
+    if "Compatibility modes selected: hs a" not in output:
+        raise CharacteriseError(f"ngspice did not take the kit's hsa mode; see {log}")
 
 
 # ------------------------------------------------------------------------------
@@ -369,10 +386,12 @@ def simulate(cells, corner, netlists, slots, runs, folder):
     path.write_text(deck(cells, corner, netlists, slots, batches, folder))
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
+    kit_spiceinit(folder)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "EMTAL_CHARACTERISE_DONE" not in result.stdout:
         raise CharacteriseError(f"ngspice failed (exit {result.returncode}); see {folder / 'ngspice.log'}")
+    check_mode(result.stdout + result.stderr, folder / "ngspice.log")
     for line in (result.stdout + result.stderr).splitlines():
         if re.search(r"\berror\b", line, re.I):
             raise CharacteriseError(f"ngspice reported '{line.strip()}'; see {folder / 'ngspice.log'}")

@@ -143,16 +143,26 @@ class SlotCell(RowCell):
 
     def breaks(self, row):
         """Diffusion runs of one row, split where two contact columns meet
-        with different nets of that row."""
+        with different nets of that row, or where a gate column has no gate
+        in that row between two different nets."""
+        t = self.t
         runs, start = [], 0
         cols = self.columns
+        net = (lambda col: col.nnet) if row == "n" else (lambda col: col.pnet)
         for index in range(len(cols) - 1):
             left, right = cols[index], cols[index + 1]
             if left.kind == "c" and right.kind == "c":
-                lnet = left.nnet if row == "n" else left.pnet
-                rnet = right.nnet if row == "n" else right.pnet
-                if lnet != rnet or lnet is None:
+                if net(left) != net(right) or net(left) is None:
                     runs.append((start, index))
+                    start = index + 1
+            elif left.kind == "g" and row not in left.rows:
+                before, after = cols[index - 1], right
+                if net(before) and net(after) and net(before) != net(after):
+                    gap = r3(after.x - before.x - t.licon - 2 * t.diff_licon_encl)
+                    if gap < t.diff_space - 1e-9:
+                        raise TemplateError(f"{self.name}: the {row} diffusion split at column {index} "
+                                            f"is {gap} wide, difftap.3 needs {t.diff_space}")
+                    runs.append((start, index - 1))
                     start = index + 1
         runs.append((start, len(cols) - 1))
         return runs

@@ -68,6 +68,7 @@ class Template:
     pfet:            str   = "pfet_01v8_hvt"
     length:          float = 0.15
     aoi21_b1_length: float = 0.50
+    aoi21_a_length:  float = 0.18
     oai21_a_length:  float = 0.18
     min_width:       float = 0.42
 
@@ -194,6 +195,7 @@ class Template:
              f"least width {self.min_width} is below the least modelled width {self.model_min_width}")
         need(self.length >= self.poly_width - eps, "default length is under poly.1a")
         need(self.aoi21_b1_length >= self.poly_width - eps, "aoi21 B1 nMOS length is under poly.1a")
+        need(self.aoi21_a_length >= self.poly_width - eps, "aoi21 A1 and A2 nMOS length is under poly.1a")
         need(self.oai21_a_length >= self.poly_width - eps, "oai21 A1 and A2 nMOS length is under poly.1a")
         need(self.max_nwidth >= self.min_width - eps,
              f"nMOS band allows only {self.max_nwidth} um of gate width")

@@ -107,3 +107,25 @@ def test_netlist_without_the_cell(tmp_path):
     path.write_text(".subckt nokit_cell A Y\n.ends\n")
     with pytest.raises(CharacteriseError, match="no .subckt emtal_nand2_1"):
         ch.subckt_ports(path, "emtal_nand2_1")
+
+
+# ------------------------------------------------------------------------------
+# The kit's ngspice set-up
+# ------------------------------------------------------------------------------
+
+def test_spiceinit_copied(tmp_path):
+    ch.kit_spiceinit(tmp_path)
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+
+
+@pytest.mark.parametrize("root", ["", "nokit"])
+def test_spiceinit_without_kit(tmp_path, monkeypatch, root):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / root) if root else "")
+    with pytest.raises(CharacteriseError):
+        ch.kit_spiceinit(tmp_path)
+
+
+def test_run_without_hsa_mode():
+    ch.check_mode("Note: Compatibility modes selected: hs a\n", "log")
+    with pytest.raises(CharacteriseError, match="hsa mode"):
+        ch.check_mode("Note: No compatibility mode selected!\n", "log")

@@ -13,8 +13,11 @@ SITES = 5
 def build(t=TEMPLATE):
     cell = RowCell(NAME, SITES, PORTS, t)
     cell.frame()
-    c, gap, encl = t.licon, t.licon_gate_space, t.diff_licon_encl
-    length, long_length = t.length, t.aoi21_b1_length
+    # Contacts keep licon.11a, which holds inside areaid.sc, as in oai21_1.
+    c, gap, encl = t.licon, t.licon_gate_space_sc, t.diff_licon_encl
+    # The A1 and A2 nMOS in series pull Y down faster than the two pMOS in
+    # series pull it up, so they too are drawn longer than the default.
+    length, long_length, a_length = t.length, t.aoi21_b1_length, t.aoi21_a_length
     li_end = t.li_licon_encl_end
 
     # Columns are placed from the output on track 3 leftwards, so that the
@@ -25,9 +28,9 @@ def build(t=TEMPLATE):
     ground_right = r3(y_right + t.li_space)
     gate_b1 = r3(ground_right - gap - long_length)
     middle = r3(gate_b1 - gap - c)
-    gate_a2 = r3(middle - gap - length)
+    gate_a2 = r3(middle - gap - a_length)
     supply = r3(gate_a2 - gap - c)
-    gate_a1 = r3(supply - gap - length)
+    gate_a1 = r3(supply - gap - a_length)
     left = r3(gate_a1 - gap - c)
     ndiff_left = r3(left - encl)
     ndiff_right = r3(ground_right + c + encl)
@@ -46,9 +49,10 @@ def build(t=TEMPLATE):
     cell.rect("ndiff", ndiff_left, nbottom, ndiff_right, ntop)
     cell.rect("pdiff", ndiff_left, pbottom, pdiff_right, ptop)
     for x in (gate_a1, gate_a2):
-        cell.gate("scnmos", x, length, nbottom, ntop)
+        cell.gate("scnmos", x, a_length, nbottom, ntop)
         cell.gate("scpmoshvt", x, length, pbottom, ptop)
-        cell.rect("poly", x, nbottom - t.poly_endcap, x + length, ptop + t.poly_endcap)
+        cell.rect("poly", x, nbottom - t.poly_endcap, x + a_length, pad_top)
+        cell.rect("poly", x, pad_top, x + length, ptop + t.poly_endcap)
     cell.gate("scnmos", gate_b1, long_length, nbottom, ntop)
     cell.gate("scpmoshvt", gate_b1, length, pbottom, ptop)
 
@@ -59,9 +63,9 @@ def build(t=TEMPLATE):
     # gate contacts
     edge_pad = r3(t.poly_space / 2)
     a1_cut = r3(edge_pad + t.poly_licon_encl)
-    a2_cut = r3(gate_a1 + length + t.poly_space + t.poly_licon_encl)
+    a2_cut = r3(gate_a1 + a_length + t.poly_space + t.poly_licon_encl)
     b1_cut = r3(cell.w - edge_pad - t.poly_licon_encl - c)
-    cell.rect("poly", edge_pad, pad_bottom, gate_a1 + length, pad_top)
+    cell.rect("poly", edge_pad, pad_bottom, gate_a1 + a_length, pad_top)
     cell.rect("poly", a2_cut - t.poly_licon_encl, pad_bottom, a2_cut + c + t.poly_licon_encl, pad_top)
     cell.rect("poly", gate_b1 + long_length, pad_bottom, cell.w - edge_pad, pad_top)
     for x in (a1_cut, a2_cut, b1_cut):

@@ -16,7 +16,7 @@ The cells drawn so far are listed below with the kit's cell of the same function
 | emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
-aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th23w2_1 labels its internal node X for the benches.
+aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th23w2_1 labels its internal node X for the benches.
 
 ## 2 Build and Test
 
@@ -24,12 +24,12 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 
 | Command | Does |
 |---|---|
-| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views and runs the sign-off |
-| `make test` | runs the project tests with pytest, then everything that `make` does |
+| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, routes the central block and runs the sign-off |
+| `make test` | routes the central block, runs the project tests with pytest, then everything that `make` does |
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
-The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models, at the two corners of the specification. Each corner runs as one ngspice session in its own folder under `build/char/`, and both run at once.
+The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into each run folder as `.spiceinit`), at the two corners of the specification. Each corner runs as one ngspice session in its own folder under `build/char/`, and both run at once.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -38,22 +38,30 @@ The characterisation simulates the netlists that `signoff extract` writes, with 
 
 Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. `verilog/emtal.v` holds a model of every cell, with th23w2_1 as a user-defined primitive that holds its state and starts unknown.
 
-## 3 Sign-off
+The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th23w2_1 in every partial input pattern for 100 us and reports the droop of Z and of its internal node X. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `python -m emtal.benches` writes both decks, and `make complex-gates` runs the same skew measurement on the kit's nand2_1, a21oi_1 and o21ai_1 into `doc/complex_gates.rst`.
+
+## 3 Central Block
+
+`rtl/central.v` is a dual-rail block of 42 central cells. `make blocks` places and routes it on emtal7t rows with `flow/route.tcl` (OpenROAD, with taps, a met1 and met4 grid, fill and fixed seeds), writes its figures to `build/central/summary.txt` and streams its GDS with `flow/stream.py`, which reads the sky130hd platform's LEF/DEF layer map under `$FLOW_HOME`. The routed check of the sign-off runs DRC and LVS on that GDS, and `tests/test_central_sim.py` runs the Icarus testbench `tests/central_tb.v` on the routed netlist. The testbench starts with a NULL wave, because the threshold gates have no reset. Design review section 4 gives the block's figures.
+
+## 4 Sign-off
 
 The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. `make signoff` runs it on each configuration under `signoff/` in turn and stops at the first that fails. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
-## 4 Repository
+## 5 Repository
 
 The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
 | `verilog/` | cell models, generated and committed |
+| `rtl/` | block netlists |
+| `flow/` | OpenROAD script and the stream script |
 | `signoff/` | configurations, locked limits, pending list |
 | `benches/` | ngspice decks run on extracted netlists |
 | `tests/` | pytest suite |
-| `doc/` | design review table |
+| `doc/` | design review table, complex gates beside the kit's |
