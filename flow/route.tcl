@@ -9,7 +9,7 @@
 set block    $::env(BLOCK)
 set out      $::env(OUT)
 set threads  4
-set seed     42
+set seed     42             ;# detailed router; placement and pin placement take no seed here
 set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 file mkdir $out
