@@ -60,7 +60,8 @@ models: characterise
 benches: $(VENV)/stamp
 	$(VPY) -m emtal.benches
 
-complex-gates: models
+# The study reads the committed Liberty, so it needs only fresh netlists.
+complex-gates: extract
 	$(VPY) -m emtal.benches study
 
 # Refreshes the committed views from the last build.
@@ -79,7 +80,7 @@ ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_tap.lef
 
 blocks: cells
 	mkdir -p $(BUILD)/central
-	BLOCK=central OUT=$(BUILD)/central openroad -no_init -exit flow/route.tcl > $(BUILD)/central/route.log 2>&1 \
+	BLOCK=central OUT=$(BUILD)/central TECH_LEF=$(TECH_LEF) openroad -no_init -exit flow/route.tcl > $(BUILD)/central/route.log 2>&1 \
 		|| { tail -20 $(BUILD)/central/route.log; exit 1; }
 	$(VPY) -m emtal.block $(BUILD)/central/central.def $(BUILD)/central/route.log $(ROW_LEFS) > $(BUILD)/central/summary.txt \
 		|| { cat $(BUILD)/central/summary.txt; exit 1; }
@@ -91,14 +92,14 @@ blocks: cells
 # Sign-off, one configuration after another
 # ------------------------------------------------------------------------------
 
-signoff: cells models blocks
-	@for config in $(CONFIGS); do \
-		signoff run signoff/$$config.toml || exit 1; \
-	done
+RUN_SIGNOFF = for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
-test: $(VENV)/stamp blocks
+signoff: cells models blocks
+	@$(RUN_SIGNOFF)
+
+test: models blocks
 	$(VPY) -m pytest -q tests
-	$(MAKE) signoff
+	@$(RUN_SIGNOFF)
 
 clean:
 	rm -rf $(BUILD)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .characterise import CharacteriseError, central_cells, kit_spiceinit
+from .characterise import CharacteriseError, area, central_cells, corners, kit_spiceinit, models, subckt_ports
 from .files import write_whole
 
 INPUTS = ("A", "B", "C")
@@ -296,13 +296,6 @@ def short(name):
     return name
 
 
-def ports_from(path, name):
-    for line in Path(path).read_text().splitlines():
-        parts = line.split()
-        if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == name:
-            return parts[2:]
-    raise BenchError(f"{path}: no .subckt {name}")
-
 
 # ------------------------------------------------------------------------------
 # Study beside the kit's cells
@@ -310,7 +303,6 @@ def ports_from(path, name):
 
 KIT = "sky130_fd_sc_hd"
 KIT_CELLS = {"emtal_nand2_1": "nand2_1", "emtal_aoi21_1": "a21oi_1", "emtal_oai21_1": "o21ai_1"}
-KIT_PINS = {"A": "A", "B": "B", "A1": "A1", "A2": "A2", "B1": "B1"}
 
 
 def kit_cell(ours):
@@ -357,15 +349,14 @@ def ratio(cases, cell):
 
 def run_skew(cells, names, netlists, corner, folder, slew=SKEW_SLEW, load=SKEW_LOAD):
     """The skew deck of the given cells at one corner, run in its own folder."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    models = [f".lib {Path(root) / 'sky130A/libs.tech/combined/sky130.lib.spice'} {corner['process']}",
-              f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
+    try:
+        setup = [f".lib {models()} {corner['process']}", f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "skew.sp"
-    deck.write_text(skew_deck(cells, names, [Path(n).resolve() for n in netlists], models, slew, load,
+    deck.write_text(skew_deck(cells, names, [Path(n).resolve() for n in netlists], setup, slew, load,
                               title=f"EMTAL skew study at {corner['name']}"))
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
@@ -400,8 +391,19 @@ def pin_capacitance(path, cell, pin):
     return float(match.group(1))
 
 
+def kit_file(part):
+    """A file of the kit's sky130_fd_sc_hd library."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.ref" / KIT / part
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path
+
+
 def kit_area(name):
-    lef = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    lef = kit_file(f"lef/{KIT}.lef")
     text = lef.read_text()
     match = re.search(rf"MACRO {name}\n.*?SIZE ([0-9.]+) BY ([0-9.]+) ;", text, re.S)
     if not match:
@@ -410,15 +412,15 @@ def kit_area(name):
 
 
 def study(out, limits="signoff/central.limits.toml", extracted="build/extracted", folder="build/study"):
-    from .characterise import corners, subckt_ports, area
     kit = {ours: f"{KIT}__{name}" for ours, name in KIT_CELLS.items()}
     result = subprocess.run(["signoff", "extract", "signoff/central.toml", *kit.values()],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"signoff extract failed: {result.stdout}{result.stderr}")
     cells, netlists = {}, []
-    for ours, theirs in kit.items():
-        mine = {cell.name: cell for cell in central_cells()}[ours]
+    ours_cells = {cell.name: cell for cell in central_cells()}
+    for ours in kit:
+        mine = ours_cells[ours]
         twin = kit_cell(ours)
         for cell in (mine, twin):
             path = Path(extracted) / f"{cell.name}.spice"
@@ -426,12 +428,11 @@ def study(out, limits="signoff/central.limits.toml", extracted="build/extracted"
             cells[cell.name] = cell
             netlists.append(path)
     names = [name for pair in kit.items() for name in pair]
-    root = Path(os.environ.get("PDK_ROOT", ""))
     sections = []
     for corner in corners(limits).values():
         cases = run_skew(cells, names, netlists, corner, Path(folder) / corner["name"])
         ours_lib = Path("lib") / f"emtal_{corner['name']}.lib"
-        kit_lib = root / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/{KIT}__{corner['name']}.lib"
+        kit_lib = kit_file(f"lib/{KIT}__{corner['name']}.lib")
         sections.append(study_section(corner, cases, kit, cells, ours_lib, kit_lib, area, kit_area))
     write_whole(out, study_text(sections))
 
@@ -503,14 +504,14 @@ def main(argv=None):
     if args.what == "study":
         try:
             study(args.out or "doc/complex_gates.rst")
-        except BenchError as error:
+        except (BenchError, CharacteriseError) as error:
             sys.exit(f"study failed: {error}")
         print(f"wrote {args.out or 'doc/complex_gates.rst'}")
         return
 
     cells = {cell.name: cell for cell in central_cells()}
     for name in SKEW_CELLS:
-        cells[name].ports = ports_from(Path("cells") / f"{name}.spice", name)
+        cells[name].ports = subckt_ports(Path("cells") / f"{name}.spice", name)
     out = Path(args.out or "benches")
     write_whole(out / "hold.sp", hold_deck())
     write_whole(out / "skew.sp", skew_deck(cells))

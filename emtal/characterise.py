@@ -164,7 +164,7 @@ def corners(limits):
 def subckt_ports(netlist, name):
     path = Path(netlist)
     if not path.is_file():
-        raise CharacteriseError(f"{path}: no extracted netlist; run signoff extract first")
+        raise CharacteriseError(f"{path} is missing (run signoff extract first for an extracted netlist)")
     for line in path.read_text().splitlines():
         parts = line.split()
         if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == name:

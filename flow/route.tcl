@@ -4,13 +4,14 @@
 
 # Run from the project's root:
 #   openroad -no_init -exit flow/route.tcl
-# with BLOCK (the top module, whose RTL is rtl/BLOCK.v) and OUT (the run folder).
+# with BLOCK (the top module, whose RTL is rtl/BLOCK.v), OUT (the run folder)
+# and TECH_LEF (the kit's technology LEF), as make blocks sets them.
 
 set block    $::env(BLOCK)
 set out      $::env(OUT)
 set threads  4
 set seed     42             ;# detailed router; placement and pin placement take no seed here
-set tech_lef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+set tech_lef $::env(TECH_LEF)
 
 file mkdir $out
 set_thread_count $threads

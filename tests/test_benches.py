@@ -220,6 +220,6 @@ def test_kit_nand2_rise_within_a_fifth(kit_nand2):
 def test_committed_decks_are_current(repo_root):
     cells = {cell.name: cell for cell in benches.central_cells()}
     for name in benches.SKEW_CELLS:
-        cells[name].ports = benches.ports_from(repo_root / "cells" / f"{name}.spice", name)
+        cells[name].ports = benches.subckt_ports(repo_root / "cells" / f"{name}.spice", name)
     assert (repo_root / "benches/hold.sp").read_text() == benches.hold_deck()
     assert (repo_root / "benches/skew.sp").read_text() == benches.skew_deck(cells)

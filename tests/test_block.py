@@ -17,11 +17,11 @@ LEFS = sorted(str(p) for p in (ROOT / "lef").glob("emtal_*.lef") if p.name != "e
 @pytest.fixture
 def case(tmp_path):
     def make(def_edits=(), log_edits=()):
-        text = (CASES / "block_small.def").read_text()
+        text = (CASES / "block_small_def.txt").read_text()
         for old, new in def_edits:
             assert old in text
             text = text.replace(old, new)
-        log = (CASES / "block_route.log").read_text()
+        log = (CASES / "block_route_log.txt").read_text()
         for old, new in log_edits:
             assert old in log
             log = log.replace(old, new)

@@ -14,7 +14,7 @@ import pytest
 
 ROOT     = Path(__file__).resolve().parent.parent
 SCRIPT   = ROOT / "flow" / "stream.py"
-CASE     = ROOT / "tests" / "cases" / "stream_net.def"
+CASE     = ROOT / "tests" / "cases" / "stream_net_def.txt"
 CELLS    = ("emtal_nand2_1", "emtal_tap")
 TECH_LEF = ("sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 KIT_LYT  = ("sky130A", "libs.tech", "klayout", "tech", "sky130A.lyt")
@@ -102,7 +102,12 @@ def built(tmp_path_factory):
     return build
 
 
-def stream_command(python_exe, tech_lef, built, out, definition=CASE, lefs=None, gds=None):
+# KLayout takes the format from the suffix, so the case is given as a .def
+# beside the output.
+def stream_command(python_exe, tech_lef, built, out, definition=None, lefs=None, gds=None):
+    if definition is None:
+        definition = Path(out).parent / "stream_net.def"
+        definition.write_text(CASE.read_text())
     lefs = lefs if lefs is not None else [built / "lef" / f"{cell}.lef" for cell in CELLS]
     gds  = gds  if gds  is not None else [built / "gds" / f"{cell}.gds" for cell in CELLS]
     return [

@@ -266,7 +266,7 @@ def test_statetable_agrees_with_threshold_rule(gate_models):
 def gate_steps(patterns):
     # Each step moves its inputs one way only: the UDP sees every pattern in between,
     # as the gate would, so a mixed step could pass through a set or reset.
-    previous = "xxx"
+    previous = "xxx"                # A, B and C unknown before the first step
     for pattern in patterns:
         moves = {(before, after) for before, after in zip(previous, pattern) if "x" not in (before, after)}
         assert not ({("0", "1"), ("1", "0")} <= moves), f"{previous} to {pattern} is not monotonic"

@@ -25,7 +25,7 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 | Command | Does |
 |---|---|
 | `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, routes the central block and runs the sign-off |
-| `make test` | routes the central block, runs the project tests with pytest, then everything that `make` does |
+| `make test` | characterises the cells and routes the central block, runs the project tests with pytest, then the sign-off |
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
