@@ -1,0 +1,42 @@
+# ==============================================================================
+# test_th22.py : th22_1 generator and its X label
+# ==============================================================================
+
+import re
+
+from emtal.cells import GENERATORS, th22_1
+from emtal.mag import mag_text
+from emtal.slots import SlotCell
+from emtal.template import TEMPLATE
+
+
+def gates(text, layer):
+    section = text.split(f"<< {layer} >>\n")[1].split("<<")[0]
+    return len(re.findall(r"^rect ", section, re.M))
+
+
+def test_registered():
+    assert GENERATORS[th22_1.NAME] is th22_1
+
+
+def test_default_build():
+    layout = th22_1.build()
+    assert layout.width == TEMPLATE.width(th22_1.SITES)
+    assert sorted(label.text for label in layout.labels if label.port) == sorted(th22_1.PORTS)
+    text = mag_text(layout)
+    assert gates(text, "scnmos") == 6
+    assert gates(text, "scpmoshvt") == 6
+
+
+def test_x_is_labelled_but_no_port():
+    labels = [label for label in th22_1.build().labels if label.text == "X"]
+    assert len(labels) == 1
+    assert labels[0].port == 0
+    assert labels[0].layer == "locali"
+
+
+def test_row_margin_in_eight_sites():
+    # rows end 0.07 um inside the margin of 8 sites, and 0.39 um past that of 7
+    cell = SlotCell(th22_1.NAME, th22_1.SITES, th22_1.PORTS, th22_1.COLUMNS, th22_1.ROUTES, TEMPLATE)
+    assert cell.diff_end == 3.475
+    assert round(TEMPLATE.width(7) - TEMPLATE.diff_edge, 3) == 3.085
