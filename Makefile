@@ -6,9 +6,10 @@ PYTHON  ?= python3
 BUILD   := build
 VENV    := $(BUILD)/venv
 VPY     := $(VENV)/bin/python
-CONFIGS := central
+CONFIGS := central emtal
 CORNERS := tt_025C_1v80 ss_100C_1v60
-LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1
+LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 emtal_th23w2s_1
+CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
 .PHONY: all cells extract characterise models views benches complex-gates blocks signoff test clean
 
@@ -36,7 +37,7 @@ cells: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 
 extract: cells
-	signoff extract signoff/central.toml $(LOGIC)
+	signoff extract signoff/emtal.toml $(LOGIC)
 
 # One worker a corner, each with its own folder and one ngspice session.
 characterise: extract
@@ -46,10 +47,13 @@ characterise: extract
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
 
+# The central configuration judges a Liberty of its own cells only.
 models: characterise
-	mkdir -p $(BUILD)/lib $(BUILD)/verilog
+	mkdir -p $(BUILD)/lib/central $(BUILD)/verilog
 	for corner in $(CORNERS); do \
 		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/emtal_$$corner.lib || exit 1; \
+		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/central/emtal_$$corner.lib \
+			--cells $(CENTRAL) || exit 1; \
 	done
 	$(VPY) -m emtal.verilog $(BUILD)/lib/emtal_tt_025C_1v80.lib $(BUILD)/verilog/emtal.v
 

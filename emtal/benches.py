@@ -1,5 +1,5 @@
 # ==============================================================================
-# benches.py : hold and skew decks of the central cells
+# benches.py : hold and skew decks
 # ==============================================================================
 
 import argparse
@@ -9,12 +9,13 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from .characterise import CharacteriseError, area, central_cells, corners, kit_spiceinit, models, subckt_ports
+from .characterise import (CharacteriseError, area, central_cells, corners, evaluate, kit_spiceinit, models,
+                           subckt_ports)
 from .files import write_whole
 
-INPUTS = ("A", "B", "C")
 HOLD = 100e-6               # s, each held pattern
 STEP = 10e-9                # s, each pattern that is not held
 EDGE = 50e-12               # s, input edges of the hold bench
@@ -23,6 +24,7 @@ SETTLE = 5e-9               # s, left out at the start of each hold
 SKEW_SLEW = 50e-12          # s, 20 to 80 %
 SKEW_LOAD = 5e-15           # F
 SKEW_CELLS = ("emtal_nand2_1", "emtal_aoi21_1", "emtal_oai21_1")
+HOLD_LIMIT = 0.1            # share of VDD, for the 0/1 pass figure
 
 
 class BenchError(ValueError):
@@ -30,33 +32,46 @@ class BenchError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# TH23w2 patterns
+# Threshold gates with hysteresis and their patterns
 # ------------------------------------------------------------------------------
 
-def sets(pattern):
-    """A, or B and C, drive Z high."""
-    return "A" in pattern or {"B", "C"} <= set(pattern)
+@dataclass(frozen=True)
+class HeldGate:
+    name: str
+    inputs: tuple
+    rule: str                   # set condition, in Liberty's & | ! form
+
+    @property
+    def short(self):
+        return short(self.name)
+
+    def sets(self, pattern):
+        return bool(evaluate(self.rule, {pin: pin in pattern for pin in self.inputs}))
+
+    def held(self, pattern):
+        """Neither NULL nor a set pattern: Z keeps its value."""
+        return bool(pattern) and not self.sets(pattern)
 
 
-def held(pattern):
-    """Neither NULL nor a set pattern: Z keeps its value."""
-    return bool(pattern) and not sets(pattern)
+TH22 = HeldGate("emtal_th22_1", ("A", "B"), "A&B")
+TH23W2 = HeldGate("emtal_th23w2_1", ("A", "B", "C"), "A|(B&C)")
+HOLD_GATES = (TH22, TH23W2)
 
 
-def sequences():
+def sequences(gate):
     """Every order of monotonic changes: raising each input in turn from NULL,
     and lowering each input of every DATA pattern in turn. Each step is the
-    pattern after one change, with the value that Z must hold through it."""
+    pattern after one change."""
     walks = []
-    for order in itertools.permutations(INPUTS):
+    for order in itertools.permutations(gate.inputs):
         steps, pattern = [], ()
         for name in order:
             pattern = tuple(sorted(pattern + (name,)))
             steps.append(pattern)
         walks.append(("rise", (), steps))
-    for size in range(1, len(INPUTS) + 1):
-        for data in itertools.combinations(INPUTS, size):
-            if not sets(data):
+    for size in range(1, len(gate.inputs) + 1):
+        for data in itertools.combinations(gate.inputs, size):
+            if not gate.sets(data):
                 continue
             for order in itertools.permutations(data):
                 steps, pattern = [], data
@@ -67,12 +82,12 @@ def sequences():
     return walks
 
 
-def hold_schedule():
+def hold_schedule(gate):
     """Times of every pattern of every walk, and the held windows with the
     rail that Z holds in each."""
     events, windows = [], []
     t = STEP
-    for direction, start, steps in sequences():
+    for direction, start, steps in sequences(gate):
         # reach the start: NULL, then the DATA pattern all at once
         events.append((t, ()))
         t += STEP
@@ -82,7 +97,7 @@ def hold_schedule():
         level = 1 if direction == "fall" else 0
         for pattern in steps:
             events.append((t, pattern))
-            if held(pattern):
+            if gate.held(pattern):
                 windows.append((t + SETTLE, t + HOLD, level, pattern))
                 t += HOLD
             else:
@@ -103,29 +118,90 @@ def pwl(events, name):
     return "\n+ ".join(" ".join(points[i:i + 6]) for i in range(0, len(points), 6))
 
 
-def hold_deck():
-    events, windows, stop = hold_schedule()
+def hold_nodes(gate):
+    """Input nodes, output node and the instance's X probe of a gate."""
+    inputs = [f"{gate.short}_{pin.lower()}" for pin in gate.inputs]
+    return inputs, f"{gate.short}_z", f"v(x{gate.short}.x)"
+
+
+def hold_measures(gate, windows):
+    """The worst droop of Z and of X over the held windows of one gate."""
+    name = gate.short
+    _, out, probe = hold_nodes(gate)
+    lines = [f"let {name}_zdroop = 0", f"let {name}_xdroop = 0"]
+    for index, (start, end, level, pattern) in enumerate(windows):
+        label = "".join(pattern)
+        span = f"from={start * 1e9:.3f}n to={end * 1e9:.3f}n"
+        zext, xext = f"{name}_zext{index}", f"{name}_xext{index}"
+        lines.append(f"* {name} {label} with Z held {'high' if level else 'low'}")
+        # a failed meas leaves its vector as it was
+        lines += [f"let {zext} = -1000", f"let {xext} = -1000"]
+        if level:
+            lines += [f"meas tran {zext} min v({out}) {span}",
+                      f"meas tran {xext} max {probe} {span}",
+                      f"let zd = supply - {zext}",
+                      f"let xd = {xext}"]
+        else:
+            lines += [f"meas tran {zext} max v({out}) {span}",
+                      f"meas tran {xext} min {probe} {span}",
+                      f"let zd = {zext}",
+                      f"let xd = supply - {xext}"]
+        lines += [f"if {zext} < -100 or {xext} < -100",
+                  f'  echo "error: held window {index} of {name} ({label}) was not measured"', "  quit 1", "end"]
+        lines += [f"if zd > {name}_zdroop", f"  let {name}_zdroop = zd", "end",
+                  f"if xd > {name}_xdroop", f"  let {name}_xdroop = xd", "end"]
+    lines += [
+        f"let {name}_droop_frac = {name}_zdroop / supply",
+        f"let {name}_node_droop_frac = {name}_xdroop / supply",
+        f"let {name}_pass = 0",
+        f"if {name}_droop_frac <= {HOLD_LIMIT} and {name}_node_droop_frac <= {HOLD_LIMIT}",
+        f"  let {name}_pass = 1",
+        "end",
+        f'echo "{name}_droop_frac = $&{name}_droop_frac"',
+        f'echo "{name}_node_droop_frac = $&{name}_node_droop_frac"',
+        f'echo "{name}_pass = $&{name}_pass"',
+    ]
+    return lines
+
+
+def hold_deck(gates=HOLD_GATES, file="hold.sp"):
+    schedules = {gate: hold_schedule(gate) for gate in gates}
+    stop = max(schedule[2] for schedule in schedules.values())
+    last = max(schedule[1][-1][1] for schedule in schedules.values())
+    names = " and ".join(gate.short for gate in gates)
     lines = [
         "EMTAL hold bench",
         "* ==============================================================================",
-        "* hold.sp : held patterns of th23w2_1; generated by emtal/benches.py",
+        f"* {file} : held patterns of {names}; generated by emtal/benches.py",
         "* ==============================================================================",
         "",
         "* Every order of monotonic input changes: rising from NULL with Z held low,",
         "* falling from each DATA pattern with Z held high. Each partial pattern is",
         f"* held {HOLD * 1e6:g} us, and the droop is read from {SETTLE * 1e9:g} ns after it starts.",
+    ]
+    if len(gates) > 1:
+        lines.append("* Each gate has its own inputs, and all run in one transient.")
+    lines += [
         "",
         "* ------------------------------------------------------------------------------",
-        "* Supplies and stimulus",
+        "* Supplies",
         "* ------------------------------------------------------------------------------",
         "VGND vgnd 0 0",
         "VPWR vpwr 0 {vdd}",
     ]
-    for name in INPUTS:
-        lines.append(f"V{name} {name.lower()} 0 pwl({pwl(events, name)})")
+    for gate, (events, _, _) in schedules.items():
+        inputs, out, _ = hold_nodes(gate)
+        lines += [
+            "",
+            "* ------------------------------------------------------------------------------",
+            f"* {gate.short}",
+            "* ------------------------------------------------------------------------------",
+        ]
+        for pin, node in zip(gate.inputs, inputs):
+            lines.append(f"V{gate.short}_{pin} {node} 0 pwl({pwl(events, pin)})")
+        lines += [f"X{gate.short} {' '.join(inputs)} vgnd vgnd vpwr vpwr {out} {gate.name}",
+                  f"C{gate.short} {out} 0 5f"]
     lines += [
-        "Xdut a b c vgnd vgnd vpwr vpwr z emtal_th23w2_1",
-        "Cload z 0 5f",
         "",
         "* ------------------------------------------------------------------------------",
         "* Droop of Z and of X from their held rails",
@@ -136,48 +212,16 @@ def hold_deck():
         ".control",
         "set num_threads = 1",
         "run",
-        "let zdroop = 0",
-        "let xdroop = 0",
         # ngspice reads a window past the end of the run as 0 V at 0 s
         "let finish = time[length(time) - 1]",
-        f"if finish < {windows[-1][1] * 1e9:.3f}n",
+        f"if finish < {last * 1e9:.3f}n",
         '  echo "error: the run ends before the last held window"',
         "  quit 1",
         "end",
     ]
-    for index, (start, end, level, pattern) in enumerate(windows):
-        label = "".join(pattern)
-        lines.append(f"* {label} with Z held {'high' if level else 'low'}")
-        # a failed meas leaves its vector as it was
-        lines += [f"let zext{index} = -1000", f"let xext{index} = -1000"]
-        if level:
-            lines += [f"meas tran zext{index} min v(z) from={start * 1e9:.3f}n to={end * 1e9:.3f}n",
-                      f"meas tran xext{index} max v(xdut.x) from={start * 1e9:.3f}n to={end * 1e9:.3f}n",
-                      f"let zd = supply - zext{index}",
-                      f"let xd = xext{index}"]
-        else:
-            lines += [f"meas tran zext{index} max v(z) from={start * 1e9:.3f}n to={end * 1e9:.3f}n",
-                      f"meas tran xext{index} min v(xdut.x) from={start * 1e9:.3f}n to={end * 1e9:.3f}n",
-                      f"let zd = zext{index}",
-                      f"let xd = supply - xext{index}"]
-        lines += [f"if zext{index} < -100 or xext{index} < -100",
-                  f'  echo "error: held window {index} ({label}) was not measured"', "  quit 1", "end"]
-        lines += ["if zd > zdroop", "  let zdroop = zd", "end",
-                  "if xd > xdroop", "  let xdroop = xd", "end"]
-    lines += [
-        "let th23w2_1_droop_frac = zdroop / supply",
-        "let th23w2_1_node_droop_frac = xdroop / supply",
-        "let th23w2_1_pass = 0",
-        "if th23w2_1_droop_frac <= 0.1 and th23w2_1_node_droop_frac <= 0.1",
-        "  let th23w2_1_pass = 1",
-        "end",
-        'echo "th23w2_1_droop_frac = $&th23w2_1_droop_frac"',
-        'echo "th23w2_1_node_droop_frac = $&th23w2_1_node_droop_frac"',
-        'echo "th23w2_1_pass = $&th23w2_1_pass"',
-        ".endc",
-        "",
-        ".end",
-    ]
+    for gate, (_, windows, _) in schedules.items():
+        lines += hold_measures(gate, windows)
+    lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -514,8 +558,9 @@ def main(argv=None):
         cells[name].ports = subckt_ports(Path("cells") / f"{name}.spice", name)
     out = Path(args.out or "benches")
     write_whole(out / "hold.sp", hold_deck())
+    write_whole(out / "hold_central.sp", hold_deck((TH23W2,), "hold_central.sp"))
     write_whole(out / "skew.sp", skew_deck(cells))
-    print(f"wrote {out / 'hold.sp'} and {out / 'skew.sp'}")
+    print(f"wrote {out / 'hold.sp'}, {out / 'hold_central.sp'} and {out / 'skew.sp'}")
 
 
 if __name__ == "__main__":

@@ -132,6 +132,35 @@ def th23w2_cell():
     return cell
 
 
+def th22_cell():
+    """The C-element: Z follows A and B when they agree and holds otherwise."""
+    null, data = {"A": 0, "B": 0}, {"A": 1, "B": 1}
+    cell = Cell("emtal_th22_1", "Z", inputs=["A", "B"])
+    cell.statetable = {"inputs": ["A", "B"], "node": "IQ", "rows": [
+        ["H", "H", "-", "H"],
+        ["L", "L", "-", "L"],
+        ["H", "L", "-", "N"],
+        ["L", "H", "-", "N"],
+    ]}
+    cell.arcs = [
+        Arc("A", "rise", [{"B": 1}], "B", null, "rise"),
+        Arc("A", "fall", [{"B": 0}], "!B", data, "fall"),
+        Arc("B", "rise", [{"A": 1}], "A", null, "rise"),
+        Arc("B", "fall", [{"A": 0}], "!A", data, "fall"),
+    ]
+    for combo in itertools.product((0, 1), repeat=2):
+        state = dict(zip("AB", combo))
+        text = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+        if state == data:
+            cell.leakage.append((f"{text}&Z", state, state))
+        elif state == null:
+            cell.leakage.append((f"{text}&!Z", state, state))
+        else:
+            cell.leakage.append((f"{text}&!Z", null, state))
+            cell.leakage.append((f"{text}&Z", data, state))
+    return cell
+
+
 def central_cells():
     return [
         boolean_cell("emtal_nand2_1", "Y", "!(A&B)", ["A", "B"]),
@@ -140,6 +169,11 @@ def central_cells():
         th23w2_cell(),
         boolean_cell("emtal_th23w2s_1", "Z", "!S&(A|(B&C))", ["A", "B", "C", "S"]),
     ]
+
+
+def core_cells():
+    """The cells of the core library drawn so far."""
+    return central_cells() + [th22_cell()]
 
 
 # ------------------------------------------------------------------------------
@@ -639,7 +673,7 @@ def main(argv=None):
     if args.corner not in known:
         sys.exit(f"unknown corner {args.corner}; {args.limits} has {', '.join(known)}")
     corner = known[args.corner]
-    cells = central_cells()
+    cells = core_cells()
     if args.cells:
         cells = [cell for cell in cells if cell.name in args.cells]
     netlists = []

@@ -521,14 +521,29 @@ def write_liberty(data, path):
     return write_whole(path, liberty_text(data))
 
 
+def select_cells(data, names):
+    """The characterisation with only the named cells, in its own order."""
+    cells = data.get("cells")
+    if not isinstance(cells, list):
+        raise LibertyError("the characterisation has no cell list")
+    known = [cell.get("name") for cell in cells if isinstance(cell, dict)]
+    missing = [name for name in names if name not in known]
+    if missing:
+        raise LibertyError(f"the characterisation has no cell {', '.join(missing)}")
+    return {**data, "cells": [cell for cell in cells if isinstance(cell, dict) and cell.get("name") in names]}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m emtal.liberty")
     parser.add_argument("characterisation", help="result JSON of emtal/characterise.py")
     parser.add_argument("liberty", help="Liberty file to write")
+    parser.add_argument("--cells", nargs="+", help="only these cells")
     args = parser.parse_args(argv)
 
     try:
         data = read_characterisation(args.characterisation)
+        if args.cells:
+            data = select_cells(data, args.cells)
         write_liberty(data, args.liberty)
     except LibertyError as error:
         sys.exit(f"liberty: {error}")

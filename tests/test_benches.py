@@ -21,8 +21,8 @@ VDD = 1.8
 # Patterns of the hold bench
 # ------------------------------------------------------------------------------
 
-def test_walks():
-    walks = benches.sequences()
+def test_walks_of_th23w2():
+    walks = benches.sequences(benches.TH23W2)
     rising = [walk for walk in walks if walk[0] == "rise"]
     falling = [walk for walk in walks if walk[0] == "fall"]
     assert len(rising) == 6
@@ -31,8 +31,16 @@ def test_walks():
     assert {walk[1] for walk in falling} == {("A",), ("A", "B"), ("A", "C"), ("B", "C"), ("A", "B", "C")}
 
 
-def test_held_windows():
-    _, windows, _ = benches.hold_schedule()
+def test_walks_of_th22():
+    walks = benches.sequences(benches.TH22)
+    assert [walk for walk in walks if walk[0] == "rise"] == [("rise", (), [("A",), ("A", "B")]),
+                                                              ("rise", (), [("B",), ("A", "B")])]
+    assert [walk for walk in walks if walk[0] == "fall"] == [("fall", ("A", "B"), [("B",), ()]),
+                                                              ("fall", ("A", "B"), [("A",), ()])]
+
+
+def test_held_windows_of_th23w2():
+    _, windows, _ = benches.hold_schedule(benches.TH23W2)
     assert {window[3] for window in windows} == {("B",), ("C",)}
     assert sum(1 for window in windows if window[2] == 0) == 4
     assert sum(1 for window in windows if window[2] == 1) == 8
@@ -40,15 +48,30 @@ def test_held_windows():
         assert end - start == pytest.approx(benches.HOLD - benches.SETTLE)
 
 
+def test_held_windows_of_th22():
+    _, windows, _ = benches.hold_schedule(benches.TH22)
+    assert sorted((window[3], window[2]) for window in windows) == [
+        (("A",), 0), (("A",), 1), (("B",), 0), (("B",), 1)]
+
+
+@pytest.mark.parametrize("gate, pattern, sets", [
+    (benches.TH22, ("A", "B"), True), (benches.TH22, ("A",), False), (benches.TH22, ("B",), False),
+    (benches.TH23W2, ("A",), True), (benches.TH23W2, ("B", "C"), True), (benches.TH23W2, ("B",), False)])
+def test_set_patterns(gate, pattern, sets):
+    assert gate.sets(pattern) is sets
+    assert gate.held(pattern) is not sets
+    assert not gate.held(())
+
+
 # ------------------------------------------------------------------------------
-# Hold deck on a stand-in cell whose Z and X sit a set distance off their rails
+# Hold deck on stand-in cells whose Z and X sit a set distance off their rails
 # ------------------------------------------------------------------------------
 
-def stand_in(offsets, node_offsets):
-    """A subcircuit named like th23w2_1 whose Z and X are sources that sit,
+def stand_in(gate, offsets, node_offsets):
+    """A subcircuit named like the gate whose Z and X are sources that sit,
     in the k-th held window, offsets[k] and node_offsets[k] (shares of VDD)
     away from the rails that the window holds."""
-    _, windows, stop = benches.hold_schedule()
+    _, windows, stop = benches.hold_schedule(gate)
     z_points, x_points = ["0 0"], ["0 0"]
     for (start, end, level, _), dz, dx in zip(windows, offsets, node_offsets):
         z = (1 - dz) * VDD if level else dz * VDD
@@ -56,61 +79,87 @@ def stand_in(offsets, node_offsets):
         for points, value in ((z_points, z), (x_points, x)):
             points.append(f"{(start - 2e-9) * 1e9:.3f}n {value:.6g}")
             points.append(f"{(end + 1e-9) * 1e9:.3f}n {value:.6g}")
+    ports = " ".join(pin.lower() for pin in gate.inputs)
     return "\n".join([
-        ".subckt emtal_th23w2_1 a b c vgnd vnb vpb vpwr z",
+        f".subckt {gate.name} {ports} vgnd vnb vpb vpwr z",
         f"vz z 0 pwl({' '.join(z_points)})",
         f"vx x 0 pwl({' '.join(x_points)})",
         ".ends",
     ])
 
 
-def run_hold(tmp_path, offsets, node_offsets, cut=None):
+def windows(gate):
+    return len(benches.hold_schedule(gate)[1])
+
+
+def run_hold(tmp_path, gate, offsets, node_offsets, cut=None):
+    """The hold deck with the gate under test offset and every other gate on
+    its rails; the figures of every gate, by its short name."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = benches.hold_deck()
     title, rest = deck.split("\n", 1)
     if cut:
         rest = re.sub(r"^\.tran (\S+) \S+", rf".tran \1 {cut}", rest, flags=re.M)
+    cells = [stand_in(other, offsets, node_offsets) if other is gate
+             else stand_in(other, [0.0] * windows(other), [0.0] * windows(other))
+             for other in benches.HOLD_GATES]
     path = tmp_path / "hold.sp"
-    path.write_text("\n".join([title, f".param vdd = {VDD}", stand_in(offsets, node_offsets), rest]))
+    path.write_text("\n".join([title, f".param vdd = {VDD}", *cells, rest]))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)
-    figures = dict(re.findall(r"^(th23w2_1_\w+) = (\S+)", result.stdout, re.M))
-    return result, {name: float(value) for name, value in figures.items()}
+    figures = {}
+    for other in benches.HOLD_GATES:
+        found = re.findall(rf"^{other.short}_(droop_frac|node_droop_frac|pass) = (\S+)", result.stdout, re.M)
+        figures[other.short] = {name: float(value) for name, value in found}
+    return result, figures
 
 
-def windows():
-    return len(benches.hold_schedule()[1])
-
-
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
 @pytest.mark.parametrize("droop, passes", [(0.099, 1), (0.101, 0)])
-def test_z_droop_either_side_of_the_limit(tmp_path, droop, passes):
-    offsets = [0.01] * windows()
-    offsets[3] = droop
-    _, figures = run_hold(tmp_path, offsets, [0.01] * windows())
-    assert figures["th23w2_1_droop_frac"] == pytest.approx(droop, abs=1e-4)
-    assert figures["th23w2_1_pass"] == passes
+def test_z_droop_either_side_of_the_limit(tmp_path, gate, droop, passes):
+    offsets = [0.01] * windows(gate)
+    offsets[-2] = droop
+    _, figures = run_hold(tmp_path, gate, offsets, [0.01] * windows(gate))
+    figures = figures[gate.short]
+    assert figures["droop_frac"] == pytest.approx(droop, abs=1e-4)
+    assert figures["pass"] == passes
 
 
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
 @pytest.mark.parametrize("droop, passes", [(0.099, 1), (0.101, 0)])
-def test_node_droop_either_side_of_the_limit(tmp_path, droop, passes):
-    nodes = [0.02] * windows()
-    nodes[7] = droop
-    _, figures = run_hold(tmp_path, [0.0] * windows(), nodes)
-    assert figures["th23w2_1_node_droop_frac"] == pytest.approx(droop, abs=1e-4)
-    assert figures["th23w2_1_pass"] == passes
+def test_node_droop_either_side_of_the_limit(tmp_path, gate, droop, passes):
+    nodes = [0.02] * windows(gate)
+    nodes[1] = droop
+    _, figures = run_hold(tmp_path, gate, [0.0] * windows(gate), nodes)
+    figures = figures[gate.short]
+    assert figures["node_droop_frac"] == pytest.approx(droop, abs=1e-4)
+    assert figures["pass"] == passes
 
 
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
 @pytest.mark.parametrize("first, last", [(0.05, 0.03), (0.03, 0.05)])
-def test_worst_window_in_both_orders(tmp_path, first, last):
-    offsets = [0.0] * windows()
+def test_worst_window_in_both_orders(tmp_path, gate, first, last):
+    offsets = [0.0] * windows(gate)
     offsets[0], offsets[-1] = first, last
-    _, figures = run_hold(tmp_path, offsets, [0.0] * windows())
-    assert figures["th23w2_1_droop_frac"] == pytest.approx(0.05, abs=1e-4)
+    _, figures = run_hold(tmp_path, gate, offsets, [0.0] * windows(gate))
+    assert figures[gate.short]["droop_frac"] == pytest.approx(0.05, abs=1e-4)
+
+
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
+def test_one_gate_does_not_take_the_others_droop(tmp_path, gate):
+    offsets = [0.0] * windows(gate)
+    offsets[-1] = 0.08
+    _, figures = run_hold(tmp_path, gate, offsets, [0.0] * windows(gate))
+    for other in benches.HOLD_GATES:
+        expected = 0.08 if other is gate else 0.0
+        assert figures[other.short]["droop_frac"] == pytest.approx(expected, abs=1e-4)
+        assert figures[other.short]["pass"] == 1
 
 
 def test_run_cut_short_is_an_error(tmp_path):
-    result, figures = run_hold(tmp_path, [0.0] * windows(), [0.0] * windows(), cut="100u")
-    assert result.returncode != 0 or "th23w2_1_pass" not in figures
+    gate = benches.TH22
+    result, figures = run_hold(tmp_path, gate, [0.0] * windows(gate), [0.0] * windows(gate), cut="100u")
+    assert result.returncode != 0 or "pass" not in figures[gate.short]
 
 
 # ------------------------------------------------------------------------------
@@ -222,4 +271,6 @@ def test_committed_decks_are_current(repo_root):
     for name in benches.SKEW_CELLS:
         cells[name].ports = benches.subckt_ports(repo_root / "cells" / f"{name}.spice", name)
     assert (repo_root / "benches/hold.sp").read_text() == benches.hold_deck()
+    assert (repo_root / "benches/hold_central.sp").read_text() == benches.hold_deck((benches.TH23W2,),
+                                                                                  "hold_central.sp")
     assert (repo_root / "benches/skew.sp").read_text() == benches.skew_deck(cells)

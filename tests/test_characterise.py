@@ -9,7 +9,7 @@ from emtal.characterise import Arc, CharacteriseError
 
 
 def cells():
-    return {cell.name: cell for cell in ch.central_cells()}
+    return {cell.name: cell for cell in ch.core_cells()}
 
 
 # ------------------------------------------------------------------------------
@@ -56,6 +56,27 @@ def test_threshold_gate_arcs_and_states():
     # held patterns {B} and {C} appear once with Z low and once with Z high
     assert len(cell.leakage) == 10
     assert sum(when.endswith("&Z") for when, _, _ in cell.leakage) == 7
+
+
+def test_c_element_arcs_and_states():
+    cell = cells()["emtal_th22_1"]
+    assert [(arc.pin, arc.edge, arc.when) for arc in cell.arcs] == [
+        ("A", "rise", "B"), ("A", "fall", "!B"), ("B", "rise", "A"), ("B", "fall", "!A")]
+    assert all(arc.out_edge == arc.edge for arc in cell.arcs)
+    # each fall starts from DATA, so Z is high before the side input drops
+    assert [arc.init for arc in cell.arcs if arc.edge == "fall"] == [{"A": 1, "B": 1}] * 2
+    assert [arc.init for arc in cell.arcs if arc.edge == "rise"] == [{"A": 0, "B": 0}] * 2
+    assert sorted(when for when, _, _ in cell.leakage) == ["!A&!B&!Z", "!A&B&!Z", "!A&B&Z",
+                                                           "A&!B&!Z", "A&!B&Z", "A&B&Z"]
+
+
+def test_c_element_statetable_holds():
+    rows = {tuple(row[:2]): row[-1] for row in cells()["emtal_th22_1"].statetable["rows"]}
+    assert rows == {("H", "H"): "H", ("L", "L"): "L", ("H", "L"): "N", ("L", "H"): "N"}
+
+
+def test_core_cells_add_the_c_element():
+    assert [cell.name for cell in ch.core_cells()] == [cell.name for cell in ch.central_cells()] + ["emtal_th22_1"]
 
 
 # ------------------------------------------------------------------------------

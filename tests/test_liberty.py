@@ -12,7 +12,7 @@ import sys
 import pytest
 from liberty.parser import parse_liberty
 
-from emtal.liberty import LibertyError, liberty_text, write_liberty
+from emtal.liberty import LibertyError, liberty_text, select_cells, write_liberty
 
 TRANSITIONS = [0.01, 0.03, 0.07, 0.15, 0.3, 0.7, 1.5]
 LOADS       = [0.0005, 0.0015, 0.004, 0.01, 0.025, 0.065, 0.17]
@@ -403,3 +403,35 @@ def test_command_line_refuses_bad_input(content, message, repo_root, tmp_path):
     assert run.returncode != 0
     assert message in run.stderr
     assert not target.exists()
+
+
+# ------------------------------------------------------------------------------
+# A library of some cells, for the central configuration
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("names", [["emtal_nand2_1"], ["emtal_th23w2_1", "emtal_nand2_1"]])
+def test_selected_cells_keep_their_order(names):
+    data = select_cells(LIBRARIES["both"], names)
+    assert [cell["name"] for cell in data["cells"]] == [name for name in ("emtal_nand2_1", "emtal_th23w2_1")
+                                                        if name in names]
+    assert data["corner"] == LIBRARIES["both"]["corner"]
+
+
+def test_selecting_a_missing_cell_fails():
+    with pytest.raises(LibertyError, match="no cell emtal_absent_1"):
+        select_cells(LIBRARIES["both"], ["emtal_nand2_1", "emtal_absent_1"])
+
+
+def test_selecting_from_no_cell_list_fails():
+    with pytest.raises(LibertyError, match="no cell list"):
+        select_cells({"corner": {}}, ["emtal_nand2_1"])
+
+
+def test_command_line_writes_selected_cells(repo_root, tmp_path):
+    source = tmp_path / "tt_025C_1v80.json"
+    source.write_text(json.dumps(LIBRARIES["both"]))
+    target = tmp_path / "central.lib"
+    run = run_module(repo_root, source, target, "--cells", "emtal_th23w2_1")
+    assert run.returncode == 0, run.stderr
+    assert target.read_text() == liberty_text(select_cells(LIBRARIES["both"], ["emtal_th23w2_1"]))
+    assert "emtal_nand2_1" not in target.read_text()

@@ -38,6 +38,9 @@ PORTS = {
     "emtal_fill_1":    "VGND VNB VPB VPWR",
 }
 
+# cells of the committed models that the case file leaves out
+COMMITTED_PORTS = {**PORTS, "emtal_th22_1": "A B VGND VNB VPB VPWR Z"}
+
 # table bases of the case file, rise and fall; th23w2_1 A rise is the slowest of three when groups
 BASES = {
     ("emtal_nand2_1",   "A"):  (0.0201, 0.0152),
@@ -101,7 +104,7 @@ def simulate(folder, sources, specify=False):
 
 def bench(folder, cell, inputs, output, steps, power=POWER):
     connections = [f".{pin}({pin})" for pin in inputs]
-    connections += [f".{pin}(1'b{level})" for pin, level in power.items() if pin in PORTS[cell].split()]
+    connections += [f".{pin}(1'b{level})" for pin, level in power.items() if pin in COMMITTED_PORTS[cell].split()]
     connections += [f".{output}({output})"]
     lines = ["`timescale 1ns / 1ps",
              "module tb;"]
@@ -120,7 +123,7 @@ def bench(folder, cell, inputs, output, steps, power=POWER):
 
 
 def run_steps(folder, models, cell, steps):
-    inputs, output = PORTS[cell].split()[:-1], PORTS[cell].split()[-1]
+    inputs, output = COMMITTED_PORTS[cell].split()[:-1], COMMITTED_PORTS[cell].split()[-1]
     inputs = [pin for pin in inputs if pin not in POWER]
     values = [value for value, in simulate(folder, [models, bench(folder, cell, inputs, output, steps)])]
     assert len(values) == len(steps) + 1
@@ -312,6 +315,27 @@ def test_unknown_input_that_cannot_change_z(tmp_path, gate_models):
     patterns = ["000", "0x0", "00x", "011", "01x", "x1x", "x00"]
     values = run_steps(tmp_path, gate_models, "emtal_th23w2_1", gate_steps(patterns))
     assert values[1:] == ["0", "0", "0", "1", "1", "1", "x"]
+
+
+# The C-element as the committed models give it, from the characterised Liberty
+def c_element(a, b, z):
+    return a if a == b else z
+
+
+def test_committed_c_element_from_both_states(tmp_path, repo_root):
+    patterns, expected = [], []
+    for state, setting in ((0, "00"), (1, "11")):
+        for bits in product("01", repeat=2):
+            patterns += [setting, "".join(bits)]
+            expected += [str(state), str(c_element(*(int(bit) for bit in bits), state))]
+    values = run_steps(tmp_path, repo_root / "verilog/emtal.v", "emtal_th22_1", gate_steps(patterns))
+    assert values[1:] == expected
+
+
+@pytest.mark.parametrize("held", ["10", "01"])
+def test_committed_c_element_starts_unknown(tmp_path, repo_root, held):
+    values = run_steps(tmp_path, repo_root / "verilog/emtal.v", "emtal_th22_1", gate_steps([held, "11", held]))
+    assert values == ["x", "x", "1", "1"]
 
 
 def test_state_function_form_gives_same_model(tmp_path):

@@ -24,7 +24,7 @@ module emtal_nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1563349788, 0.1302982074);
+    (A => Y) = (0.1563349788, 0.1302981401);
     (B => Y) = (0.1643602894, 0.1290453353);
   endspecify
 endmodule
@@ -48,8 +48,8 @@ module emtal_aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 | (A1 & A2));
 
   specify
-    (A1 => Y) = (0.2982687596, 0.152229371);
-    (A2 => Y) = (0.2796273047, 0.1546360514);
+    (A1 => Y) = (0.2982687596, 0.1522294207);
+    (A2 => Y) = (0.2796273047, 0.1546360125);
     (B1 => Y) = (0.2862257475, 0.1595137478);
   endspecify
 endmodule
@@ -73,9 +73,9 @@ module emtal_oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 & (A1 | A2));
 
   specify
-    (A1 => Y) = (0.2741860189, 0.1482615169);
-    (A2 => Y) = (0.2600514393, 0.1388875214);
-    (B1 => Y) = (0.1782501725, 0.1504290222);
+    (A1 => Y) = (0.2741860189, 0.1482614911);
+    (A2 => Y) = (0.2600514393, 0.1388874967);
+    (B1 => Y) = (0.1782501725, 0.1504290223);
   endspecify
 endmodule
 `endcelldefine
@@ -123,9 +123,9 @@ module emtal_th23w2_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
   emtal_th23w2_1_udp_IQ state_Z (Z, A, B, C);
 
   specify
-    (A => Z) = (0.2315040613, 0.3457165984);
-    (B => Z) = (0.3199585623, 0.4229800177);
-    (C => Z) = (0.3128596935, 0.4180790396);
+    (A => Z) = (0.2315041454, 0.345716601);
+    (B => Z) = (0.3199585596, 0.4229800161);
+    (C => Z) = (0.3128599459, 0.4180797866);
   endspecify
 endmodule
 `endcelldefine
@@ -149,10 +149,52 @@ module emtal_th23w2s_1 (A, B, C, S, VGND, VNB, VPB, VPWR, Z);
   assign Z = ~S & (A | (B & C));
 
   specify
-    (A => Z) = (0.3100576689, 0.2777072351);
-    (B => Z) = (0.3150577792, 0.2279567471);
-    (C => Z) = (0.3138038662, 0.2469432574);
+    (A => Z) = (0.3100576564, 0.2777072351);
+    (B => Z) = (0.315057779, 0.2279567471);
+    (C => Z) = (0.3138038658, 0.2469432574);
     (S => Z) = (0.2525953391, 0.09903325913);
+  endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_th22_1
+// ------------------------------------------------------------------------------
+
+primitive emtal_th22_1_udp_IQ (IQ, A, B);
+  output IQ;
+  reg    IQ;
+  input  A, B;
+
+  table
+  // A  B : IQ : IQ+
+     1  1 : ?  : 1 ;
+     0  0 : ?  : 0 ;
+     1  0 : ?  : - ;
+     0  1 : ?  : - ;
+  // unknown values that cannot change the node
+     0  x : 0  : 0 ;
+     1  x : 1  : 1 ;
+     x  0 : 0  : 0 ;
+     x  1 : 1  : 1 ;
+  endtable
+endprimitive
+
+`celldefine
+module emtal_th22_1 (A, B, VGND, VNB, VPB, VPWR, Z);
+  input  A;
+  input  B;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output Z;
+
+  emtal_th22_1_udp_IQ state_Z (Z, A, B);
+
+  specify
+    (A => Z) = (0.2430955242, 0.2931518186);
+    (B => Z) = (0.2548386616, 0.2943675411);
   endspecify
 endmodule
 `endcelldefine

@@ -4,19 +4,20 @@ EMTAL is a standard-cell library for SKY130 (sky130A, devices from sky130_fd_pr)
 
 ## 1 Cells
 
-The cells drawn so far are listed below with the kit's cell of the same function. Widths and areas are those that `signoff run signoff/central.toml` measured on the drawn layouts.
+The cells drawn so far are listed below with the kit's cell of the same function. Widths and areas are those that `signoff run signoff/emtal.toml` measured on the drawn layouts.
 
 | Cell | Function | Sites | Width (um) | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
 | emtal_nand2_1 | Y = !(A & B) | 3 | 1.38 | 3.2844 | nand2_1 | 3.7536 |
 | emtal_aoi21_1 | Y = !((A1 & A2) \| B1) | 5 | 2.30 | 5.474 | a21oi_1 | 5.0048 |
 | emtal_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 1.84 | 4.3792 | o21ai_1 | 5.0048 |
+| emtal_th22_1 | NCL C-element: Z sets on A & B, resets when A and B are low, else holds | 8 | 3.68 | 8.7584 | maj3_1 with Z fed back | 10.0096 |
 | emtal_th23w2_1 | NCL TH23w2: Z sets on A \| (B & C), resets when A, B and C are low, else holds | 11 | 5.06 | 12.043 | or2_1 and maj3_1 | 16.2656 |
 | emtal_th23w2s_1 | Z = !S & (A \| (B & C)) | 7 | 3.22 | 7.6636 | a21oi_1 and nor2_1 | 8.7584 |
 | emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
-aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th23w2_1 labels its internal node X for the benches.
+aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 8 sites, the upper end of its target (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
 
 ## 2 Build and Test
 
@@ -36,9 +37,9 @@ The characterisation simulates the netlists that `signoff extract` writes, with 
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
 
-Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. `verilog/emtal.v` holds a model of every cell, with th23w2_1 as a user-defined primitive that holds its state and starts unknown.
+The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
 
-The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th23w2_1 in every partial input pattern for 100 us and reports the droop of Z and of its internal node X. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `python -m emtal.benches` writes both decks, and `make complex-gates` runs the same skew measurement on the kit's nand2_1, a21oi_1 and o21ai_1 into `doc/complex_gates.rst`.
+The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th22_1 and th23w2_1 in every partial input pattern, reached by every order of monotonic input changes, for 100 us each, and reports the droop of Z and of the internal node X of each gate. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on the kit's nand2_1, a21oi_1 and o21ai_1 into `doc/complex_gates.rst`.
 
 ## 3 Central Block
 
@@ -46,7 +47,14 @@ The benches in `benches/` run on the extracted netlists under `signoff run`. `ho
 
 ## 4 Sign-off
 
-The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. `make signoff` runs it on each configuration under `signoff/` in turn and stops at the first that fails. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
+The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. Two configurations are run, in the following order, by `make signoff` and `make test`, which stop at the first that fails.
+
+| Configuration | Cells | Routed block |
+|---|---|---|
+| `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | central |
+| `signoff/emtal.toml` | the cells above and th22_1 | mult4, not built yet |
+
+The planted faults of the central cells are tried in `central.toml` and those of the later core cells in `emtal.toml`. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
 ## 5 Repository
 
