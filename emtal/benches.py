@@ -3,12 +3,15 @@
 # ==============================================================================
 
 import argparse
+import ast
 import itertools
+import operator
 import os
 import re
 import shutil
 import subprocess
 import sys
+from datetime import date
 from pathlib import Path
 
 from .characterise import CharacteriseError, area, central_cells, corners, kit_spiceinit, models, subckt_ports
@@ -185,6 +188,10 @@ def hold_deck():
 # Skew
 # ------------------------------------------------------------------------------
 
+SKEW_EDGE = 1e-9            # s, start of every input edge
+SKEW_STOP = 3e-9            # s, end of the run
+
+
 def skew_cases(cells, names=SKEW_CELLS):
     """Every pin of every cell under every side state that lets it switch the
     output, as (cell, pin, side, output rises on the input rise)."""
@@ -200,8 +207,9 @@ def skew_cases(cells, names=SKEW_CELLS):
 
 
 def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLEW, load=SKEW_LOAD, title=None):
-    """Rise and fall delay of every case, one cell instance each, and the
-    ratio of each cell: the largest of rise over fall and fall over rise."""
+    """Rise and fall delay of every case, one cell instance for each case and
+    output edge, and the ratio of each cell: the largest of rise over fall and
+    fall over rise."""
     ramp = slew / 0.6
     lines = [
         title or "EMTAL skew bench",
@@ -211,6 +219,8 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         "",
         f"* Each pin under each side state that lets it switch the output, driven",
         f"* by a straight ramp of {slew * 1e12:g} ps from 20 to 80 % into {load * 1e15:g} fF.",
+        "* Every instance sees exactly one input edge, so each measured edge starts",
+        "* from the operating point that .tran solves.",
         "",
     ]
     if models:
@@ -225,32 +235,36 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         "VPWR vpwr 0 {vdd}",
         "VHIGH high 0 {vdd}",
         f".param ramp = {ramp:.6g}",
-        f"VPULSE pulse 0 pwl(0 0 1n 0 {{1n + ramp}} {{vdd}} 3n {{vdd}} {{3n + ramp}} 0)",
+        f"VUP up 0 pwl(0 0 {SKEW_EDGE * 1e9:g}n 0 {{{SKEW_EDGE * 1e9:g}n + ramp}} {{vdd}})",
+        f"VDOWN down 0 pwl(0 {{vdd}} {SKEW_EDGE * 1e9:g}n {{vdd}} {{{SKEW_EDGE * 1e9:g}n + ramp}} 0)",
     ]
     cases = skew_cases(cells, names)
     for index, (cell, pin, side, positive) in enumerate(cases):
-        nodes = []
-        for port in cell.ports:
-            if port == pin:
-                nodes.append("pulse")
-            elif port in side:
-                nodes.append("high" if side[port] else "vgnd")
-            elif port == cell.output:
-                nodes.append(f"y{index}")
-            elif port in ("VGND", "VNB"):
-                nodes.append("vgnd")
-            elif port in ("VPWR", "VPB"):
-                nodes.append("vpwr")
-            else:
-                raise BenchError(f"{cell.name}: port {port} has no connection in the skew bench")
-        lines.append(f"X{index} {' '.join(nodes)} {cell.name}")
-        lines.append(f"C{index} y{index} 0 {load:.6g}")
+        for edge in ("rise", "fall"):
+            rises = (edge == "rise") == positive
+            mark = edge[0]
+            nodes = []
+            for port in cell.ports:
+                if port == pin:
+                    nodes.append("up" if rises else "down")
+                elif port in side:
+                    nodes.append("high" if side[port] else "vgnd")
+                elif port == cell.output:
+                    nodes.append(f"y{mark}{index}")
+                elif port in ("VGND", "VNB"):
+                    nodes.append("vgnd")
+                elif port in ("VPWR", "VPB"):
+                    nodes.append("vpwr")
+                else:
+                    raise BenchError(f"{cell.name}: port {port} has no connection in the skew bench")
+            lines.append(f"X{mark}{index} {' '.join(nodes)} {cell.name}")
+            lines.append(f"C{mark}{index} y{mark}{index} 0 {load:.6g}")
     lines += [
         "",
         "* ------------------------------------------------------------------------------",
         "* Delays at 50 %, and the ratio of each cell",
         "* ------------------------------------------------------------------------------",
-        ".tran 1p 5n 0 1p",
+        f".tran 1p {SKEW_STOP * 1e9:g}n 0 1p",
         ".csparam supply = {vdd}",
         "",
         ".control",
@@ -262,13 +276,15 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         lines.append(f"let {short(name)}_ratio = 0")
     for index, (cell, pin, side, positive) in enumerate(cases):
         label = ",".join(f"{k}={v}" for k, v in side.items())
-        rise, fall = ("rise", "fall") if positive else ("fall", "rise")
+        rise, fall = ("up", "rise"), ("down", "fall")
+        if not positive:
+            rise, fall = ("down", "fall"), ("up", "rise")
         lines += [
             f"* {cell.name} pin {pin} with {label}",
             f"let r{index} = -1",
             f"let f{index} = -1",
-            f"meas tran r{index} trig v(pulse) val=$&half {rise}=1 targ v(y{index}) val=$&half rise=1",
-            f"meas tran f{index} trig v(pulse) val=$&half {fall}=1 targ v(y{index}) val=$&half fall=1",
+            f"meas tran r{index} trig v({rise[0]}) val=$&half {rise[1]}=1 targ v(yr{index}) val=$&half rise=1",
+            f"meas tran f{index} trig v({fall[0]}) val=$&half {fall[1]}=1 targ v(yf{index}) val=$&half fall=1",
             f"if r{index} le 0 or f{index} le 0",
             f'  echo "error: {cell.name} pin {pin} with {label} has no delay"',
             "  quit 1",
@@ -285,7 +301,190 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
     for name in names:
         lines.append(f'echo "{short(name)}_ratio = $&{short(name)}_ratio"')
     lines += [".endc", "", ".end"]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    problems = unsettled(text)
+    if problems:
+        raise BenchError("skew deck measures an edge that does not start settled: " + "; ".join(problems))
+    return text
+
+
+# ------------------------------------------------------------------------------
+# Settled start of every measured edge
+# ------------------------------------------------------------------------------
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.Pow: operator.pow, ast.USub: operator.neg, ast.UAdd: operator.pos}
+MEASURE = re.compile(r"\.?meas\s+tran\s+(\S+)\s+trig\s+v\((\w+)\)\s+val=(\S+)\s+(rise|fall|cross)=(\d+)\s+"
+                     r"targ\s+v\((\w+)\)\s+val=\S+\s+(rise|fall|cross)=(\d+)", re.I)
+
+
+def deck_value(text, params):
+    """A number or brace expression of a deck, with SPICE suffixes and .param names."""
+    source = text.strip()
+    if source[:1] in "{'" and source[-1:] in "}'":
+        source = source[1:-1]
+    source = NUMBER.sub(lambda m: repr(float(m.group(1)) * SUFFIXES.get((m.group(2) or "").lower(), 1)), source)
+
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id.lower() not in params:
+                raise BenchError(f"'{text}' names {node.id}, which no .param sets")
+            return params[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise BenchError(f"cannot read the value '{text}'")
+
+    try:
+        return walk(ast.parse(source, mode="eval"))
+    except (SyntaxError, ZeroDivisionError):
+        raise BenchError(f"cannot read the value '{text}'") from None
+
+
+def statements(text):
+    """The lines of a deck after its title, with continuations joined and
+    whole-line comments left out."""
+    joined = []
+    for line in text.splitlines()[1:]:
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    return joined
+
+
+def waveform(name, value, params):
+    """The (time, level) points of a DC or pwl voltage source."""
+    match = re.fullmatch(r"pwl\s*\((.*)\)", value, re.I | re.S)
+    if not match:
+        level = re.sub(r"^dc\s+", "", value, flags=re.I)
+        if re.search(r"\b(pulse|sin|exp|sffm|am|trrandom|trnoise|ac)\b", level, re.I) or len(
+                re.findall(r"\{[^}]*\}|[^\s{}]+", level)) != 1:
+            raise BenchError(f"source {name}: only DC and pwl sources can be read ('{value}')")
+        return [(0.0, deck_value(level, params))]
+    tokens = re.findall(r"\{[^}]*\}|'[^']*'|[^\s,{}']+", match.group(1))
+    if not tokens or len(tokens) % 2:
+        raise BenchError(f"source {name}: pwl needs pairs of time and value")
+    points = [(deck_value(tokens[i], params), deck_value(tokens[i + 1], params)) for i in range(0, len(tokens), 2)]
+    if any(later[0] < earlier[0] for earlier, later in zip(points, points[1:])):
+        raise BenchError(f"source {name}: pwl times go backwards")
+    return points
+
+
+def transitions(points):
+    """The edges of a waveform as (start, end, rise or fall, first level,
+    last level); segments in the same sense that follow each other make one
+    edge, and any movement at all is an edge."""
+    edges = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 == v0:
+            continue
+        sense = "rise" if v1 > v0 else "fall"
+        if edges and edges[-1][2] == sense and edges[-1][1] == t0:
+            edges[-1] = (edges[-1][0], t1, sense, edges[-1][3], v1)
+        else:
+            edges.append((t0, t1, sense, v0, v1))
+    return edges
+
+
+def crosses(edge, sense, level):
+    if sense in ("rise", "cross") and edge[3] < level <= edge[4]:
+        return True
+    return sense in ("fall", "cross") and edge[3] > level >= edge[4]
+
+
+def unsettled(text, vdd=1.8):
+    """Every measured edge of a skew deck that does not start from a settled
+    state, as a list of reasons. A measured edge is settled when its trigger
+    source does not move before it, no other source of the measured instance
+    moves before it ends, the output edge is the instance's first, and .tran
+    starts from the operating point. A deck that cannot be read is an error."""
+    params = {"vdd": float(vdd)}
+    sources, instances, measures, analyses, variables = {}, [], [], [], {}
+    for line in statements(text):
+        lower = line.lower()
+        if lower.startswith((".param", ".csparam")):
+            for key, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", line.partition(" ")[2]):
+                params[key.lower()] = deck_value(value, params)
+        elif lower.startswith("let "):
+            match = re.fullmatch(r"let\s+(\w+)\s*=\s*(.+)", line, re.I)
+            if match:
+                variables.setdefault(match.group(1).lower(), match.group(2))
+        elif lower.startswith(".tran"):
+            analyses.append(lower.split())
+        elif lower.startswith(("meas ", ".meas ")):
+            match = MEASURE.fullmatch(line)
+            if not match:
+                raise BenchError(f"cannot read the measure '{line}' as one trigger and one target edge")
+            measures.append(match.groups())
+        elif lower[0] == "v":
+            parts = line.split(None, 3)
+            if len(parts) < 4 or parts[2].lower() not in ("0", "gnd"):
+                raise BenchError(f"cannot read the source '{line}' (a node and ground, then its value)")
+            sources[parts[1].lower()] = (parts[0], parts[3])
+        elif lower[0] == "x":
+            parts = [part for part in line.split() if "=" not in part]
+            if len(parts) < 3:
+                raise BenchError(f"cannot read the instance '{line}'")
+            instances.append((parts[0], [node.lower() for node in parts[1:-1]]))
+    if not analyses:
+        raise BenchError("the deck has no .tran")
+    if not measures:
+        raise BenchError("the deck measures no edge")
+    edges = {node: transitions(waveform(name, value, params)) for node, (name, value) in sources.items()}
+
+    problems = []
+    if any("uic" in analysis for analysis in analyses):
+        problems.append(".tran uses uic, so no run starts from the operating point")
+    for name, trigger, level, sense, count, target, target_sense, target_count in measures:
+        trigger, target, sense = trigger.lower(), target.lower(), sense.lower()
+        if trigger not in edges:
+            raise BenchError(f"measure {name}: no voltage source drives {trigger}")
+        if level.startswith("$&"):
+            if level[2:].lower() not in variables:
+                raise BenchError(f"measure {name}: no let sets {level[2:]}")
+            level = variables[level[2:].lower()]
+        level = deck_value(level, params)
+        wanted = [edge for edge in edges[trigger] if crosses(edge, sense, level)]
+        if len(wanted) < int(count):
+            problems.append(f"{name}: {trigger} makes no {sense} number {count} through {level:g} V")
+            continue
+        measured = wanted[int(count) - 1]
+        earlier = edges[trigger].index(measured)
+        if earlier:
+            problems.append(f"{name}: {trigger} makes {earlier} edge(s) before the measured {measured[2]}")
+        if int(target_count) != 1:
+            problems.append(f"{name}: the output edge measured is {target_sense} number {target_count}, not the first")
+        owners = [(instance, nodes) for instance, nodes in instances if target in nodes]
+        if not owners:
+            raise BenchError(f"measure {name}: no instance drives {target}")
+        for instance, nodes in owners:
+            if trigger not in nodes:
+                problems.append(f"{name}: {trigger} is not an input of {instance}")
+            for node in sorted(set(nodes) - {trigger, target}):
+                if any(edge[0] <= measured[1] for edge in edges.get(node, [])):
+                    problems.append(f"{name}: {node} of {instance} moves before the measured edge ends")
+    return problems
+
+
+def check_settled(path):
+    """Stops with a BenchError unless every measured edge of the deck starts settled."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    problems = unsettled(path.read_text())
+    if problems:
+        raise BenchError(f"{path}: " + "; ".join(problems))
 
 
 def short(name):
@@ -453,7 +652,7 @@ def study_section(corner, cases, kit, cells, ours_lib, kit_lib, area, kit_area):
     return corner, rows, summary
 
 
-def study_text(sections):
+def study_text(sections, day=None):
     lines = [
         "..",
         "   ==============================================================================",
@@ -467,9 +666,10 @@ def study_text(sections):
         "at 50 ps input transition (20 to 80 %) and 5 fF load, over every pin and every side state that lets the "
         "pin switch the output. The same measurement is made here on sky130_fd_sc_hd nand2_1, a21oi_1 and "
         "o21ai_1. Both sets of netlists come from ``signoff extract``, and each corner runs as one ngspice deck "
-        "with the kit's combined models. The tables were written by ``make complex-gates``, which runs "
-        "``python -m emtal.benches study``; input capacitance is read from each library's Liberty at the same "
-        "corner, and area from the LEF sizes.",
+        "with the kit's combined models. Every measured edge starts from the operating point, because each "
+        "instance sees exactly one input edge. The tables were written by ``make complex-gates``, which runs "
+        "``python -m emtal.benches study``, in the run of " + (day or date.today().isoformat()) + ". Input "
+        "capacitance is read from each library's Liberty at the same corner, and area from the LEF sizes.",
         "",
     ]
     for number, (corner, rows, summary) in enumerate(sections, 1):

@@ -154,6 +154,198 @@ def test_no_case_of_a_cell():
 
 
 # ------------------------------------------------------------------------------
+# Settled start of every measured edge
+# ------------------------------------------------------------------------------
+
+def small_deck(trigger, side="VHIGH b 0 {vdd}", tran=".tran 1p 3n 0 1p", target="rise=1",
+               measure="trig v(a) val=0.9 fall=1"):
+    """One nand2_1 whose rise is measured from a fall of A, with B driven by
+    the given side source."""
+    return "\n".join([
+        "settled check case",
+        ".param ramp = 80p",
+        "VGND vgnd 0 0",
+        "VPWR vpwr 0 {vdd}",
+        f"VA a 0 {trigger}",
+        side,
+        "X0 a b vgnd vgnd vpwr vpwr y emtal_nand2_1",
+        "C0 y 0 5f",
+        tran,
+        ".control",
+        "run",
+        f"meas tran r0 {measure} targ v(y) val=0.9 {target}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+FALL = "pwl(0 {vdd} 1n {vdd} {1n + ramp} 0)"
+
+
+def test_old_deck_is_unsettled(repo_root):
+    problems = benches.unsettled((repo_root / "tests/cases/skew_old_stimulus.sp").read_text())
+    # every rise follows an earlier edge of the shared pulse, every fall starts settled
+    assert sorted(problem.split(":")[0] for problem in problems) == sorted(f"r{index}" for index in range(12))
+    with pytest.raises(BenchError, match="makes 1 edge"):
+        benches.check_settled(repo_root / "tests/cases/skew_old_stimulus.sp")
+
+
+def test_committed_deck_is_settled(repo_root):
+    assert benches.unsettled((repo_root / "benches/skew.sp").read_text()) == []
+    benches.check_settled(repo_root / "benches/skew.sp")
+
+
+def test_one_edge_is_settled():
+    assert benches.unsettled(small_deck(FALL)) == []
+
+
+@pytest.mark.parametrize("trigger, problems", [
+    ("pwl(0 0 1n 0 {1n + ramp} {vdd} 3n {vdd} {3n + ramp} 0)", 1),
+    ("pwl(0 {vdd} 0.5n {vdd} 0.51n 1.79 0.52n {vdd} 1n {vdd} {1n + ramp} 0)", 1),
+    ("pwl(0 {vdd} 1n {vdd} {1n + ramp} 0 2n 0 {2n + ramp} {vdd})", 0),
+])
+def test_earlier_edge_of_the_trigger(trigger, problems):
+    assert len(benches.unsettled(small_deck(trigger))) == problems
+
+
+# The A fall ends at 1.08 ns: a side edge 1 ps before its end is unsettled,
+# one 1 ps after is not.
+@pytest.mark.parametrize("start, problems", [("1.079n", 1), ("1.081n", 0)])
+def test_side_edge_either_side_of_the_measured_edge(start, problems):
+    side = f"VB b 0 pwl(0 {{vdd}} {start} {{vdd}} {{{start} + ramp}} 0)"
+    assert len(benches.unsettled(small_deck(FALL, side=side))) == problems
+
+
+def test_uic_is_unsettled():
+    assert any("uic" in problem for problem in benches.unsettled(small_deck(FALL, tran=".tran 1p 3n uic")))
+
+
+def test_second_output_edge_is_unsettled():
+    assert any("not the first" in problem for problem in benches.unsettled(small_deck(FALL, target="rise=2")))
+
+
+def test_missing_edge_is_unsettled():
+    assert any("no rise" in problem for problem in benches.unsettled(
+        small_deck(FALL, measure="trig v(a) val=0.9 rise=1")))
+
+
+def test_missing_deck(tmp_path):
+    with pytest.raises(BenchError, match="is missing"):
+        benches.check_settled(tmp_path / "skew.sp")
+
+
+@pytest.mark.parametrize("deck, words", [
+    (small_deck(FALL, measure="trig v(a) val=0.9 fall=1 td=1n"), "cannot read the measure"),
+    (small_deck("pulse(0 {vdd} 1n 80p 80p 1n 4n)"), "only DC and pwl"),
+    (small_deck("pwl(0 {vdd} 1n {vdd} {1n + slope} 0)"), "no .param sets"),
+    (small_deck("pwl(0 {vdd} 1n {vdd} 0)"), "pairs of time and value"),
+    (small_deck("pwl(0 {vdd} 1n {vdd} 0.5n 0)"), "go backwards"),
+    (small_deck(FALL, measure="trig v(c) val=0.9 fall=1"), "no voltage source drives c"),
+    (small_deck(FALL, tran=""), "no .tran"),
+    (small_deck(FALL, measure="trig v(a) val=$&half fall=1"), "no let sets half"),
+    ("\n".join(small_deck(FALL).splitlines()[:-4] + [".end"]), "measures no edge"),
+])
+def test_garbled_deck(deck, words):
+    with pytest.raises(BenchError, match=words):
+        benches.unsettled(deck)
+
+
+# ------------------------------------------------------------------------------
+# Second simulation: the settled rise of aoi21_1 beside a long hold
+# ------------------------------------------------------------------------------
+
+HOLD_LONG = 20e-6           # s, 200 us moves the rise by 0.016 % more
+HOLD_OLD = 2e-9             # s, the old deck's pulse
+GRID_STEP = 1e-12           # s
+
+
+def long_hold_deck(netlist, corner, long_hold):
+    """aoi21_1 pin A1 (A2 high, B1 low) from a rise of A1 held long_hold and
+    from one held 2 ns as in the old deck, both falling at the same time."""
+    fall = 1e-9 + long_hold
+    # ngspice keeps one largest step for the whole run. A flat pwl with a
+    # corner every 1 ps gives the measured edges the 1 ps steps of the skew
+    # deck while the hold runs in 10 ns steps.
+    corners_ps = " ".join(f"{(fall + index * GRID_STEP) * 1e9:.4f}n 0"
+                          for index in range(-2100, 1500))
+    return "\n".join([
+        "EMTAL aoi21_1 rise after a long and a short hold",
+        f".lib {benches.models()} {corner['process']}",
+        f".temp {corner['temp']}",
+        f".param vdd = {corner['vdd']}",
+        f".include {netlist}",
+        f".param ramp = {benches.SKEW_SLEW / 0.6:.6g}",
+        f".param fall = {fall:.6g}",
+        "VGND vgnd 0 0",
+        "VPWR vpwr 0 {vdd}",
+        "VHIGH high 0 {vdd}",
+        "VLONG long 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {fall} {vdd} {fall + ramp} 0)",
+        f"VOLD old 0 pwl(0 0 {{fall - {HOLD_OLD:g}}} 0 {{fall - {HOLD_OLD:g} + ramp}} {{vdd}} {{fall}} {{vdd}} "
+        "{fall + ramp} 0)",
+        f"VGRID grid 0 pwl(0 0 {corners_ps})",
+        "RGRID grid 0 1k",
+        "XLONG long high vgnd vgnd vgnd vpwr vpwr ylong emtal_aoi21_1",
+        "CLONG ylong 0 5f",
+        "XOLD old high vgnd vgnd vgnd vpwr vpwr yold emtal_aoi21_1",
+        "COLD yold 0 5f",
+        ".tran 10n {fall + 1n}",
+        ".control",
+        "set num_threads = 1",
+        "run",
+        f"let half = {corner['vdd'] / 2}",
+        "meas tran long_rise trig v(long) val=$&half fall=1 targ v(ylong) val=$&half rise=1",
+        "meas tran old_rise trig v(old) val=$&half fall=1 targ v(yold) val=$&half rise=1",
+        'echo "long_rise = $&long_rise"',
+        'echo "old_rise = $&old_rise"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def aoi21_rises(module_root, tmp_path_factory):
+    """The A1 rise of aoi21_1 at tt from the new deck, after a 20 us hold and
+    after the old deck's 2 ns, on the extracted netlist."""
+    netlist = module_root / "build/extracted/emtal_aoi21_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    name = "emtal_aoi21_1"
+    cell = {c.name: c for c in benches.central_cells()}[name]
+    cell.ports = subckt_ports(netlist, name)
+    corner = corners(module_root / "signoff/central.limits.toml")["tt_025C_1v80"]
+
+    cases = benches.run_skew({name: cell}, [name], [netlist], corner, tmp_path_factory.mktemp("skew"))
+    settled, _ = cases[(name, "A1", "A2=1,B1=0")]
+
+    folder = tmp_path_factory.mktemp("hold")
+    benches.kit_spiceinit(folder)
+    deck = folder / "hold.sp"
+    deck.write_text(long_hold_deck(netlist, corner, HOLD_LONG))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Compatibility modes selected: hs a" in result.stdout + result.stderr
+    figures = dict(re.findall(r"^(long_rise|old_rise) = (\S+)", result.stdout, re.M))
+    assert set(figures) == {"long_rise", "old_rise"}, result.stdout
+    return settled, float(figures["long_rise"]), float(figures["old_rise"])
+
+
+@pytest.fixture(scope="module")
+def module_root():
+    return Path(__file__).resolve().parent.parent
+
+
+def test_settled_rise_against_a_long_hold(aoi21_rises):
+    settled, long_hold, _ = aoi21_rises
+    assert settled == pytest.approx(long_hold, rel=1e-3)
+
+
+def test_old_stimulus_rise_is_fast(aoi21_rises):
+    settled, _, old = aoi21_rises
+    assert old < 0.99 * settled
+
+
+# ------------------------------------------------------------------------------
 # Second simulation: the kit's nand2_1 beside its own Liberty
 # ------------------------------------------------------------------------------
 
@@ -199,10 +391,10 @@ def test_kit_nand2_fall_against_its_liberty(kit_nand2):
     assert fall == pytest.approx(table, rel=0.10)
 
 
-# Measured 70.2 ps against the kit's 61.2 ps (14.7 %), with the kit's netlist
+# Measured 70.2 ps against the kit's 61.2 ps (14.6 %), with the kit's netlist
 # from signoff extract and the combined models; the fall edge agrees within
 # 5 %. A swapped edge (50.5 ps) or a factor of 2 would still show at 20 %.
-@pytest.mark.xfail(strict=True, reason="kit nand2_1 rise is 14.7 % slower in ngspice than in the kit's Liberty")
+@pytest.mark.xfail(strict=True, reason="kit nand2_1 rise is 14.6 % slower in ngspice than in the kit's Liberty")
 def test_kit_nand2_rise_against_its_liberty(kit_nand2):
     rise, _, table, _ = kit_nand2
     assert rise == pytest.approx(table, rel=0.10)
