@@ -29,7 +29,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - high
      - aoi21_1 with L = 0.15 um everywhere misses the skew bound of 2.0 on pin B1 with A1 high and A2 low.
      - The rule table sets L per device. aoi21_1 draws its B1 nMOS at L = 0.50 um, which makes its nMOS row 2.09 um long, so the cell takes 5 sites. oai21_1 also missed the bound with L = 0.15 um (2.035 at tt on pin A2), so its A1 and A2 nMOS are drawn at L = 0.18 um, within 4 sites. The skew bench then found aoi21_1 at 2.088 on pin A1 (A2 high, B1 low) at tt, so its A1 and A2 nMOS are drawn at L = 0.18 um too (row T9).
-     - Spec rows nand2_skew, aoi21_skew and oai21_skew of ``signoff run signoff/central.toml``, judged by ``benches/skew.sp`` over every pin and side state on the extracted netlists. The run of 2026-12-20 gave nand2_1 1.236 (tt) and 1.017 (ss), aoi21_1 1.967 and 1.823, and oai21_1 1.951 and 1.776. ``doc/complex_gates.rst`` gives the same measurement on the kit's cells.
+     - Spec rows nand2_skew, aoi21_skew and oai21_skew of ``signoff run signoff/central.toml``, judged by ``benches/skew.sp`` over every pin and side state on the extracted netlists. The run of 2026-12-20, with every measured edge from the operating point (row T11), gave nand2_1 1.236 (tt) and 1.017 (ss), aoi21_1 1.997 and 1.823, and oai21_1 1.951 and 1.776. ``doc/complex_gates.rst`` gives the same measurement on the kit's cells.
    * - 3
      - high
      - With one hold1 device removed from th23w2_1, X floats in the held pattern {B} while Z stays within 3 % of its rail for 100 us, so a droop limit on Z alone passes the faulty cell.
@@ -131,6 +131,11 @@ Drawing, characterising and routing the central cells found the cases below, whi
      - ngspice run without the kit's set-up file gave fall delays of the L = 0.18 um nMOS about 5 % slower than sign-off's runs, because the kit's ``spinit`` selects the HSPICE compatibility mode (ngbehavior=hsa). The arcs check failed on aoi21_1 at ss (217.3 ps in the table against 204.8 ps).
      - The characteriser and the study copy the kit's ``spinit`` into each run folder as ``.spiceinit`` and stop if ngspice does not report that mode.
      - arcs check at both corners; ``tests/test_characterise.py`` fails a run without the mode.
+   * - T11
+     - high
+     - The skew deck drove each case with one input pulse and measured the output rise 2 ns after the output fall. The node between the A1 and A2 pMOS and the B1 pMOS of aoi21_1, which the B1 pMOS pulls down toward the falling output, had not settled by then, so the rise was measured fast. On pin A1 (A2 high, B1 low) at tt the deck gave 188.7 ps rise and 96.6 ps fall (1.967), against 192.9 ps and 96.6 ps (1.997) from the operating point.
+     - ``skew_deck`` gives every case and output edge its own instance, whose input source starts at the settled level and makes exactly one edge, so every measured edge starts from the operating point that .tran solves. ``unsettled`` in ``emtal/benches.py`` lists every measured edge whose trigger source moved before it, whose side sources move before it ends, or whose run skips the operating point, and ``skew_deck`` stops on any. aoi21_1 stays within the bound of 2.0 (1.997 at tt and 1.823 at ss), so it was not resized.
+     - ``tests/test_benches.py``. test_old_deck_is_unsettled finds all twelve rise measures of the old deck (``tests/cases/skew_old_stimulus.sp``) unsettled, and test_committed_deck_is_settled passes the new one. On the extracted aoi21_1 at tt, test_settled_rise_against_a_long_hold finds the deck's A1 rise (192.90 ps) within 0.1 % of the rise after a 20 us hold (192.88 ps), and test_old_stimulus_rise_is_fast finds the old 2 ns hold 2.2 % faster (188.72 ps). A sweep of the hold on the same deck, run once on 2026-12-20 and not kept as a test, gave a rise 0.67 % fast after 200 ns and 0.26 % fast after 2 us, while 200 us matched the operating point. Spec rows nand2_skew, aoi21_skew and oai21_skew judge the new ``benches/skew.sp``.
 
 3 Cases of the Second Review
 ----------------------------
