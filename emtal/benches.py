@@ -10,6 +10,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from datetime import date
 from pathlib import Path
 
 from .characterise import (CharacteriseError, area, central_cells, corners, evaluate, kit_spiceinit, models,
@@ -229,6 +230,10 @@ def hold_deck(gates=HOLD_GATES, file="hold.sp"):
 # Skew
 # ------------------------------------------------------------------------------
 
+SKEW_EDGE = 1e-9            # s, start of every input edge
+SKEW_STOP = 3e-9            # s, end of the run
+
+
 def skew_cases(cells, names=SKEW_CELLS):
     """Every pin of every cell under every side state that lets it switch the
     output, as (cell, pin, side, output rises on the input rise)."""
@@ -244,8 +249,9 @@ def skew_cases(cells, names=SKEW_CELLS):
 
 
 def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLEW, load=SKEW_LOAD, title=None):
-    """Rise and fall delay of every case, one cell instance each, and the
-    ratio of each cell: the largest of rise over fall and fall over rise."""
+    """Rise and fall delay of every case, one cell instance for each case and
+    output edge, and the ratio of each cell: the largest of rise over fall and
+    fall over rise."""
     ramp = slew / 0.6
     lines = [
         title or "EMTAL skew bench",
@@ -255,6 +261,8 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         "",
         f"* Each pin under each side state that lets it switch the output, driven",
         f"* by a straight ramp of {slew * 1e12:g} ps from 20 to 80 % into {load * 1e15:g} fF.",
+        "* Every instance sees exactly one input edge, so each measured edge starts",
+        "* from the operating point that .tran solves.",
         "",
     ]
     if models:
@@ -269,32 +277,36 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         "VPWR vpwr 0 {vdd}",
         "VHIGH high 0 {vdd}",
         f".param ramp = {ramp:.6g}",
-        f"VPULSE pulse 0 pwl(0 0 1n 0 {{1n + ramp}} {{vdd}} 3n {{vdd}} {{3n + ramp}} 0)",
+        f"VUP up 0 pwl(0 0 {SKEW_EDGE * 1e9:g}n 0 {{{SKEW_EDGE * 1e9:g}n + ramp}} {{vdd}})",
+        f"VDOWN down 0 pwl(0 {{vdd}} {SKEW_EDGE * 1e9:g}n {{vdd}} {{{SKEW_EDGE * 1e9:g}n + ramp}} 0)",
     ]
     cases = skew_cases(cells, names)
     for index, (cell, pin, side, positive) in enumerate(cases):
-        nodes = []
-        for port in cell.ports:
-            if port == pin:
-                nodes.append("pulse")
-            elif port in side:
-                nodes.append("high" if side[port] else "vgnd")
-            elif port == cell.output:
-                nodes.append(f"y{index}")
-            elif port in ("VGND", "VNB"):
-                nodes.append("vgnd")
-            elif port in ("VPWR", "VPB"):
-                nodes.append("vpwr")
-            else:
-                raise BenchError(f"{cell.name}: port {port} has no connection in the skew bench")
-        lines.append(f"X{index} {' '.join(nodes)} {cell.name}")
-        lines.append(f"C{index} y{index} 0 {load:.6g}")
+        for edge in ("rise", "fall"):
+            rises = (edge == "rise") == positive
+            mark = edge[0]
+            nodes = []
+            for port in cell.ports:
+                if port == pin:
+                    nodes.append("up" if rises else "down")
+                elif port in side:
+                    nodes.append("high" if side[port] else "vgnd")
+                elif port == cell.output:
+                    nodes.append(f"y{mark}{index}")
+                elif port in ("VGND", "VNB"):
+                    nodes.append("vgnd")
+                elif port in ("VPWR", "VPB"):
+                    nodes.append("vpwr")
+                else:
+                    raise BenchError(f"{cell.name}: port {port} has no connection in the skew bench")
+            lines.append(f"X{mark}{index} {' '.join(nodes)} {cell.name}")
+            lines.append(f"C{mark}{index} y{mark}{index} 0 {load:.6g}")
     lines += [
         "",
         "* ------------------------------------------------------------------------------",
         "* Delays at 50 %, and the ratio of each cell",
         "* ------------------------------------------------------------------------------",
-        ".tran 1p 5n 0 1p",
+        f".tran 1p {SKEW_STOP * 1e9:g}n 0 1p",
         ".csparam supply = {vdd}",
         "",
         ".control",
@@ -306,13 +318,15 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
         lines.append(f"let {short(name)}_ratio = 0")
     for index, (cell, pin, side, positive) in enumerate(cases):
         label = ",".join(f"{k}={v}" for k, v in side.items())
-        rise, fall = ("rise", "fall") if positive else ("fall", "rise")
+        rise, fall = ("up", "rise"), ("down", "fall")
+        if not positive:
+            rise, fall = ("down", "fall"), ("up", "rise")
         lines += [
             f"* {cell.name} pin {pin} with {label}",
             f"let r{index} = -1",
             f"let f{index} = -1",
-            f"meas tran r{index} trig v(pulse) val=$&half {rise}=1 targ v(y{index}) val=$&half rise=1",
-            f"meas tran f{index} trig v(pulse) val=$&half {fall}=1 targ v(y{index}) val=$&half fall=1",
+            f"meas tran r{index} trig v({rise[0]}) val=$&half {rise[1]}=1 targ v(yr{index}) val=$&half rise=1",
+            f"meas tran f{index} trig v({fall[0]}) val=$&half {fall[1]}=1 targ v(yf{index}) val=$&half fall=1",
             f"if r{index} le 0 or f{index} le 0",
             f'  echo "error: {cell.name} pin {pin} with {label} has no delay"',
             "  quit 1",
@@ -497,7 +511,7 @@ def study_section(corner, cases, kit, cells, ours_lib, kit_lib, area, kit_area):
     return corner, rows, summary
 
 
-def study_text(sections):
+def study_text(sections, day=None):
     lines = [
         "..",
         "   ==============================================================================",
@@ -511,9 +525,10 @@ def study_text(sections):
         "at 50 ps input transition (20 to 80 %) and 5 fF load, over every pin and every side state that lets the "
         "pin switch the output. The same measurement is made here on sky130_fd_sc_hd nand2_1, a21oi_1 and "
         "o21ai_1. Both sets of netlists come from ``signoff extract``, and each corner runs as one ngspice deck "
-        "with the kit's combined models. The tables were written by ``make complex-gates``, which runs "
-        "``python -m emtal.benches study``; input capacitance is read from each library's Liberty at the same "
-        "corner, and area from the LEF sizes.",
+        "with the kit's combined models. Every measured edge starts from the operating point, because each "
+        "instance sees exactly one input edge. The tables were written by ``make complex-gates``, which runs "
+        "``python -m emtal.benches study``, in the run of " + (day or date.today().isoformat()) + ". Input "
+        "capacitance is read from each library's Liberty at the same corner, and area from the LEF sizes.",
         "",
     ]
     for number, (corner, rows, summary) in enumerate(sections, 1):

@@ -203,6 +203,116 @@ def test_no_case_of_a_cell():
 
 
 # ------------------------------------------------------------------------------
+# Every measured edge of the skew deck starts from its operating point
+# ------------------------------------------------------------------------------
+
+def test_skew_sources_make_one_edge_each(repo_root):
+    deck = (repo_root / "benches/skew.sp").read_text()
+    sources = dict(re.findall(r"^(VUP|VDOWN) \S+ 0 pwl\((.*)\)$", deck, re.M))
+    assert set(sources) == {"VUP", "VDOWN"}
+    for points in sources.values():
+        # three points: the settled level, the start of the edge and its end
+        assert len(re.findall(r"\{[^}]*\}|\S+", points)) == 6
+    assert not re.search(r"^\.tran .*\buic\b", deck, re.M)
+    assert not re.search(r"^V(?!UP |DOWN |GND |PWR |HIGH ).*pwl", deck, re.M)
+
+
+# ------------------------------------------------------------------------------
+# Second simulation: the settled rise of aoi21_1 beside a long hold
+# ------------------------------------------------------------------------------
+
+HOLD_LONG = 20e-6           # s, 200 us moves the rise by 0.016 % more
+HOLD_OLD = 2e-9             # s, the old deck's pulse
+GRID_STEP = 1e-12           # s
+
+
+def long_hold_deck(netlist, corner, long_hold):
+    """aoi21_1 pin A1 (A2 high, B1 low) from a rise of A1 held long_hold and
+    from one held 2 ns as in the old deck, both falling at the same time."""
+    fall = 1e-9 + long_hold
+    # ngspice keeps one largest step for the whole run. A flat pwl with a
+    # corner every 1 ps gives the measured edges the 1 ps steps of the skew
+    # deck while the hold runs in 10 ns steps.
+    corners_ps = " ".join(f"{(fall + index * GRID_STEP) * 1e9:.4f}n 0"
+                          for index in range(-2100, 1500))
+    return "\n".join([
+        "EMTAL aoi21_1 rise after a long and a short hold",
+        f".lib {benches.models()} {corner['process']}",
+        f".temp {corner['temp']}",
+        f".param vdd = {corner['vdd']}",
+        f".include {netlist}",
+        f".param ramp = {benches.SKEW_SLEW / 0.6:.6g}",
+        f".param fall = {fall:.6g}",
+        "VGND vgnd 0 0",
+        "VPWR vpwr 0 {vdd}",
+        "VHIGH high 0 {vdd}",
+        "VLONG long 0 pwl(0 0 1n 0 {1n + ramp} {vdd} {fall} {vdd} {fall + ramp} 0)",
+        f"VOLD old 0 pwl(0 0 {{fall - {HOLD_OLD:g}}} 0 {{fall - {HOLD_OLD:g} + ramp}} {{vdd}} {{fall}} {{vdd}} "
+        "{fall + ramp} 0)",
+        f"VGRID grid 0 pwl(0 0 {corners_ps})",
+        "RGRID grid 0 1k",
+        "XLONG long high vgnd vgnd vgnd vpwr vpwr ylong emtal_aoi21_1",
+        "CLONG ylong 0 5f",
+        "XOLD old high vgnd vgnd vgnd vpwr vpwr yold emtal_aoi21_1",
+        "COLD yold 0 5f",
+        ".tran 10n {fall + 1n}",
+        ".control",
+        "set num_threads = 1",
+        "run",
+        f"let half = {corner['vdd'] / 2}",
+        "meas tran long_rise trig v(long) val=$&half fall=1 targ v(ylong) val=$&half rise=1",
+        "meas tran old_rise trig v(old) val=$&half fall=1 targ v(yold) val=$&half rise=1",
+        'echo "long_rise = $&long_rise"',
+        'echo "old_rise = $&old_rise"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def aoi21_rises(module_root, tmp_path_factory):
+    """The A1 rise of aoi21_1 at tt from the new deck, after a 20 us hold and
+    after the old deck's 2 ns, on the extracted netlist."""
+    netlist = module_root / "build/extracted/emtal_aoi21_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    name = "emtal_aoi21_1"
+    cell = {c.name: c for c in benches.central_cells()}[name]
+    cell.ports = subckt_ports(netlist, name)
+    corner = corners(module_root / "signoff/central.limits.toml")["tt_025C_1v80"]
+
+    cases = benches.run_skew({name: cell}, [name], [netlist], corner, tmp_path_factory.mktemp("skew"))
+    settled, _ = cases[(name, "A1", "A2=1,B1=0")]
+
+    folder = tmp_path_factory.mktemp("hold")
+    benches.kit_spiceinit(folder)
+    deck = folder / "hold.sp"
+    deck.write_text(long_hold_deck(netlist, corner, HOLD_LONG))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Compatibility modes selected: hs a" in result.stdout + result.stderr
+    figures = dict(re.findall(r"^(long_rise|old_rise) = (\S+)", result.stdout, re.M))
+    assert set(figures) == {"long_rise", "old_rise"}, result.stdout
+    return settled, float(figures["long_rise"]), float(figures["old_rise"])
+
+
+@pytest.fixture(scope="module")
+def module_root():
+    return Path(__file__).resolve().parent.parent
+
+
+def test_settled_rise_against_a_long_hold(aoi21_rises):
+    settled, long_hold, _ = aoi21_rises
+    assert settled == pytest.approx(long_hold, rel=1e-3)
+
+
+def test_old_stimulus_rise_is_fast(aoi21_rises):
+    settled, _, old = aoi21_rises
+    assert old < 0.99 * settled
+
+
+# ------------------------------------------------------------------------------
 # Second simulation: the kit's nand2_1 beside its own Liberty
 # ------------------------------------------------------------------------------
 
@@ -248,10 +358,10 @@ def test_kit_nand2_fall_against_its_liberty(kit_nand2):
     assert fall == pytest.approx(table, rel=0.10)
 
 
-# Measured 70.2 ps against the kit's 61.2 ps (14.7 %), with the kit's netlist
+# Measured 70.2 ps against the kit's 61.2 ps (14.6 %), with the kit's netlist
 # from signoff extract and the combined models; the fall edge agrees within
 # 5 %. A swapped edge (50.5 ps) or a factor of 2 would still show at 20 %.
-@pytest.mark.xfail(strict=True, reason="kit nand2_1 rise is 14.7 % slower in ngspice than in the kit's Liberty")
+@pytest.mark.xfail(strict=True, reason="kit nand2_1 rise is 14.6 % slower in ngspice than in the kit's Liberty")
 def test_kit_nand2_rise_against_its_liberty(kit_nand2):
     rise, _, table, _ = kit_nand2
     assert rise == pytest.approx(table, rel=0.10)
