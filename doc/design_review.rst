@@ -124,7 +124,7 @@ Drawing, characterising and routing the central cells found the cases below, whi
    * - T9
      - high
      - With A1 and A2 nMOS at L = 0.15 um, aoi21_1 measured 2.088 on pin A1 (A2 high, B1 low) at tt in the skew bench, over the bound of 2.0. The plan's estimate had covered pin B1 only.
-     - aoi21_1 draws its A1 and A2 nMOS at L = 0.18 um, wide up to the gate pad and at 0.15 um through the pMOS, within 5 sites. L = 0.17 um gave 2.002 at tt.
+     - aoi21_1 draws its A1 and A2 nMOS at L = 0.18 um, wide up to the gate pad and at 0.15 um through the pMOS, within 5 sites. L = 0.17 um gave 2.002 at tt. These figures come from the skew deck before row T11.
      - spec row aoi21_skew; ``tests/test_aoi21.py`` checks which lengths fit 5 sites.
    * - T10
      - medium
