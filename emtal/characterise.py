@@ -118,18 +118,27 @@ def th23w2_cell():
         Arc("C", "rise", [{"A": 0, "B": 1}], "!A&B", null, "rise"),
         Arc("C", "fall", [{"A": 0, "B": 0}], "!A&!B", {"A": 0, "B": 1, "C": 1}, "fall"),
     ]
-    data = {"A": 1, "B": 1, "C": 1}
-    for combo in itertools.product((0, 1), repeat=3):
-        state = dict(zip("ABC", combo))
-        text = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
-        if state["A"] or state["B"] and state["C"]:
-            cell.leakage.append((f"{text}&Z", state, state))
-        elif not (state["B"] or state["C"]):
-            cell.leakage.append((f"{text}&!Z", state, state))
-        else:
-            cell.leakage.append((f"{text}&!Z", null, state))
-            cell.leakage.append((f"{text}&Z", data, state))
+    cell.leakage = held_leakage(cell.inputs, "A|(B&C)")
     return cell
+
+
+def held_leakage(inputs, rule):
+    """Leakage states of a threshold gate with hysteresis: a set pattern with
+    Z high, NULL with Z low, and every held pattern with each value of Z,
+    reached from NULL or from DATA."""
+    null, data = dict.fromkeys(inputs, 0), dict.fromkeys(inputs, 1)
+    states = []
+    for combo in itertools.product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, combo))
+        text = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+        if evaluate(rule, state):
+            states.append((f"{text}&Z", state, state))
+        elif state == null:
+            states.append((f"{text}&!Z", state, state))
+        else:
+            states.append((f"{text}&!Z", null, state))
+            states.append((f"{text}&Z", data, state))
+    return states
 
 
 def th22_cell():
@@ -148,16 +157,7 @@ def th22_cell():
         Arc("B", "rise", [{"A": 1}], "A", null, "rise"),
         Arc("B", "fall", [{"A": 0}], "!A", data, "fall"),
     ]
-    for combo in itertools.product((0, 1), repeat=2):
-        state = dict(zip("AB", combo))
-        text = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
-        if state == data:
-            cell.leakage.append((f"{text}&Z", state, state))
-        elif state == null:
-            cell.leakage.append((f"{text}&!Z", state, state))
-        else:
-            cell.leakage.append((f"{text}&!Z", null, state))
-            cell.leakage.append((f"{text}&Z", data, state))
+    cell.leakage = held_leakage(cell.inputs, "A&B")
     return cell
 
 
