@@ -131,6 +131,11 @@ Drawing, characterising and routing the central cells found the cases below, whi
      - ngspice run without the kit's set-up file gave fall delays of the L = 0.18 um nMOS about 5 % slower than sign-off's runs, because the kit's ``spinit`` selects the HSPICE compatibility mode (ngbehavior=hsa). The arcs check failed on aoi21_1 at ss (217.3 ps in the table against 204.8 ps).
      - The characteriser and the study copy the kit's ``spinit`` into each run folder as ``.spiceinit`` and stop if ngspice does not report that mode.
      - arcs check at both corners; ``tests/test_characterise.py`` fails a run without the mode.
+   * - T11
+     - low
+     - On the slot drawer's widening rules th22_1 does not fit 7 sites, whose rows must end by 3.085 um. X and Z each cross the gate-contact band at a contact column beside a centred gate pad, and each such crossing costs 0.13 um of li.3 widening. The band alone puts the end of the rows at 3.165 um or more in each of the 24 orders with equal gate sequences on both rows, and the best routing found ends them at 3.225 um. A satisfiability model of the column list and routing table (solved with z3, a design aid that is not in the repository) found no 7-site layout in any order.
+     - A contact column may shift its routing li1 by 0.08 um to either side (flags ``<`` and ``>``), which keeps li.3 to the contact column beyond the next gate, and ``w`` counts that shift. A met1 pad that would come within 0.07 um of a cell side takes its 0.06 um enclosure above and below the mcon, which the output column of th22_1 needs on track 4. th22_1 then ends its rows at 3.065 um in 7 sites, with met1 inside the cell on tracks 1, 3, 4 and 5. The other cells build to the same ``.mag`` as before.
+     - drc, lvs, lef and abutment of a ``signoff run`` on th22_1, nand2_1, th23w2_1 and the tap (th22_1 is not yet in ``signoff/central.toml``). ``tests/test_slots.py`` and ``tests/test_th22.py``.
 
 3 Cases of the Second Review
 ----------------------------

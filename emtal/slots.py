@@ -30,6 +30,12 @@ class Column:
     def contacted(self):
         return self.kind == "c" and (self.nnet is not None or self.pnet is not None)
 
+    @property
+    def side(self):
+        """-1 or 1 where the routing li1 of a contact column sits off its
+        contacts toward the left or right, else 0."""
+        return ("<" in self.wide and -1) or (">" in self.wide and 1) or 0
+
 
 class SlotCell(RowCell):
     """Contact and gate columns on one diffusion row each, wired on four li1
@@ -57,6 +63,8 @@ class SlotCell(RowCell):
         for index, col in enumerate(cols):
             if col.kind == "c" and col.pnet and col.pnet != "V" and col.plevel not in ("l", "h"):
                 raise TemplateError(f"{self.name}: column {index} has no pMOS contact level")
+            if col.side and (col.kind != "c" or col.nnet == "G" or col.pnet == "V"):
+                raise TemplateError(f"{self.name}: column {index} cannot shift its li1")
 
     def gap_after(self, index):
         t = self.t
@@ -67,7 +75,8 @@ class SlotCell(RowCell):
         extra = 0.0
         if "w" in col.wide:
             # li1 of a contact column keeps li.3 to the li1 centred on the gate
-            extra += t.li_space + (t.licon - t.length) / 2 - gap
+            toward = self.shift(index) if col.kind == "c" else -self.shift(index + 1)
+            extra += max(0.0, t.li_space + (t.licon - t.length) / 2 - gap + toward)
         if "v" in col.wide:
             # centred gate pads on both sides of a contact column keep poly.2
             pad = t.licon + 2 * t.poly_licon_encl
@@ -98,18 +107,42 @@ class SlotCell(RowCell):
         if self.diff_end > self.w - t.diff_edge + 1e-9:
             raise TemplateError(f"{self.name}: the diffusion rows end at {self.diff_end}, past {self.sites} sites")
 
-    def span(self, index):
-        """li1 extent of a routing cell at a column."""
+    def shift(self, index):
+        """Offset of the routing li1 of a contact column: the most that keeps
+        li.3 to the li1 of the contact column beyond the next gate."""
+        t, col = self.t, self.columns[index]
+        return r3(col.side * (2 * t.licon_gate_space_sc + t.length - t.li_space))
+
+    def holds_contact(self, index, level):
+        col = self.columns[index]
+        if col.kind != "c":
+            return False
+        if level == "nR":
+            return col.nnet not in (None, "G")
+        if level in ("pL", "pH"):
+            return col.pnet not in (None, "V") and col.plevel == level[1].lower()
+        return False
+
+    def span(self, index, level=None):
+        """li1 extent of a routing cell at a column. A shifted column moves its
+        routing li1 and widens the li1 over its contacts to meet it."""
         t, col = self.t, self.columns[index]
         if col.kind == "g":
             return r3(col.x - (t.licon - t.length) / 2), r3(col.x + (t.licon + t.length) / 2)
         if col.contacted:
-            return col.x, r3(col.x + t.licon)
-        middle = col.x + self.width_of(col) / 2
-        return r3(middle - t.licon / 2), r3(middle + t.licon / 2)
+            left, right = col.x, r3(col.x + t.licon)
+        else:
+            middle = col.x + self.width_of(col) / 2
+            left, right = r3(middle - t.licon / 2), r3(middle + t.licon / 2)
+        offset = self.shift(index)
+        if not offset:
+            return left, right
+        if self.holds_contact(index, level):
+            return r3(left + min(0.0, offset)), r3(right + max(0.0, offset))
+        return r3(left + offset), r3(right + offset)
 
-    def centre(self, index):
-        left, right = self.span(index)
+    def centre(self, index, level=None):
+        left, right = self.span(index, level)
         return r3((left + right) / 2)
 
     # --------------------------------------------------------------------------
@@ -254,6 +287,9 @@ class SlotCell(RowCell):
                 break
             else:
                 raise TemplateError(f"{self.name}: gate column {index} ({col.signal}) has no pad")
+        for at in pads:
+            if self.columns[at].side:
+                raise TemplateError(f"{self.name}: a gate pad sits on the shifted column {at}")
         for cut, x0, x1 in pads.values():
             x0 = min(x0, cut - t.poly_licon_encl)
             x1 = max(x1, cut + t.licon + t.poly_licon_encl)
@@ -270,8 +306,8 @@ class SlotCell(RowCell):
             for net, first, last in runs(self.routes[level]):
                 if level == "nR" and net == "G" or level == "pH" and net == "V":
                     continue
-                x0, _ = self.span(first)
-                _, x1 = self.span(last)
+                x0, _ = self.span(first, level)
+                _, x1 = self.span(last, level)
                 self.rect("locali", x0, y0, x1, y1)
         order = list(LI_LEVELS)
         for lower, upper in zip(order, order[1:]):
@@ -284,10 +320,11 @@ class SlotCell(RowCell):
 
     def draw_met(self):
         """A met1 strap on its track for each run, with one mcon on each li1
-        run below it; pads closer than met1.2 allows are joined at full height."""
+        run below it; pads closer than met1.2 allows are joined at full height.
+        A pad that would come within half of met1.2 of a cell side takes its
+        m1.5 enclosure above and below the mcon instead of beside it."""
         t = self.t
         strap = t.met1_width / 2
-        pad_x = t.mcon / 2 + t.met1_mcon_encl_end
         pad_y = t.mcon / 2 + t.met1_mcon_encl
         for name, track in MET_TRACKS.items():
             y = t.htrack(track)
@@ -297,16 +334,28 @@ class SlotCell(RowCell):
                 for _, start, end in runs(below[first:last + 1]):
                     if below[first + start] == net:
                         middle = first + (start + end) // 2
-                        vias.append(self.centre(middle))
+                        vias.append(self.centre(middle, MET_BELOW[name]))
                 if not vias:
                     raise TemplateError(f"{self.name}: the {name} run of {net} reaches no li1")
-                self.rect("metal1", vias[0] - pad_x, y - strap, vias[-1] + pad_x, y + strap)
+                half = {xc: self.via_half(xc) for xc in vias}
+                self.rect("metal1", vias[0] - half[vias[0]][0], y - strap, vias[-1] + half[vias[-1]][0], y + strap)
                 for xc, nxt in zip(vias, vias[1:] + [None]):
-                    self.rect("metal1", xc - pad_x, y - pad_y, xc + pad_x, y + pad_y)
+                    hx, hy = half[xc]
+                    self.rect("metal1", xc - hx, y - hy, xc + hx, y + hy)
                     self.layout.rect("viali", r3(xc - t.mcon / 2), r3(y - t.mcon / 2),
                                      r3(xc + t.mcon / 2), r3(y + t.mcon / 2))
-                    if nxt is not None and nxt - xc < 2 * pad_x + t.met1_space:
+                    if nxt is not None and nxt - xc < hx + half[nxt][0] + t.met1_space:
                         self.rect("metal1", xc, y - pad_y, nxt, y + pad_y)
+
+    def via_half(self, xc):
+        """Half width and half height of the met1 pad of an mcon at xc."""
+        t = self.t
+        wide = r3(t.mcon / 2 + t.met1_mcon_encl_end)
+        narrow = r3(t.mcon / 2 + t.met1_mcon_encl)
+        margin = t.met1_space / 2
+        if xc - wide < margin - 1e-9 or xc + wide > self.w - margin + 1e-9:
+            return narrow, wide
+        return wide, narrow
 
     # --------------------------------------------------------------------------
     # Pins and labels
@@ -319,8 +368,8 @@ class SlotCell(RowCell):
         t = self.t
         band = self.routes["M"]
         y0, y1 = self.band("M")
-        lefts = [self.span(i)[0] for i in range(len(band))]
-        rights = [self.span(i)[1] for i in range(len(band))]
+        lefts = [self.span(i, "M")[0] for i in range(len(band))]
+        rights = [self.span(i, "M")[1] for i in range(len(band))]
         for net_here, first, last in runs(band):
             if net_here != net:
                 continue
@@ -353,8 +402,8 @@ class SlotCell(RowCell):
             name = f"m{track}"
             clear = True
             for net, first, last in runs(self.routes[name]):
-                x0 = self.centre(first) - t.mcon / 2 - t.met1_mcon_encl_end - t.met1_space
-                x1 = self.centre(last) + t.mcon / 2 + t.met1_mcon_encl_end + t.met1_space
+                x0 = self.centre(first, MET_BELOW[name]) - t.mcon / 2 - t.met1_mcon_encl_end - t.met1_space
+                x1 = self.centre(last, MET_BELOW[name]) + t.mcon / 2 + t.met1_mcon_encl_end + t.met1_space
                 if x0 < x + t.mcon / 2 and x - t.mcon / 2 < x1:
                     clear = False
             if clear:
@@ -363,7 +412,7 @@ class SlotCell(RowCell):
 
     def label_on(self, level, index, text, port=0, use="signal", direction="input"):
         y0, y1 = self.band(level)
-        x0, x1 = self.span(index)
+        x0, x1 = self.span(index, level)
         if port:
             self.layout.label("locali", x0, y0, x1, y1, text, port, use, direction)
         else:

@@ -98,3 +98,48 @@ def test_pin_without_crossing():
     cell = inverter()
     with pytest.raises(TemplateError, match="pin Y"):
         cell.pin_on_track("Y", "output", tracks=())
+
+
+# ------------------------------------------------------------------------------
+# Shifted li1 of a contact column
+# ------------------------------------------------------------------------------
+
+def shifted(side, routes=ROUTES):
+    columns = COLUMNS.replace("g A  np", "g A  np w").replace("c Y  Y:l", f"c Y  Y:l {side}")
+    return inverter(3, columns, routes)
+
+
+def test_shifted_column_moves_its_routing_li1():
+    cell = shifted(">")
+    x = cell.columns[2].x
+    assert cell.span(2, "M") == (round(x + 0.08, 3), round(x + 0.25, 3))
+    # li1 over the contacts widens to meet it
+    assert cell.span(2, "nR") == (x, round(x + 0.25, 3))
+    assert cell.centre(2, "M") == round(x + 0.165, 3)
+
+
+@pytest.mark.parametrize("side, gap", [(">", 0.10), ("<", 0.26), ("", 0.18)])
+def test_widening_counts_the_shift(side, gap):
+    assert shifted(side).gap_after(1) == pytest.approx(gap)
+
+
+def test_supply_column_does_not_shift():
+    with pytest.raises(TemplateError, match="column 0 cannot shift"):
+        inverter(3, COLUMNS.replace("c G  V", "c G  V  <"))
+
+
+def test_pad_on_a_shifted_column():
+    routes = ROUTES.replace("M   .  A  Y", "M   .  .  A")
+    with pytest.raises(TemplateError, match="pad sits on the shifted column 2"):
+        shifted(">", routes)
+
+
+# ------------------------------------------------------------------------------
+# Via pads at the cell sides
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("past, half", [(0.0, (0.145, 0.115)), (0.005, (0.115, 0.145))])
+def test_via_pad_stands_upright_at_a_side(past, half):
+    cell = inverter()
+    assert cell.via_half(round(0.215 - past, 3)) == half
+    assert cell.via_half(round(cell.w - 0.215 + past, 3)) == half
