@@ -338,6 +338,11 @@ class SlotCell(RowCell):
                 if not vias:
                     raise TemplateError(f"{self.name}: the {name} run of {net} reaches no li1")
                 half = {xc: self.via_half(xc) for xc in vias}
+                for xc, (_, hy) in half.items():
+                    rail = t.rail_width / 2
+                    if min(y - hy - rail, t.height - rail - y - hy) < t.met1_space - 1e-9:
+                        raise TemplateError(f"{self.name}: the {name} pad of {net} at {xc} stands upright "
+                                            f"at the cell side and meets a rail")
                 self.rect("metal1", vias[0] - half[vias[0]][0], y - strap, vias[-1] + half[vias[-1]][0], y + strap)
                 for xc, nxt in zip(vias, vias[1:] + [None]):
                     hx, hy = half[xc]

@@ -143,3 +143,16 @@ def test_via_pad_stands_upright_at_a_side(past, half):
     cell = inverter()
     assert cell.via_half(round(0.215 - past, 3)) == half
     assert cell.via_half(round(cell.w - 0.215 + past, 3)) == half
+
+
+def test_upright_pad_beside_a_rail():
+    # an upright track 1 pad would come 0.125 um from the VGND rail
+    columns = "c .  Y:l <\ng A  np\nc G  V\ng A  np\nc Y  Y:l"
+    routes = """
+pL  Y  .  .  .  Y
+M   .  A  .  A  .
+nR  Y  .  G  .  Y
+m1  Y  Y  Y  Y  Y
+"""
+    with pytest.raises(TemplateError, match="m1 pad of Y at .* meets a rail"):
+        inverter(3, columns, routes)
