@@ -136,6 +136,11 @@ Drawing, characterising and routing the central cells found the cases below, whi
      - The skew deck drove each case with one input pulse and measured the output rise 2 ns after the output fall. The node between the A1 and A2 pMOS and the B1 pMOS of aoi21_1, which the B1 pMOS pulls down toward the falling output, had not settled by then, so the rise was measured fast. On pin A1 (A2 high, B1 low) at tt the deck gave 188.7 ps rise and 96.6 ps fall (1.967), against 192.9 ps and 96.6 ps (1.997) from the operating point.
      - ``skew_deck`` gives every case and output edge its own instance, driven by one of two sources that start at the settled level and make exactly one edge each, so every measured edge starts from the operating point that .tran solves. aoi21_1 stays within the bound of 2.0 (1.997 at tt and 1.823 at ss), so it was not resized.
      - ``tests/test_benches.py`` on the extracted aoi21_1 at tt. test_settled_rise_against_a_long_hold finds the deck's A1 rise (192.90 ps) within 0.1 % of the rise after a 20 us hold (192.88 ps), which the old stimulus misses, and test_old_stimulus_rise_is_fast finds the old 2 ns hold 2.2 % faster (188.72 ps). test_skew_sources_make_one_edge_each checks the committed deck's sources. A sweep of the hold, run once on 2026-12-20 and not kept as a test, gave a rise 0.67 % fast after 200 ns and 0.26 % fast after 2 us, while 200 us matched the operating point. Spec rows nand2_skew, aoi21_skew and oai21_skew judge the new ``benches/skew.sp``.
+   * - T12
+     - low
+     - On the slot drawer's widening rules th22_1 does not fit 7 sites, whose rows must end by 3.085 um. X and Z each cross the gate-contact band at a contact column beside a centred gate pad, and each such crossing costs 0.13 um of li.3 widening. The band alone puts the end of the rows at 3.165 um or more in each of the 24 orders with equal gate sequences on both rows, and the best routing found ends them at 3.225 um. A satisfiability model of the column list and routing table (solved with z3, a design aid that is not in the repository) found no 7-site layout in any order.
+     - A contact column may shift its routing li1 by 0.08 um to either side (flags ``<`` and ``>``), which keeps li.3 to the contact column beyond the next gate, and ``w`` counts that shift. A met1 pad that would come within 0.07 um of a cell side takes its 0.06 um enclosure above and below the mcon, which the output column of th22_1 needs on track 4. th22_1 then ends its rows at 3.065 um in 7 sites, with met1 inside the cell on tracks 1, 3, 4 and 5. The other cells build to the same ``.mag`` as before.
+     - drc, lvs, lef and abutment of ``signoff run signoff/emtal.toml``. ``tests/test_slots.py`` and ``tests/test_th22.py``.
 
 3 Cases of the Second Review
 ----------------------------
