@@ -34,7 +34,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - high
      - With one hold1 device removed from th23w2_1, X floats in the held pattern {B} while Z stays within 3 % of its rail for 100 us, so a droop limit on Z alone passes the faulty cell.
      - The hold bench reports the droop of X as well, probed by its label in the layout. The redundant hold1 branch gated by A is left out, and two faults drop the Z-gated and the B-gated hold1 devices from schematic and layout.
-     - Spec rows th23w2_hold_droop, th23w2_hold_node, th22_hold_droop and th22_hold_node, judged by ``benches/hold.sp`` over every partial pattern and order, each held 100 us. The runs of 2026-12-20 (``signoff sim signoff/emtal.toml hold`` at both corners) gave th23w2_1 a Z droop of 5.9e-5 (tt) and 3.0e-4 (ss) of VDD and an X droop of 2.6e-4 and 5.3e-4, and th22_1 a Z droop of 6.5e-5 and 7.6e-5 and an X droop of 1.6e-4 and 1.4e-4. The faults hold1_z_removed and hold1_b_removed fail th23w2_hold_node with an X droop of 0.377 and 0.213 of VDD at tt. The fault th22_hold1_z_removed fails th22_hold_node with an X droop of 0.125 (tt) and 0.137 (ss), while its Z droop stays at 8.5e-6 of VDD. Its margin is small, because the undriven X of th22_1 drifts only to 0.22 V in 100 us at tt.
+     - Spec rows th23w2_hold_droop, th23w2_hold_node, th22_hold_droop and th22_hold_node, judged by ``benches/hold.sp`` over every partial pattern and order, each held 100 us. The runs of 2026-12-20 (``signoff sim signoff/emtal.toml hold`` at both corners) gave th23w2_1 a Z droop of 5.9e-5 (tt) and 3.0e-4 (ss) of VDD and an X droop of 2.6e-4 and 5.3e-4, and th22_1 a Z droop of 8.0e-5 and 7.3e-5 and an X droop of 2.0e-4 and 1.5e-4. The faults hold1_z_removed and hold1_b_removed fail th23w2_hold_node with an X droop of 0.377 and 0.213 of VDD at tt. The fault th22_hold1_z_removed fails th22_hold_node with an X droop of 0.145 (tt) and 0.165 (ss), while its Z droop stays at 1.1e-5 of VDD. Its margin is small, because the undriven X of th22_1 drifts only to 0.26 V in 100 us at tt.
    * - 4
      - high
      - ``make spread`` runs ``--only spec``, which leaves out the faults check, so a fault placed in ``spread.toml`` is never tried.

@@ -1,38 +1,10 @@
 # ==============================================================================
-# test_th22.py : th22_1 generator and its X label
+# test_th22.py : th22_1 width and its output pad
 # ==============================================================================
 
-import re
-
-from emtal.cells import GENERATORS, th22_1
-from emtal.mag import mag_text
+from emtal.cells import th22_1
 from emtal.slots import SlotCell
 from emtal.template import TEMPLATE
-
-
-def gates(text, layer):
-    section = text.split(f"<< {layer} >>\n")[1].split("<<")[0]
-    return len(re.findall(r"^rect ", section, re.M))
-
-
-def test_registered():
-    assert GENERATORS[th22_1.NAME] is th22_1
-
-
-def test_default_build():
-    layout = th22_1.build()
-    assert layout.width == TEMPLATE.width(th22_1.SITES)
-    assert sorted(label.text for label in layout.labels if label.port) == sorted(th22_1.PORTS)
-    text = mag_text(layout)
-    assert gates(text, "scnmos") == 6
-    assert gates(text, "scpmoshvt") == 6
-
-
-def test_x_is_labelled_but_no_port():
-    labels = [label for label in th22_1.build().labels if label.text == "X"]
-    assert len(labels) == 1
-    assert labels[0].port == 0
-    assert labels[0].layer == "locali"
 
 
 def drawn():

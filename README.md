@@ -11,13 +11,13 @@ The cells drawn so far are listed below with the kit's cell of the same function
 | emtal_nand2_1 | Y = !(A & B) | 3 | 1.38 | 3.2844 | nand2_1 | 3.7536 |
 | emtal_aoi21_1 | Y = !((A1 & A2) \| B1) | 5 | 2.30 | 5.474 | a21oi_1 | 5.0048 |
 | emtal_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 1.84 | 4.3792 | o21ai_1 | 5.0048 |
-| emtal_th22_1 | NCL C-element: Z sets on A & B, resets when A and B are low, else holds | 8 | 3.68 | 8.7584 | maj3_1 with Z fed back | 10.0096 |
+| emtal_th22_1 | NCL C-element: Z sets on A & B, resets when A and B are low, else holds | 7 | 3.22 | 7.6636 | maj3_1 with Z fed back | 10.0096 |
 | emtal_th23w2_1 | NCL TH23w2: Z sets on A \| (B & C), resets when A, B and C are low, else holds | 11 | 5.06 | 12.043 | or2_1 and maj3_1 | 16.2656 |
 | emtal_th23w2s_1 | Z = !S & (A \| (B & C)) | 7 | 3.22 | 7.6636 | a21oi_1 and nor2_1 | 8.7584 |
 | emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
-aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 8 sites, the upper end of its target (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
+aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 7 sites, with its X node routed on li1 and met1 inside the cell on tracks 1, 3, 4 and 5 (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
 
 ## 2 Build and Test
 
