@@ -270,17 +270,17 @@ def long_hold_deck(netlist, corner, long_hold):
 
 
 @pytest.fixture(scope="module")
-def aoi21_rises(module_root, tmp_path_factory):
+def aoi21_rises(repo_root, tmp_path_factory):
     """The A1 rise of aoi21_1 at tt from the new deck, after a 20 us hold and
     after the old deck's 2 ns, on the extracted netlist."""
-    netlist = module_root / "build/extracted/emtal_aoi21_1.spice"
+    netlist = repo_root / "build/extracted/emtal_aoi21_1.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make extract first")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     name = "emtal_aoi21_1"
     cell = {c.name: c for c in benches.central_cells()}[name]
     cell.ports = subckt_ports(netlist, name)
-    corner = corners(module_root / "signoff/central.limits.toml")["tt_025C_1v80"]
+    corner = corners(repo_root / "signoff/central.limits.toml")["tt_025C_1v80"]
 
     cases = benches.run_skew({name: cell}, [name], [netlist], corner, tmp_path_factory.mktemp("skew"))
     settled, _ = cases[(name, "A1", "A2=1,B1=0")]
@@ -295,11 +295,6 @@ def aoi21_rises(module_root, tmp_path_factory):
     figures = dict(re.findall(r"^(long_rise|old_rise) = (\S+)", result.stdout, re.M))
     assert set(figures) == {"long_rise", "old_rise"}, result.stdout
     return settled, float(figures["long_rise"]), float(figures["old_rise"])
-
-
-@pytest.fixture(scope="module")
-def module_root():
-    return Path(__file__).resolve().parent.parent
 
 
 def test_settled_rise_against_a_long_hold(aoi21_rises):
@@ -331,10 +326,9 @@ def kit_table(corner, cell, pin, kind):
 
 
 @pytest.fixture(scope="module")
-def kit_nand2(tmp_path_factory):
+def kit_nand2(repo_root, tmp_path_factory):
     """The skew measurement on the kit's extracted nand2_1 at one point of the
     kit's own tables (transition index 2, load index 2), with those tables."""
-    repo_root = Path(__file__).resolve().parent.parent
     os.chdir(repo_root)
     name = "sky130_fd_sc_hd__nand2_1"
     result = subprocess.run(["signoff", "extract", "signoff/central.toml", name],
