@@ -13,8 +13,8 @@ from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
-from .characterise import (CharacteriseError, area, central_cells, corners, evaluate, kit_spiceinit, models,
-                           subckt_ports)
+from .characterise import (SET_RULES, CharacteriseError, area, central_cells, corners, evaluate, kit_spiceinit,
+                           models, subckt_ports)
 from .files import write_whole
 
 HOLD = 100e-6               # s, each held pattern
@@ -54,8 +54,8 @@ class HeldGate:
         return bool(pattern) and not self.sets(pattern)
 
 
-TH22 = HeldGate("emtal_th22_1", ("A", "B"), "A&B")
-TH23W2 = HeldGate("emtal_th23w2_1", ("A", "B", "C"), "A|(B&C)")
+TH22 = HeldGate("emtal_th22_1", ("A", "B"), SET_RULES["emtal_th22_1"])
+TH23W2 = HeldGate("emtal_th23w2_1", ("A", "B", "C"), SET_RULES["emtal_th23w2_1"])
 HOLD_GATES = (TH22, TH23W2)
 
 

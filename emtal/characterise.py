@@ -98,6 +98,10 @@ def boolean_cell(name, output, function, inputs):
     return cell
 
 
+# Set conditions of the threshold gates with hysteresis
+SET_RULES = {"emtal_th22_1": "A&B", "emtal_th23w2_1": "A|(B&C)"}
+
+
 def th23w2_cell():
     """NCL TH23w2 with hysteresis. Each arc names the side states that let its
     input switch Z, and starts from the held value at the other rail."""
@@ -118,7 +122,7 @@ def th23w2_cell():
         Arc("C", "rise", [{"A": 0, "B": 1}], "!A&B", null, "rise"),
         Arc("C", "fall", [{"A": 0, "B": 0}], "!A&!B", {"A": 0, "B": 1, "C": 1}, "fall"),
     ]
-    cell.leakage = held_leakage(cell.inputs, "A|(B&C)")
+    cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
     return cell
 
 
@@ -157,7 +161,7 @@ def th22_cell():
         Arc("B", "rise", [{"A": 1}], "A", null, "rise"),
         Arc("B", "fall", [{"A": 0}], "!A", data, "fall"),
     ]
-    cell.leakage = held_leakage(cell.inputs, "A&B")
+    cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
     return cell
 
 
