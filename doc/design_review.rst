@@ -141,6 +141,11 @@ Drawing, characterising and routing the central cells found the cases below, whi
      - On the slot drawer's widening rules th22_1 does not fit 7 sites, whose rows must end by 3.085 um. X and Z each cross the gate-contact band at a contact column beside a centred gate pad, and each such crossing costs 0.13 um of li.3 widening. The band alone puts the end of the rows at 3.165 um or more in each of the 24 orders with equal gate sequences on both rows, and the best routing found ends them at 3.225 um. A satisfiability model of the column list and routing table (solved with z3, a design aid that is not in the repository) found no 7-site layout in any order.
      - A contact column may shift its routing li1 by 0.08 um to either side (flags ``<`` and ``>``), which keeps li.3 to the contact column beyond the next gate, and ``w`` counts that shift. A met1 pad that would come within 0.07 um of a cell side takes its 0.06 um enclosure above and below the mcon, which the output column of th22_1 needs on track 4. th22_1 then ends its rows at 3.065 um in 7 sites, with met1 inside the cell on tracks 1, 3, 4 and 5. The other cells build to the same ``.mag`` as before.
      - drc, lvs, lef and abutment of ``signoff run signoff/emtal.toml``. ``tests/test_slots.py`` and ``tests/test_th22.py``.
+   * - T13
+     - high
+     - The characteriser moved the side inputs of a threshold gate arc into the held pattern 0.15 to 0.3 ns before the measured edge, before the inner nodes of the set and reset stacks had settled, so the Liberty read those arcs fast. On th23w2_1 at ss (0.0878 ns input transition, 6.3 fF), C fall with A and B low read 607.7 ps against 630.5 ps from the settled held state (-3.6 %), C fall at tt 382.8 ps against 396.8 ps, C rise with B high 437.6 ps against 451.9 ps, A rise with B high and C low 281.4 ps against 289.0 ps, and th22_1 A fall with B low 385.2 ps against 393.1 ps.
+     - Every arc starts from the operating point of its side state, with the held value of Z set by a nodeset on the output. The regenerated Liberty, interpolated at the same point, gives 627.8, 395.2, 450.7, 288.6 and 391.5 ps for the five arcs (characterisation of 2026-12-21).
+     - ``tests/test_characterise.py`` on the extracted th23w2_1 at ss. test_settled_c_fall_is_slower_than_the_old_stimulus finds the characteriser's C fall (630.5 ps) at least 2 % slower than the same arc with B moved 0.2 ns before the edge (609.7 ps), and test_longer_hold_changes_no_figure finds delay, slew and energy within 0.1 % after a hold 4 ns longer. The arcs check of both configurations judges the Liberty.
 
 3 Cases of the Second Review
 ----------------------------

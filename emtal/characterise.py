@@ -44,7 +44,6 @@ class Arc:
     edge: str                      # input edge: rise or fall
     sides: list                    # side states, each a dict of the other inputs
     when: str = None
-    init: dict = None              # inputs before the side state, for held cells
     out_edge: str = None
 
 
@@ -104,8 +103,7 @@ SET_RULES = {"emtal_th22_1": "A&B", "emtal_th23w2_1": "A|(B&C)"}
 
 def th23w2_cell():
     """NCL TH23w2 with hysteresis. Each arc names the side states that let its
-    input switch Z, and starts from the held value at the other rail."""
-    null = {"A": 0, "B": 0, "C": 0}
+    input switch Z, and starts with Z held at the other rail."""
     cell = Cell("emtal_th23w2_1", "Z", inputs=["A", "B", "C"])
     cell.statetable = {"inputs": ["A", "B", "C"], "node": "IQ", "rows": [
         ["H", "-", "-", "-", "H"],
@@ -115,12 +113,12 @@ def th23w2_cell():
         ["L", "L", "H", "-", "N"],
     ]}
     cell.arcs = [
-        Arc("A", "rise", [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}], "!B | !C", null, "rise"),
-        Arc("A", "fall", [{"B": 0, "C": 0}], "!B&!C", {"A": 1, "B": 0, "C": 0}, "fall"),
-        Arc("B", "rise", [{"A": 0, "C": 1}], "!A&C", null, "rise"),
-        Arc("B", "fall", [{"A": 0, "C": 0}], "!A&!C", {"A": 0, "B": 1, "C": 1}, "fall"),
-        Arc("C", "rise", [{"A": 0, "B": 1}], "!A&B", null, "rise"),
-        Arc("C", "fall", [{"A": 0, "B": 0}], "!A&!B", {"A": 0, "B": 1, "C": 1}, "fall"),
+        Arc("A", "rise", [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}], "!B | !C", "rise"),
+        Arc("A", "fall", [{"B": 0, "C": 0}], "!B&!C", "fall"),
+        Arc("B", "rise", [{"A": 0, "C": 1}], "!A&C", "rise"),
+        Arc("B", "fall", [{"A": 0, "C": 0}], "!A&!C", "fall"),
+        Arc("C", "rise", [{"A": 0, "B": 1}], "!A&B", "rise"),
+        Arc("C", "fall", [{"A": 0, "B": 0}], "!A&!B", "fall"),
     ]
     cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
     return cell
@@ -147,7 +145,6 @@ def held_leakage(inputs, rule):
 
 def th22_cell():
     """The C-element: Z follows A and B when they agree and holds otherwise."""
-    null, data = {"A": 0, "B": 0}, {"A": 1, "B": 1}
     cell = Cell("emtal_th22_1", "Z", inputs=["A", "B"])
     cell.statetable = {"inputs": ["A", "B"], "node": "IQ", "rows": [
         ["H", "H", "-", "H"],
@@ -156,10 +153,10 @@ def th22_cell():
         ["L", "H", "-", "N"],
     ]}
     cell.arcs = [
-        Arc("A", "rise", [{"B": 1}], "B", null, "rise"),
-        Arc("A", "fall", [{"B": 0}], "!B", data, "fall"),
-        Arc("B", "rise", [{"A": 1}], "A", null, "rise"),
-        Arc("B", "fall", [{"A": 0}], "!A", data, "fall"),
+        Arc("A", "rise", [{"B": 1}], "B", "rise"),
+        Arc("A", "fall", [{"B": 0}], "!B", "fall"),
+        Arc("B", "rise", [{"A": 1}], "A", "rise"),
+        Arc("B", "fall", [{"A": 0}], "!A", "fall"),
     ]
     cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
     return cell
@@ -266,21 +263,18 @@ class Run:
     side: dict
     slew: float                  # ns
     load: float                  # pF
-    init: dict
     before: dict
     after: dict
     slot: int = None
     batch: int = None
-    level: int = 0               # output value that a leakage state holds
+    level: int = 0               # output value held before the edge, or in a leakage state
 
     def times(self, vdd):
-        """Start of the side state, the measured edge and the end of the run.
-        The cell settles into its starting state with the run's load on it."""
+        """The measured edge and the end of the run."""
         slow = (1.8 / vdd) ** 4
         ramp = self.slew * 1e-9 / SLEW_SPAN
-        side = slow * (0.1e-9 + 25e-9 * self.load)
-        edge = side + slow * (0.15e-9 + 12e-9 * self.load)
-        return side, edge, edge + ramp + slow * (0.6e-9 + 60e-9 * self.load)
+        edge = slow * (0.25e-9 + 37e-9 * self.load)
+        return edge, edge + ramp + slow * (0.6e-9 + 60e-9 * self.load)
 
 
 def slots_for(cells, runs):
@@ -321,7 +315,10 @@ def batch(runs, slots):
 
 def deck(cells, corner, netlists, slots, batches, folder):
     """One deck: every cell instanced in its copies, each simulation switching
-    one arc in every copy that has a run."""
+    one arc in every copy that has a run. Every run starts from the operating
+    point of its side state, with the held value of a threshold gate's output
+    chosen by a nodeset, because the inner nodes of its stacks settle through
+    leakage only (tens of nanoseconds and more)."""
     vdd = corner["vdd"]
     lines = [
         f"EMTAL characterisation at {corner['name']}",
@@ -329,7 +326,7 @@ def deck(cells, corner, netlists, slots, batches, folder):
         f".temp {corner['temp']}",
         f".param vdd = {vdd}",
         ".param ramp = 100p",
-        ".param t1 = 0.1n t2 = 0.3n",
+        ".param edge = 0.3n",
     ]
     for path in netlists:
         lines.append(f".include {Path(path).resolve()}")
@@ -343,10 +340,9 @@ def deck(cells, corner, netlists, slots, batches, folder):
         for port in cell.ports:
             if port in cell.inputs:
                 base = f"p{slot}_{port}"
-                lines.append(f".param {base}a = 0 {base}b = 0 {base}c = 0")
-                lines.append(f"V{slot}_{port} c{slot}_{port.lower()} 0 pwl(0 {{{base}a*vdd}} "
-                             f"{{t1}} {{{base}a*vdd}} {{t1+2e-11}} {{{base}b*vdd}} {{t2}} {{{base}b*vdd}} "
-                             f"{{t2+ramp}} {{{base}c*vdd}})")
+                lines.append(f".param {base}0 = 0 {base}1 = 0")
+                lines.append(f"V{slot}_{port} c{slot}_{port.lower()} 0 pwl(0 {{{base}0*vdd}} "
+                             f"{{edge}} {{{base}0*vdd}} {{edge+ramp}} {{{base}1*vdd}})")
                 nodes.append(f"c{slot}_{port.lower()}")
             elif port == cell.output:
                 nodes.append(f"c{slot}_out")
@@ -373,16 +369,12 @@ def deck(cells, corner, netlists, slots, batches, folder):
             run = busy.get(slot)
             for pin in cells[index].inputs:
                 base = f"p{slot}_{pin}"
-                alter(f"{base}a", run.init.get(pin, 0) if run else 0)
-                alter(f"{base}b", run.before.get(pin, 0) if run else 0)
-                alter(f"{base}c", run.after.get(pin, 0) if run else 0)
+                alter(f"{base}0", run.before.get(pin, 0) if run else 0)
+                alter(f"{base}1", run.after.get(pin, 0) if run else 0)
+            alter(f"z{slot}", run.level if run else 0)
             if run:
                 alter(f"cl{slot}", max(run.load, 1e-6) * 1e-12)
         if all(run.arc is None for run in runs):
-            # leakage: the operating point of each state, the held value of a
-            # state-holding cell chosen by a nodeset on its output
-            for run in runs:
-                alter(f"z{run.slot}", run.level)
             lines += ["reset", "op"]
             for run in runs:
                 lines += [f"let leak = -i(vpwr{run.slot})", f"let level = v(c{run.slot}_out)",
@@ -392,9 +384,8 @@ def deck(cells, corner, netlists, slots, batches, folder):
         slew = runs[0].slew
         ramp = slew * 1e-9 / SLEW_SPAN
         alter("ramp", ramp)
-        side, edge, stop = runs[0].times(vdd)
-        alter("t1", side)
-        alter("t2", edge)
+        edge, stop = runs[0].times(vdd)
+        alter("edge", edge)
         # Steps of a tenth of the input ramp and a twentieth of the output
         # edge; ngspice's own step control alone let 20 ps edges come out
         # 18 % slow.
@@ -449,7 +440,7 @@ def measure_run(run, cell, vdd, folder):
     wave = measure.read_wrdata(Path(folder) / f"b{run.batch}.txt", [out, supply, source, current])
     times = wave["time"]
     out_edge = run.arc.out_edge
-    _, edge, _ = run.times(vdd)
+    edge, _ = run.times(vdd)
     where = f"{cell.name} {run.arc.pin} {run.arc.edge} side {run.side} at {run.slew} ns, {run.load} pF"
     start = measure.interpolate(times, wave[out], edge, next(i for i, t in enumerate(times) if t >= edge))
     if (start > vdd / 2) != (out_edge == "fall") or min(start, vdd - start) > 0.1 * vdd:
@@ -508,10 +499,10 @@ def arc_runs_for(record, cells, points, start):
         for side in arc.sides:
             before = {**side, arc.pin: 0 if arc.edge == "rise" else 1}
             after = {**side, arc.pin: 1 if arc.edge == "rise" else 0}
-            init = arc.init if arc.init is not None else before
+            held = int(arc.out_edge == "fall")
             for slew, load in points:
                 runs.append(Run(start + len(runs), record.cell, arc, side, slew, load,
-                                dict(init), before, after))
+                                before, after, level=held))
     return runs
 
 
@@ -536,7 +527,7 @@ def characterise(cells, corner, netlists, folder, bends=True):
             number = len(runs) + len(leak_runs)
             level = evaluate(cell.function, state) if cell.function else int(when.endswith("&Z"))
             leak_runs.append((when, Run(number, index, None, {}, 0.01, 0.0, dict(state),
-                                        dict(state), dict(state), level=level)))
+                                        dict(state), level=level)))
     slots = slots_for(cells, [run for _, run in runs])
     simulate(cells, corner, netlists, slots, [run for _, run in runs] + [run for _, run in leak_runs],
              folder / "pass1")
@@ -580,7 +571,7 @@ def refine(cells, corner, netlists, slots, records, folder):
                         slew, load = math.sqrt(low * high), middle_load
                     else:
                         slew, load = middle_slew, math.sqrt(low * high)
-                    one = Arc(arc.pin, arc.edge, [arc.sides[side]], arc.when, arc.init, arc.out_edge)
+                    one = Arc(arc.pin, arc.edge, [arc.sides[side]], arc.when, arc.out_edge)
                     probe = Record(record.cell, arc.pin, arc.when, [one], [], [])
                     for run in arc_runs_for(probe, cells, [(slew, load)], len(probes)):
                         probes.append((record, axis, low, high, side, run))

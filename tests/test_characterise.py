@@ -2,10 +2,15 @@
 # test_characterise.py : arcs, side states and picks of the characteriser
 # ==============================================================================
 
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+
 import pytest
 
 from emtal import characterise as ch
-from emtal.characterise import Arc, CharacteriseError
+from emtal.characterise import Arc, CharacteriseError, Run
 
 
 def cells():
@@ -63,9 +68,6 @@ def test_c_element_arcs_and_states():
     assert [(arc.pin, arc.edge, arc.when) for arc in cell.arcs] == [
         ("A", "rise", "B"), ("A", "fall", "!B"), ("B", "rise", "A"), ("B", "fall", "!A")]
     assert all(arc.out_edge == arc.edge for arc in cell.arcs)
-    # each fall starts from DATA, so Z is high before the side input drops
-    assert [arc.init for arc in cell.arcs if arc.edge == "fall"] == [{"A": 1, "B": 1}] * 2
-    assert [arc.init for arc in cell.arcs if arc.edge == "rise"] == [{"A": 0, "B": 0}] * 2
     assert sorted(when for when, _, _ in cell.leakage) == ["!A&!B&!Z", "!A&B&!Z", "!A&B&Z",
                                                            "A&!B&!Z", "A&!B&Z", "A&B&Z"]
 
@@ -150,3 +152,112 @@ def test_run_without_hsa_mode():
     ch.check_mode("Note: Compatibility modes selected: hs a\n", "log")
     with pytest.raises(CharacteriseError, match="hsa mode"):
         ch.check_mode("Note: No compatibility mode selected!\n", "log")
+
+
+# ------------------------------------------------------------------------------
+# Held state before a threshold gate edge
+# ------------------------------------------------------------------------------
+
+def test_held_output_of_each_arc_run():
+    cell = cells()["emtal_th22_1"]
+    record = ch.Record(0, "A", "!B", [arc for arc in cell.arcs if arc.pin == "A"], [], [])
+    runs = ch.arc_runs_for(record, [cell], [(0.01, 0.0005)], 0)
+    assert [(run.before, run.after, run.level) for run in runs] == [
+        ({"B": 1, "A": 0}, {"B": 1, "A": 1}, 0), ({"B": 0, "A": 1}, {"B": 0, "A": 0}, 1)]
+
+
+def test_deck_starts_from_the_held_state(tmp_path):
+    cell = cells()["emtal_th23w2_1"]
+    cell.ports = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    arc = next(arc for arc in cell.arcs if (arc.pin, arc.edge) == ("C", "fall"))
+    run = Run(0, 0, arc, arc.sides[0], 0.01, 0.0005, {"A": 0, "B": 0, "C": 1}, {"A": 0, "B": 0, "C": 0},
+              slot=0, batch=0, level=1)
+    text = ch.deck([cell], {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25},
+                   [], [0], [[run]], tmp_path)
+    # the side inputs stand from time 0 and only C moves, at the edge
+    assert "alterparam p0_C0 = 1" in text and "alterparam z0 = 1" in text
+    assert re.search(r"pwl\(0 \{p0_B0\*vdd\} \{edge\} \{p0_B0\*vdd\} \{edge\+ramp\} \{p0_B1\*vdd\}\)", text)
+
+
+# th23w2_1 C fall with A and B low at ss, at the point of the repair issue
+# (0.0878 ns, 6.3 fF): the arc from the operating point, the same arc after a
+# hold 4 ns longer, and the old stimulus whose B fell 0.2 ns before the edge.
+POINT = (0.0878, 0.0063)
+LONGER = 4e-9
+
+
+@dataclass
+class LongerRun(Run):
+    def times(self, vdd):
+        edge, stop = super().times(vdd)
+        return edge + LONGER, stop + LONGER
+
+
+def old_stimulus_deck(netlist, corner, run):
+    vdd = corner["vdd"]
+    edge, stop = run.times(vdd)
+    ramp = run.slew * 1e-9 / ch.SLEW_SPAN
+    moved = edge - 0.2e-9
+    ports = {"A": "0", "B": f"pwl(0 {vdd} {moved} {vdd} {moved + 2e-11} 0)",
+             "C": f"pwl(0 {vdd} {edge} {vdd} {edge + ramp} 0)"}
+    nodes = [{"VGND": "0", "VNB": "0", "VPWR": "vpwr", "VPB": "vpwr", "Z": "z"}.get(port, port.lower())
+             for port in ch.subckt_ports(netlist, "emtal_th23w2_1")]
+    return "\n".join([
+        "th23w2_1 C fall after the old stimulus",
+        f".lib {ch.models()} {corner['process']}",
+        f".temp {corner['temp']}",
+        f".include {netlist}",
+        f"VPWR vpwr 0 {vdd}",
+        *[f"V{pin} {pin.lower()} 0 {wave}" for pin, wave in ports.items()],
+        f"X1 {' '.join(nodes)} emtal_th23w2_1",
+        f"CL z 0 {run.load}p",
+        ".control",
+        "set num_threads = 1",
+        f"tran 1p {stop}",
+        f"meas tran old_delay trig v(c) val={vdd / 2} fall=1 targ v(z) val={vdd / 2} fall=1",
+        'echo "old_delay = $&old_delay"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def c_fall(repo_root, tmp_path_factory):
+    netlist = repo_root / "build/extracted/emtal_th23w2_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    cell = ch.th23w2_cell()
+    cell.ports = ch.subckt_ports(netlist, cell.name)
+    corner = ch.corners(repo_root / "signoff/emtal.limits.toml")["ss_100C_1v60"]
+    arc = next(arc for arc in cell.arcs if (arc.pin, arc.edge) == ("C", "fall"))
+    before, after = {"A": 0, "B": 0, "C": 1}, {"A": 0, "B": 0, "C": 0}
+
+    figures = {}
+    for name, kind in (("settled", Run), ("longer", LongerRun)):
+        run = kind(0, 0, arc, arc.sides[0], *POINT, before, after, level=1)
+        folder = tmp_path_factory.mktemp(name)
+        ch.simulate([cell], corner, [netlist], [0], [run], folder)
+        figures[name] = ch.measure_run(run, cell, corner["vdd"], folder)
+
+    folder = tmp_path_factory.mktemp("old")
+    ch.kit_spiceinit(folder)
+    deck = folder / "old.sp"
+    deck.write_text(old_stimulus_deck(netlist, corner, Run(0, 0, arc, {}, *POINT, before, after)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    ch.check_mode(result.stdout + result.stderr, deck)
+    found = re.search(r"^old_delay = (\S+)", result.stdout, re.M)
+    assert found, result.stdout
+    figures["old"] = float(found.group(1)) * 1e9
+    return figures
+
+
+def test_settled_c_fall_is_slower_than_the_old_stimulus(c_fall):
+    assert c_fall["settled"]["delay"] >= 1.02 * c_fall["old"]
+
+
+@pytest.mark.parametrize("figure", ["delay", "slew", "energy"])
+def test_longer_hold_changes_no_figure(c_fall, figure):
+    assert c_fall["longer"][figure] == pytest.approx(c_fall["settled"][figure], rel=1e-3)
+

@@ -37,7 +37,7 @@ The characterisation simulates the netlists that `signoff extract` writes, with 
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
 
-The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
+The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
 
 The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th22_1 and th23w2_1 in every partial input pattern, reached by every order of monotonic input changes, for 100 us each, and reports the droop of Z and of the internal node X of each gate. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on the kit's nand2_1, a21oi_1 and o21ai_1 into `doc/complex_gates.rst`.
 
