@@ -147,3 +147,48 @@ class RowCell:
         t = self.t
         x, y, c = t.vtrack(i), t.htrack(j), t.mcon / 2
         return r3(x - c), r3(y - c), r3(x + c), r3(y + c)
+
+    # --------------------------------------------------------------------------
+    # Columns of the small logic cells
+    # --------------------------------------------------------------------------
+
+    def columns(self, lengths, gap, first=None):
+        """x of the contact columns and of the gate columns between them along
+        one diffusion run, which starts at the cell's left side unless its
+        first licon is given."""
+        t = self.t
+        x = r3(t.diff_edge + t.diff_licon_encl) if first is None else r3(first)
+        contacts, gates = [x], []
+        for length in lengths:
+            gates.append(r3(x + t.licon + gap))
+            x = r3(gates[-1] + length + gap)
+            contacts.append(x)
+        return contacts, gates
+
+    def side_pad(self, gate, length, side):
+        """Gate pad from a gate out to the left (side -1) or right (side 1)
+        cell side, with its poly licon at that side; returns the licon's x."""
+        t = self.t
+        pad_bottom, pad_top = self.pad_band
+        edge = r3(t.poly_space / 2)
+        if side < 0:
+            cut = r3(edge + t.poly_licon_encl)
+            self.rect("poly", edge, pad_bottom, gate + length, pad_top)
+        else:
+            cut = r3(self.w - edge - t.poly_licon_encl - t.licon)
+            self.rect("poly", gate, pad_bottom, self.w - edge, pad_top)
+        self.cut("polycont", cut, t.gate_contact_bottom)
+        return cut
+
+    def ground_contact(self, x, nbottom):
+        """One nMOS source licon in the corner of its run, on li1 to VGND."""
+        t = self.t
+        y = r3(nbottom + t.diff_licon_encl_corner)
+        self.cut("ndiffc", x, y)
+        self.rect("locali", x, -t.li_rail_width / 2, x + t.licon, y + t.licon + t.li_licon_encl_end)
+
+    def supply_contacts(self, x, y0, y1):
+        """pMOS source licons from y0 up to y1 at most, on li1 to VPWR."""
+        t = self.t
+        low, _ = self.cut_column("pdiffc", x, y0, y1)
+        self.rect("locali", x, low - t.li_licon_encl_end, x + t.licon, t.height + t.li_rail_width / 2)
