@@ -1,0 +1,8 @@
+* ==============================================================================
+* emtal_inv_1.spice : inverter, Y = !A
+* ==============================================================================
+
+.subckt emtal_inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8     w=0.48  l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.835 l=0.15
+.ends
