@@ -70,6 +70,7 @@ class Template:
     aoi21_b1_length: float = 0.50
     aoi21_a_length:  float = 0.18
     oai21_a_length:  float = 0.18
+    buf2_input_pwidth: float = 0.60
     min_width:       float = 0.42
 
     # kit rules (sky130 periphery rules, Magic drc(full) values)
@@ -197,6 +198,10 @@ class Template:
         need(self.aoi21_b1_length >= self.poly_width - eps, "aoi21 B1 nMOS length is under poly.1a")
         need(self.aoi21_a_length >= self.poly_width - eps, "aoi21 A1 and A2 nMOS length is under poly.1a")
         need(self.oai21_a_length >= self.poly_width - eps, "oai21 A1 and A2 nMOS length is under poly.1a")
+        need(self.buf2_input_pwidth >= self.min_width - eps,
+             f"buf2 input pMOS width {self.buf2_input_pwidth} is under the least width {self.min_width}")
+        need(self.buf2_input_pwidth <= self.max_pwidth + eps,
+             f"buf2 input pMOS width {self.buf2_input_pwidth} is over the {self.max_pwidth} um of the pMOS band")
         need(self.max_nwidth >= self.min_width - eps,
              f"nMOS band allows only {self.max_nwidth} um of gate width")
         need(self.max_pwidth >= self.min_width - eps,
