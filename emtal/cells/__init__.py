@@ -2,6 +2,7 @@
 # cells : generators of the EMTAL cells
 # ==============================================================================
 
-from . import aoi21_1, fill_1, nand2_1, oai21_1, tap, th22_1, th23w2_1, th23w2s_1
+from . import aoi21_1, buf_2, fill_1, nand2_1, oai21_1, tap, th22_1, th23w2_1, th23w2s_1
 
-GENERATORS = {module.NAME: module for module in (nand2_1, aoi21_1, oai21_1, th22_1, th23w2_1, th23w2s_1, tap, fill_1)}
+GENERATORS = {module.NAME: module for module in (nand2_1, aoi21_1, oai21_1, th22_1, th23w2_1, th23w2s_1,
+                                                 buf_2, tap, fill_1)}
