@@ -11,9 +11,9 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 emtal_th23w2s_1
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates blocks signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates mult4 blocks signoff test clean
 
-all: models blocks signoff
+all: models mult4 blocks signoff
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -74,6 +74,21 @@ views:
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/emtal_*.lib lib/
 	cp $(BUILD)/verilog/emtal.v verilog/
+
+# ------------------------------------------------------------------------------
+# mult4 netlist: Yosys, the dual-rail pass, registers and monitors
+# ------------------------------------------------------------------------------
+
+# flow/mult4.ys writes build/mult4/mult4_array.json. The four-minterm array is
+# built beside the weighted one for its cell count; mult4.v is the block.
+mult4: $(VENV)/stamp
+	mkdir -p build/mult4 $(BUILD)/mult4
+	yosys -q -l $(BUILD)/mult4/yosys.log -s flow/mult4.ys
+	for mode in weighted minterm; do \
+		$(VPY) flow/dual_rail.py build/mult4/mult4_array.json $(BUILD)/mult4/array_$$mode.v --mode $$mode || exit 1; \
+		$(VPY) -m emtal.netlist rtl/mult4_top.v $(BUILD)/mult4/array_$$mode.v || exit 1; \
+	done
+	cat rtl/mult4_top.v $(BUILD)/mult4/array_weighted.v > $(BUILD)/mult4/mult4.v
 
 # ------------------------------------------------------------------------------
 # Blocks: place, route and stream
