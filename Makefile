@@ -8,7 +8,9 @@ VENV    := $(BUILD)/venv
 VPY     := $(VENV)/bin/python
 CONFIGS := central emtal
 CORNERS := tt_025C_1v80 ss_100C_1v60
-LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 emtal_th23w2s_1
+CHAR_JOBS ?= 4
+LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 \
+           emtal_th23w2s_1 emtal_tie
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
 .PHONY: all cells extract characterise models views benches complex-gates blocks signoff test clean
@@ -39,10 +41,10 @@ cells: $(VENV)/stamp
 extract: cells
 	signoff extract signoff/emtal.toml $(LOGIC)
 
-# One worker a corner, each with its own folder and one ngspice session.
+# Each corner in CHAR_JOBS workers, each with its own folder and one ngspice session.
 characterise: extract
 	@pids=""; for corner in $(CORNERS); do \
-		$(VPY) -m emtal.characterise $$corner --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
+		$(VPY) -m emtal.characterise $$corner --jobs $(CHAR_JOBS) --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
 		pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
@@ -80,7 +82,7 @@ views:
 # ------------------------------------------------------------------------------
 
 TECH_LEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_tap.lef
+ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_buf_2.lef lef/emtal_tie.lef lef/emtal_tap.lef
 
 blocks: cells
 	mkdir -p $(BUILD)/central

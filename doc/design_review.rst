@@ -146,6 +146,21 @@ Drawing, characterising and routing the central cells found the cases below, whi
      - The characteriser moved the side inputs of a threshold gate arc into the held pattern 0.15 to 0.3 ns before the measured edge, before the inner nodes of the set and reset stacks had settled, so the Liberty read those arcs fast. On th23w2_1 at ss (0.0878 ns input transition, 6.3 fF), C fall with A and B low read 607.7 ps against 630.5 ps from the settled held state (-3.6 %), C fall at tt 382.8 ps against 396.8 ps, C rise with B high 437.6 ps against 451.9 ps, A rise with B high and C low 281.4 ps against 289.0 ps, and th22_1 A fall with B low 385.2 ps against 393.1 ps.
      - Every arc starts from the operating point of its side state, with the held value of Z set by a nodeset on the output. The regenerated Liberty, interpolated at the same point, gives 627.8, 395.2, 450.7, 288.6 and 391.5 ps for the five arcs (characterisation of 2026-12-21).
      - ``tests/test_characterise.py`` on the extracted th23w2_1 at ss. test_settled_c_fall_is_slower_than_the_old_stimulus finds the characteriser's C fall (630.5 ps) at least 2 % slower than the same arc with B moved 0.2 ns before the edge (609.7 ps), and test_longer_hold_changes_no_figure finds delay, slew and energy within 0.1 % after a hold 4 ns longer. The arcs check of both configurations judges the Liberty.
+   * - T14
+     - medium
+     - inv_1 does not fit 2 sites (0.92 um). With contacts beside the gate on both sides the row needs 0.135 (half of difftap.3) + 0.04 (licon.5a) + 0.17 (licon.1) + 0.05 (licon.11a) + 0.15 (poly.1a) + 0.05 + 0.17 + 0.04 + 0.135 = 0.94 um, or 0.95 um with licon.11. A source contact off the gate end still needs 0.25 um of diffusion beyond the poly (poly.7), so 0.135 + 0.25 + 0.15 + 0.05 + 0.17 + 0.04 + 0.135 = 0.93 um. Both contacts off the gate ends would total 0.92 um across, but an nMOS contact off the gate end needs 0.815 um of height against 0.79 um (difftap.9), and a horizontal nMOS gate needs 0.67 um against 0.655 um. Magic's full rules hold poly.4, poly.7 and poly.8; the KLayout deck that sign-off runs codes none of them.
+     - inv_1 takes 3 sites, its area goal, with nMOS W = 0.48 um and pMOS W = 0.835 um. The tie takes 3 sites for the same reason.
+     - drc, lvs and lef of ``signoff run signoff/emtal.toml``. ``tests/test_inv.py`` refuses a 2-site inv_1 and checks the longest gate that fits 3 sites.
+   * - T15
+     - medium
+     - In 4 sites buf_2 has the column order n, A, VGND/VPWR, g, X, g, VGND/VPWR. The poly contact of A must sit in the gate-contact band next to its gate, where a straight li1 column of n from the nMOS drain to the pMOS drain would pass 0.04 um from it, and the output gates' shared pad can only take its contact beyond the right supply column.
+     - n narrows to 0.17 um of li1 at 0.10 um from the cell side through the band, and a met1 strap along horizontal track 3 joins it to the output gates' contact. The strap is an obstruction in the LEF, so A is reached at vertical track 1 on track 2 and X at x = 1.15 um on tracks 1, 2, 4 and 5. The input devices sit on narrowed diffusion (nMOS 0.42 um, pMOS 0.60 um), which steps to full width inside the shared supply column with poly.4 to the A end caps and poly.7 before the first output gate.
+     - drc, lvs, lef and abutment of ``signoff run signoff/emtal.toml``. ``tests/test_buf_2.py`` checks that each pin keeps a crossing free of met1, and each fit limit. The routed check of mult4 will show whether the router reaches A.
+   * - T16
+     - low
+     - The characteriser measured a delay from the input's 50 % crossing to the output's next 50 % crossing, so it stopped on inv_1 at tt with 1.5 ns input transition and 0.5 fF load, whose output falls before the input reaches 50 %, because the hvt pMOS sets its switching level below VDD/2.
+     - A delay is the output's first 50 % crossing after the edge starts, less the input's, so it can be negative, as the kit's own tables allow. inv_1 reads -2.3 ps at that point.
+     - arcs check at both corners; ``tests/test_measure.py`` has a case whose output crosses 0.3 ns ahead of its input.
 
 3 Cases of the Second Review
 ----------------------------

@@ -13,8 +13,8 @@ from dataclasses import dataclass
 from datetime import date
 from pathlib import Path
 
-from .characterise import (SET_RULES, CharacteriseError, area, central_cells, corners, evaluate, kit_spiceinit,
-                           models, subckt_ports)
+from .characterise import (SET_RULES, CharacteriseError, area, central_cells, core_cells, corners, evaluate,
+                           kit_spiceinit, models, subckt_ports)
 from .files import write_whole
 
 HOLD = 100e-6               # s, each held pattern
@@ -317,7 +317,7 @@ def skew_deck(cells, names=SKEW_CELLS, netlists=None, models=None, slew=SKEW_SLE
     for name in names:
         lines.append(f"let {short(name)}_ratio = 0")
     for index, (cell, pin, side, positive) in enumerate(cases):
-        label = ",".join(f"{k}={v}" for k, v in side.items())
+        label = ",".join(f"{k}={v}" for k, v in side.items()) or "none"
         rise, fall = ("up", "rise"), ("down", "fall")
         if not positive:
             rise, fall = ("down", "fall"), ("up", "rise")
@@ -360,12 +360,13 @@ def short(name):
 # ------------------------------------------------------------------------------
 
 KIT = "sky130_fd_sc_hd"
-KIT_CELLS = {"emtal_nand2_1": "nand2_1", "emtal_aoi21_1": "a21oi_1", "emtal_oai21_1": "o21ai_1"}
+KIT_CELLS = {"emtal_nand2_1": "nand2_1", "emtal_aoi21_1": "a21oi_1", "emtal_oai21_1": "o21ai_1",
+             "emtal_inv_1": "inv_1", "emtal_nor2_1": "nor2_1"}
 
 
 def kit_cell(ours):
     """The kit's cell of the same function, with the pins of ours."""
-    cells = {cell.name: cell for cell in central_cells()}
+    cells = {cell.name: cell for cell in core_cells()}
     mine = cells[ours]
     name = f"{KIT}__{KIT_CELLS[ours]}"
     twin = type(mine)(name, mine.output, function=mine.function, inputs=list(mine.inputs),
@@ -435,20 +436,6 @@ def run_skew(cells, names, netlists, corner, folder, slew=SKEW_SLEW, load=SKEW_L
     return cases
 
 
-def pin_capacitance(path, cell, pin):
-    """The capacitance of a pin in a Liberty file, read from its cell group."""
-    text = Path(path).read_text()
-    start = text.find(f'cell ("{cell}")')
-    if start < 0:
-        raise BenchError(f"{path}: no cell {cell}")
-    end = text.find("\n    cell (", start + 1)
-    block = text[start:end if end > 0 else len(text)]
-    match = re.search(rf'pin \("{pin}"\) \{{.*?\bcapacitance : ([0-9.eE+-]+);', block, re.S)
-    if not match:
-        raise BenchError(f"{path}: no capacitance of {cell} pin {pin}")
-    return float(match.group(1))
-
-
 def kit_file(part):
     """A file of the kit's sky130_fd_sc_hd library."""
     root = os.environ.get("PDK_ROOT")
@@ -476,7 +463,7 @@ def study(out, limits="signoff/central.limits.toml", extracted="build/extracted"
     if result.returncode != 0:
         raise BenchError(f"signoff extract failed: {result.stdout}{result.stderr}")
     cells, netlists = {}, []
-    ours_cells = {cell.name: cell for cell in central_cells()}
+    ours_cells = {cell.name: cell for cell in core_cells()}
     for ours in kit:
         mine = ours_cells[ours]
         twin = kit_cell(ours)
@@ -489,25 +476,20 @@ def study(out, limits="signoff/central.limits.toml", extracted="build/extracted"
     sections = []
     for corner in corners(limits).values():
         cases = run_skew(cells, names, netlists, corner, Path(folder) / corner["name"])
-        ours_lib = Path("lib") / f"emtal_{corner['name']}.lib"
-        kit_lib = kit_file(f"lib/{KIT}__{corner['name']}.lib")
-        sections.append(study_section(corner, cases, kit, cells, ours_lib, kit_lib, area, kit_area))
+        sections.append(study_section(corner, cases, kit, area, kit_area))
     write_whole(out, study_text(sections))
 
 
-def study_section(corner, cases, kit, cells, ours_lib, kit_lib, area, kit_area):
+def study_section(corner, cases, kit, area, kit_area):
     rows, summary = [], []
     for ours, theirs in kit.items():
-        for name, lib in ((ours, ours_lib), (theirs, kit_lib)):
+        for name in (ours, theirs):
             for (cell, pin, side), (rise, fall) in cases.items():
                 if cell == name:
                     rows.append((short(name), pin, side.replace(",", ", "), rise * 1e12, fall * 1e12,
                                  max(rise / fall, fall / rise)))
-            pins = cells[name].inputs
-            caps = [pin_capacitance(lib, name, pin) * 1e3 for pin in pins]
             size = area(name) if name == ours else kit_area(name)
-            summary.append((short(name), ratio(cases, name), size, " / ".join(f"{c:.2f}" for c in caps),
-                            " / ".join(pins)))
+            summary.append((short(name), ratio(cases, name), size))
     return corner, rows, summary
 
 
@@ -524,21 +506,23 @@ def study_text(sections, day=None):
         "nand2_1, aoi21_1 and oai21_1 are sized so that their rise and fall delays stay within a ratio of 2.0 "
         "at 50 ps input transition (20 to 80 %) and 5 fF load, over every pin and every side state that lets the "
         "pin switch the output. The same measurement is made here on sky130_fd_sc_hd nand2_1, a21oi_1 and "
-        "o21ai_1. Both sets of netlists come from ``signoff extract``, and each corner runs as one ngspice deck "
-        "with the kit's combined models. Every measured edge starts from the operating point, because each "
-        "instance sees exactly one input edge. The tables were written by ``make complex-gates``, which runs "
-        "``python -m emtal.benches study``, in the run of " + (day or date.today().isoformat()) + ". Input "
-        "capacitance is read from each library's Liberty at the same corner, and area from the LEF sizes.",
+        "o21ai_1, and on inv_1 and nor2_1 of both libraries, which no limit of the specification covers and "
+        "which are reported only. Both sets of netlists come from ``signoff extract``, and each corner runs as "
+        "one ngspice deck with the kit's combined models. Every measured edge starts from the operating point, "
+        "because each instance sees exactly one input edge. The tables were written by ``make complex-gates``, "
+        "which runs ``python -m emtal.benches study``, in the run of " + (day or date.today().isoformat()) + ". "
+        "Area comes from the LEF sizes. No figure of the kit's Liberty files is used, because they were "
+        "characterised with other model versions.",
         "",
     ]
     for number, (corner, rows, summary) in enumerate(sections, 1):
         title = f"{number} {corner['name']} ({corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C)"
         lines += [title, "-" * len(title), "",
-                  "The table below gives each cell's ratio, area and input capacitance.", "",
+                  "The table below gives each cell's ratio and area.", "",
                   ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Cell", "     - Ratio", "     - Area (um2)", "     - Pins", "     - Input capacitance (fF)"]
-        for name, value, size, caps, pins in summary:
-            lines += [f"   * - {name}", f"     - {value:.3f}", f"     - {size:.4f}", f"     - {pins}", f"     - {caps}"]
+                  "   * - Cell", "     - Ratio", "     - Area (um2)"]
+        for name, value, size in summary:
+            lines += [f"   * - {name}", f"     - {value:.3f}", f"     - {size:.4f}"]
         lines += ["", "The delays of every pin and side state follow; the ratio is the larger of rise over fall "
                   "and fall over rise.", "",
                   ".. list-table::", "   :header-rows: 1", "",

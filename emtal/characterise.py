@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import concurrent.futures
 import itertools
 import json
 import math
@@ -53,6 +54,7 @@ class Cell:
     output: str
     function: str = None           # Liberty function of a boolean cell
     statetable: dict = None
+    constants: dict = None         # output values of a tie cell
     arcs: list = field(default_factory=list)
     leakage: list = field(default_factory=list)   # (when, init, state)
     inputs: list = field(default_factory=list)
@@ -172,9 +174,22 @@ def central_cells():
     ]
 
 
+def tie_cell():
+    """HI and LO with no input: one leakage state and no arcs."""
+    cell = Cell("emtal_tie", None, constants={"HI": 1, "LO": 0})
+    cell.leakage = [(None, {}, {})]
+    return cell
+
+
 def core_cells():
     """The cells of the core library drawn so far."""
-    return central_cells() + [th22_cell()]
+    return central_cells() + [
+        th22_cell(),
+        boolean_cell("emtal_inv_1", "Y", "!A", ["A"]),
+        boolean_cell("emtal_buf_2", "X", "A", ["A"]),
+        boolean_cell("emtal_nor2_1", "Y", "!(A|B)", ["A", "B"]),
+        tie_cell(),
+    ]
 
 
 # ------------------------------------------------------------------------------
@@ -334,7 +349,8 @@ def deck(cells, corner, netlists, slots, batches, folder):
     for slot, index in enumerate(slots):
         cell = cells[index]
         lines.append(f".param cl{slot} = 5f z{slot} = 0")
-        lines.append(f".nodeset v(c{slot}_out)={{z{slot}*vdd}}")
+        if cell.output:
+            lines.append(f".nodeset v(c{slot}_out)={{z{slot}*vdd}}")
         lines.append(f"VPWR{slot} vpwr{slot} 0 {{vdd}}")
         nodes = []
         for port in cell.ports:
@@ -346,6 +362,8 @@ def deck(cells, corner, netlists, slots, batches, folder):
                 nodes.append(f"c{slot}_{port.lower()}")
             elif port == cell.output:
                 nodes.append(f"c{slot}_out")
+            elif cell.constants and port in cell.constants:
+                nodes.append(f"c{slot}_{port.lower()}")
             elif port in ("VGND", "VNB"):
                 nodes.append("vgnd")
             elif port in ("VPWR", "VPB"):
@@ -353,7 +371,8 @@ def deck(cells, corner, netlists, slots, batches, folder):
             else:
                 raise CharacteriseError(f"{cell.name}: port {port} is neither input, output nor supply")
         lines.append(f"X{slot} {' '.join(nodes)} {cell.name}")
-        lines.append(f"C{slot} c{slot}_out 0 {{cl{slot}}}")
+        if cell.output:
+            lines.append(f"C{slot} c{slot}_out 0 {{cl{slot}}}")
 
     lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames"]
     state = {}
@@ -377,7 +396,7 @@ def deck(cells, corner, netlists, slots, batches, folder):
         if all(run.arc is None for run in runs):
             lines += ["reset", "op"]
             for run in runs:
-                lines += [f"let leak = -i(vpwr{run.slot})", f"let level = v(c{run.slot}_out)",
+                lines += [f"let leak = -i(vpwr{run.slot})", f"let level = {level_probe(cells[run.cell], run.slot)}",
                           f'echo "EMTAL_LEAK {number} {run.slot} $&leak $&level"']
             lines.append("destroy all")
             continue
@@ -403,6 +422,18 @@ def deck(cells, corner, netlists, slots, batches, folder):
         lines.append("destroy all")
     lines += ["echo EMTAL_CHARACTERISE_DONE", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def level_probe(cell, slot):
+    """The output level that a leakage state checks. A tie cell reports HI
+    less LO, which stands above half of VDD only when both hold their rails."""
+    if cell.constants:
+        high = [pin for pin, value in cell.constants.items() if value]
+        low = [pin for pin, value in cell.constants.items() if not value]
+        if len(high) != 1 or len(low) != 1:
+            raise CharacteriseError(f"{cell.name}: a tie cell needs one high and one low output")
+        return f"v(c{slot}_{high[0].lower()}) - v(c{slot}_{low[0].lower()})"
+    return f"v(c{slot}_out)"
 
 
 def simulate(cells, corner, netlists, slots, runs, folder):
@@ -525,7 +556,12 @@ def characterise(cells, corner, netlists, folder, bends=True):
     for index, cell in enumerate(cells):
         for when, _, state in cell.leakage:
             number = len(runs) + len(leak_runs)
-            level = evaluate(cell.function, state) if cell.function else int(when.endswith("&Z"))
+            if cell.constants:
+                level = 1
+            elif cell.function:
+                level = evaluate(cell.function, state)
+            else:
+                level = int(when.endswith("&Z"))
             leak_runs.append((when, Run(number, index, None, {}, 0.01, 0.0, dict(state),
                                         dict(state), level=level)))
     slots = slots_for(cells, [run for _, run in runs])
@@ -589,7 +625,7 @@ def refine(cells, corner, netlists, slots, records, folder):
             b = record.points[(edge, run.slew, high)][side]["delay"]
             fraction = (run.load - low) / (high - low)
         error = abs(a + (b - a) * fraction - got)
-        if error > BEND_LIMIT * got and error * 1e-9 > BEND_FLOOR:
+        if error > BEND_LIMIT * abs(got) and error * 1e-9 > BEND_FLOOR:
             value = round(run.slew if axis == "slew" else run.load, 7)
             added.setdefault(id(record), (record, set(), set()))[1 if axis == "slew" else 2].add(value)
     extra = []
@@ -611,6 +647,7 @@ def assemble(cells, corner, records, leakage):
     for index, cell in enumerate(cells):
         entry = {"name": cell.name, "area": cell.area, "inputs": list(cell.inputs),
                  "output": cell.output, "function": cell.function, "statetable": cell.statetable,
+                 "constants": cell.constants,
                  "max_capacitance": LOADS[-1], "capacitance": {},
                  "leakage": leakage.get(index, []), "arcs": []}
         for record in records:
@@ -651,6 +688,63 @@ def pick(results, cell, arc, slew, load):
 
 
 # ------------------------------------------------------------------------------
+# Workers
+# ------------------------------------------------------------------------------
+
+def device_count(netlist):
+    return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in ("X", "M"))
+
+
+def split(cells, weights, count):
+    """Cells in at most count groups of about equal work, the heaviest first
+    into the lightest group, each group in the order of the cell list."""
+    if count < 1:
+        raise CharacteriseError(f"{count} workers a corner")
+    groups = [[] for _ in range(min(count, len(cells)))]
+    loads = [0] * len(groups)
+    for index in sorted(range(len(cells)), key=lambda i: (-weights[i], i)):
+        lightest = loads.index(min(loads))
+        groups[lightest].append(index)
+        loads[lightest] += weights[index]
+    return [[cells[i] for i in sorted(group)] for group in groups if group]
+
+
+def work(cell, netlist):
+    """Arc runs of one table point times the devices that each run simulates."""
+    runs = sum(len(arc.sides) for arc in cell.arcs) + 1
+    return runs * max(1, device_count(netlist))
+
+
+def merge(parts, cells):
+    """One characterisation from the results of the workers, in cell order."""
+    found = {}
+    for part in parts:
+        for entry in part["cells"]:
+            if entry["name"] in found:
+                raise CharacteriseError(f"{entry['name']} came from two workers")
+            found[entry["name"]] = entry
+    missing = [cell.name for cell in cells if cell.name not in found]
+    if missing:
+        raise CharacteriseError(f"no worker characterised {', '.join(missing)}")
+    return {**parts[0], "cells": [found[cell.name] for cell in cells]}
+
+
+def characterise_parallel(cells, corner, netlists, folder, jobs):
+    """Each group of cells in its own process and run folder, one ngspice
+    session of one thread each."""
+    paths = dict(zip((cell.name for cell in cells), netlists))
+    groups = split(cells, [work(cell, paths[cell.name]) for cell in cells], jobs)
+    if len(groups) == 1:
+        return characterise(cells, corner, netlists, folder)
+    with concurrent.futures.ProcessPoolExecutor(len(groups)) as pool:
+        futures = [pool.submit(characterise, group, corner, [paths[cell.name] for cell in group],
+                               Path(folder) / f"part{index}")
+                   for index, group in enumerate(groups)]
+        parts = [future.result() for future in futures]
+    return merge(parts, cells)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -662,6 +756,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build/char")
     parser.add_argument("--out")
     parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--jobs", type=int, default=1, help="workers for this corner")
     args = parser.parse_args(argv)
 
     known = corners(args.limits)
@@ -680,7 +775,9 @@ def main(argv=None):
     folder = Path(args.build) / corner["name"]
     started = time.monotonic()
     try:
-        data = characterise(cells, corner, netlists, folder)
+        if folder.exists():
+            shutil.rmtree(folder)
+        data = characterise_parallel(cells, corner, netlists, folder, args.jobs)
         if not args.cells:
             data["cells"] += [physical(name) for name in PHYSICAL]
     except (CharacteriseError, MeasureError) as error:
@@ -688,7 +785,7 @@ def main(argv=None):
     out = Path(args.out or Path(args.build) / f"{corner['name']}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
-    simulations = sum(len(re.findall(r"^tran ", path.read_text(), re.M)) for path in folder.glob("*/char.sp"))
+    simulations = sum(len(re.findall(r"^tran ", path.read_text(), re.M)) for path in folder.rglob("char.sp"))
     print(f"characterised {len(cells)} cells at {corner['name']} into {out}: "
           f"{simulations} simulations in {time.monotonic() - started:.0f} s")
 

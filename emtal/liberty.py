@@ -206,6 +206,8 @@ def _cell(value, where):
     supplies = value.get("supplies", list(SUPPLY_PINS)) if isinstance(value, dict) else None
     if not isinstance(supplies, list) or not supplies or not set(supplies) <= set(SUPPLY_PINS):
         raise LibertyError(f"{where}.supplies: {supplies!r} is not a list of {', '.join(SUPPLY_PINS)}")
+    if value.get("constants") is not None:
+        return _tie(value, name, area, where)
     if _need(value, "output", where) is None:
         return _physical(value, name, area, supplies, where)
 
@@ -269,6 +271,34 @@ def _physical(value, name, area, supplies, where):
             raise LibertyError(f"{where}.{key}: a cell with no output has none")
     return {"name": name, "area": area, "inputs": [], "output": None, "function": None,
             "statetable": None, "capacitance": {}, "leakage": [], "arcs": [], "supplies": supplies}
+
+
+def _tie(value, name, area, where):
+    """A tie cell: outputs of constant value, one leakage state, no arcs."""
+    constants = value["constants"]
+    if not isinstance(constants, dict) or not constants:
+        raise LibertyError(f"{where}.constants: {constants!r} is not a map of outputs to 0 or 1")
+    outputs = {}
+    for pin, level in constants.items():
+        _name(pin, f"{where}.constants")
+        if pin in SUPPLY_PINS or isinstance(level, bool) or level not in (0, 1):
+            raise LibertyError(f"{where}.constants.{pin}: {level!r} is not 0 or 1 on a signal pin")
+        outputs[pin] = level
+    for key in ("inputs", "arcs"):
+        if _need(value, key, where) != []:
+            raise LibertyError(f"{where}.{key}: a tie cell has none")
+    for key in ("output", "function", "statetable"):
+        if _need(value, key, where) is not None:
+            raise LibertyError(f"{where}.{key}: a tie cell has none")
+    leakage = _list(_need(value, "leakage", where), f"{where}.leakage")
+    if len(leakage) != 1 or _need(leakage[0], "when", f"{where}.leakage[0]") is not None:
+        raise LibertyError(f"{where}.leakage: a tie cell has exactly one state, with no when")
+    return {"name": name, "area": area, "inputs": [], "output": None, "constants": outputs,
+            "function": None, "statetable": None, "capacitance": {}, "arcs": [],
+            "max_capacitance": _positive(_need(value, "max_capacitance", where), f"{where}.max_capacitance"),
+            "leakage": [(None, _number(_need(leakage[0], "value", f"{where}.leakage[0]"),
+                                       f"{where}.leakage[0].value"))],
+            "supplies": list(SUPPLY_PINS)}
 
 
 def check(data):
@@ -367,6 +397,20 @@ def _pg_pins(supplies=SUPPLY_PINS):
 
 
 def _cell_text(cell):
+    if cell.get("constants"):
+        lines = [f'    cell ("{cell["name"]}") {{',
+                 f'        area : {_format(cell["area"])};',
+                 f'        cell_leakage_power : {_format(cell["leakage"][0][1])};',
+                 *_pg_pins()]
+        for pin, level in cell["constants"].items():
+            lines += [f'        pin ("{pin}") {{',
+                      f'            direction : "output";',
+                      f'            function : "{level}";',
+                      f'            max_capacitance : {_format(cell["max_capacitance"])};',
+                      f'            related_power_pin : "VPWR";',
+                      f'            related_ground_pin : "VGND";',
+                      f'        }}']
+        return lines + ["    }"]
     if cell["output"] is None:
         return [f'    cell ("{cell["name"]}") {{',
                 f'        area : {_format(cell["area"])};',

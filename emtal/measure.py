@@ -67,8 +67,11 @@ def crossing(times, values, level, edge, after=0.0):
 
 
 def delay(times, source, target, vdd, source_edge, target_edge, after, threshold=0.5):
+    """Target crossing less source crossing, both the first after `after`. A
+    slow input can switch a skewed gate before it reaches the threshold
+    itself, which gives a negative delay, as in the kit's own tables."""
     start = crossing(times, source, threshold * vdd, source_edge, after)
-    return crossing(times, target, threshold * vdd, target_edge, start) - start
+    return crossing(times, target, threshold * vdd, target_edge, after) - start
 
 
 def slew(times, values, vdd, edge, after, lower=0.2, upper=0.8):

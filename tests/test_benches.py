@@ -197,6 +197,16 @@ def test_missing_or_garbled_case(line):
         benches.parse_cases(line + "\n")
 
 
+def test_case_of_a_cell_without_side_inputs():
+    cell = {c.name: c for c in benches.core_cells()}["emtal_inv_1"]
+    cell.ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    deck = benches.skew_deck({"emtal_inv_1": cell}, ["emtal_inv_1"])
+    assert 'echo "case emtal_inv_1 A none rise $&r0 fall $&f0"' in deck
+    cases, _ = benches.parse_cases("case emtal_inv_1 A none rise 4e-11 fall 3e-11\n")
+    assert cases == {("emtal_inv_1", "A", "none"): (4e-11, 3e-11)}
+    assert benches.ratio(cases, "emtal_inv_1") == pytest.approx(4 / 3)
+
+
 def test_no_case_of_a_cell():
     with pytest.raises(BenchError, match="no case of emtal_oai21_1"):
         benches.ratio({}, "emtal_oai21_1")

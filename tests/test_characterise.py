@@ -77,8 +77,32 @@ def test_c_element_statetable_holds():
     assert rows == {("H", "H"): "H", ("L", "L"): "L", ("H", "L"): "N", ("L", "H"): "N"}
 
 
-def test_core_cells_add_the_c_element():
-    assert [cell.name for cell in ch.core_cells()] == [cell.name for cell in ch.central_cells()] + ["emtal_th22_1"]
+def test_core_cells_add_the_c_element_and_the_small_cells():
+    assert [cell.name for cell in ch.core_cells()] == [cell.name for cell in ch.central_cells()] + [
+        "emtal_th22_1", "emtal_inv_1", "emtal_buf_2", "emtal_nor2_1", "emtal_tie"]
+
+
+@pytest.mark.parametrize("name, output, senses", [("emtal_inv_1", "Y", {("rise", "fall"), ("fall", "rise")}),
+                                                  ("emtal_buf_2", "X", {("rise", "rise"), ("fall", "fall")})])
+def test_single_input_cells(name, output, senses):
+    cell = cells()[name]
+    assert cell.output == output and cell.inputs == ["A"]
+    assert {(arc.edge, arc.out_edge) for arc in cell.arcs} == senses
+    assert [when for when, _, _ in cell.leakage] == ["!A", "A"]
+
+
+def test_tie_has_no_arc_and_one_state():
+    cell = cells()["emtal_tie"]
+    assert cell.arcs == [] and cell.inputs == [] and cell.output is None
+    assert cell.leakage == [(None, {}, {})]
+    assert ch.level_probe(cell, 3) == "v(c3_hi) - v(c3_lo)"
+
+
+@pytest.mark.parametrize("constants", [{"HI": 1, "ONE": 1}, {"LO": 0}, {"HI": 1, "LO": 0, "ZERO": 0}])
+def test_tie_without_one_high_and_one_low_output(constants):
+    cell = ch.Cell("probe", None, constants=constants)
+    with pytest.raises(CharacteriseError, match="one high and one low"):
+        ch.level_probe(cell, 0)
 
 
 # ------------------------------------------------------------------------------
@@ -261,3 +285,43 @@ def test_settled_c_fall_is_slower_than_the_old_stimulus(c_fall):
 def test_longer_hold_changes_no_figure(c_fall, figure):
     assert c_fall["longer"][figure] == pytest.approx(c_fall["settled"][figure], rel=1e-3)
 
+
+
+# ------------------------------------------------------------------------------
+# Workers of one corner
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("weights", [[5, 1, 1, 3], [1, 5, 3, 1]])
+def test_split_balances_in_both_orders(weights):
+    groups = ch.split(["a", "b", "c", "d"], weights, 2)
+    loads = sorted(sum(weights["abcd".index(name)] for name in group) for group in groups)
+    assert loads == [5, 5]
+    assert sorted(name for group in groups for name in group) == ["a", "b", "c", "d"]
+    assert all(group == sorted(group) for group in groups)
+
+
+@pytest.mark.parametrize("count, sizes", [(1, [3]), (3, [1, 1, 1]), (5, [1, 1, 1])])
+def test_split_counts(count, sizes):
+    assert sorted(len(group) for group in ch.split(["a", "b", "c"], [1, 1, 1], count)) == sizes
+
+
+def test_split_without_a_worker():
+    with pytest.raises(CharacteriseError, match="0 workers"):
+        ch.split(["a"], [1], 0)
+
+
+def part(*names):
+    return {"generator": "emtal/characterise.py", "cells": [{"name": name} for name in names]}
+
+
+def test_merge_keeps_the_cell_order():
+    merged = ch.merge([part("emtal_tie", "emtal_nand2_1"), part("emtal_inv_1")],
+                      [ch.Cell(name, "Y") for name in ("emtal_inv_1", "emtal_nand2_1", "emtal_tie")])
+    assert [cell["name"] for cell in merged["cells"]] == ["emtal_inv_1", "emtal_nand2_1", "emtal_tie"]
+
+
+@pytest.mark.parametrize("parts, message", [([part("emtal_inv_1"), part("emtal_inv_1")], "two workers"),
+                                            ([part("emtal_inv_1")], "no worker characterised emtal_tie")])
+def test_merge_refuses_a_cell_twice_or_none(parts, message):
+    with pytest.raises(CharacteriseError, match=message):
+        ch.merge(parts, [ch.Cell("emtal_inv_1", "Y"), ch.Cell("emtal_tie", None)])

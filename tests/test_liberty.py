@@ -92,6 +92,22 @@ def th23w2():
     }
 
 
+def tie():
+    return {
+        "name": "emtal_tie",
+        "area": 3.2844,
+        "inputs": [],
+        "output": None,
+        "constants": {"HI": 1, "LO": 0},
+        "function": None,
+        "statetable": None,
+        "max_capacitance": 0.17,
+        "capacitance": {},
+        "leakage": [{"when": None, "value": 0.0052}],
+        "arcs": [],
+    }
+
+
 def characterisation(*cells):
     return {
         "generator": "emtal/characterise.py",
@@ -105,6 +121,7 @@ LIBRARIES = {
     "nand2":  characterisation(nand2),
     "th23w2": characterisation(th23w2),
     "both":   characterisation(nand2, th23w2),
+    "tie":    characterisation(nand2, tie),
     "8x7":    characterisation(nand2_added_point),
 }
 
@@ -206,6 +223,17 @@ def test_round_trip_th23w2(tmp_path):
 # ------------------------------------------------------------------------------
 # Text
 # ------------------------------------------------------------------------------
+
+def test_tie_outputs_are_constant(tmp_path):
+    library = parse_liberty((write_liberty(LIBRARIES["tie"], tmp_path / "tie.lib")).read_text())
+    cell = cell_of(library, "emtal_tie")
+    assert cell["cell_leakage_power"] == pytest.approx(0.0052)
+    assert not cell.get_groups("leakage_power")
+    pins = {pin.args[0].value: pin for pin in cell.get_groups("pin")}
+    assert sorted(pins) == ["HI", "LO"]
+    assert [pins[name]["function"].value for name in ("HI", "LO")] == ["1", "0"]
+    assert all(pin["direction"] == "output" and not pin.get_groups("timing") for pin in pins.values())
+
 
 def test_header_names_generator_and_corner():
     text = liberty_text(LIBRARIES["nand2"])
@@ -343,9 +371,26 @@ BROKEN_STATE = {
 }
 
 
+TIE = "cells.0"
+BROKEN_TIE = {
+    "tie level 2":            (edit(f"{TIE}.constants.HI", 2),                  "is not 0 or 1"),
+    "tie level true":         (edit(f"{TIE}.constants.HI", True),               "is not 0 or 1"),
+    "tie on a supply":        (edit(f"{TIE}.constants", {"VPWR": 1}),           "is not 0 or 1 on a signal pin"),
+    "tie no outputs":         (edit(f"{TIE}.constants", {}),                    "is not a map of outputs"),
+    "tie with an input":      (edit(f"{TIE}.inputs", ["A"]),                    "a tie cell has none"),
+    "tie with a function":    (edit(f"{TIE}.function", "1"),                    "a tie cell has none"),
+    "tie two leakages":       (repeat(f"{TIE}.leakage", 0),                     "exactly one state"),
+    "tie leakage when":       (edit(f"{TIE}.leakage.0.when", "HI"),             "exactly one state"),
+    "tie no leakage value":   (edit(f"{TIE}.leakage.0.value", KeyError),        "missing key 'value'"),
+    "tie no max capacitance": (edit(f"{TIE}.max_capacitance", KeyError),        "missing key 'max_capacitance'"),
+}
+
+
 def broken_cases():
     for name, (change, message) in BROKEN.items():
         yield pytest.param(nand2, change, message, id=name)
+    for name, (change, message) in BROKEN_TIE.items():
+        yield pytest.param(tie, change, message, id=name)
     for name, (change, message) in BROKEN_STATE.items():
         yield pytest.param(th23w2, change, message, id=name)
 

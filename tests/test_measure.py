@@ -52,6 +52,20 @@ def test_delay_by_hand():
     assert measure.delay(TIMES, source, target, 1.8, "rise", "fall", 0.0) == pytest.approx(1e-9)
 
 
+def test_output_ahead_of_a_slow_input():
+    # the source crosses 0.9 V at 1.5 ns, the target at 1.2 ns
+    times = [0.0, 1.0e-9, 1.4e-9, 1.6e-9, 2e-9]
+    source = [0.0, 0.0, 0.72, 1.08, 1.8]
+    target = [1.8, 1.8, 0.0, 0.0, 0.0]
+    assert measure.delay(times, source, target, 1.8, "rise", "fall", 0.0) == pytest.approx(-0.3e-9)
+
+
+def test_output_that_never_switches():
+    source = [0.0, 0.0, 1.8, 1.8, 1.8]
+    with pytest.raises(MeasureError, match="no fall"):
+        measure.delay(TIMES, source, [1.8] * 5, 1.8, "rise", "fall", 0.0)
+
+
 # ------------------------------------------------------------------------------
 # Integrals
 # ------------------------------------------------------------------------------

@@ -24,8 +24,8 @@ module emtal_nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1563347418, 0.1302980139);
-    (B => Y) = (0.1643600845, 0.1290451781);
+    (A => Y) = (0.1563347458, 0.1302982015);
+    (B => Y) = (0.1643600718, 0.1290442478);
   endspecify
 endmodule
 `endcelldefine
@@ -48,9 +48,9 @@ module emtal_aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 | (A1 & A2));
 
   specify
-    (A1 => Y) = (0.2982683684, 0.1522297604);
-    (A2 => Y) = (0.2796270201, 0.1546359184);
-    (B1 => Y) = (0.286225945, 0.1595137832);
+    (A1 => Y) = (0.2982647535, 0.1522290754);
+    (A2 => Y) = (0.2796266654, 0.1546361496);
+    (B1 => Y) = (0.286225688, 0.1595137967);
   endspecify
 endmodule
 `endcelldefine
@@ -73,9 +73,9 @@ module emtal_oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 & (A1 | A2));
 
   specify
-    (A1 => Y) = (0.2741862242, 0.1482613923);
-    (A2 => Y) = (0.2600513836, 0.1388874238);
-    (B1 => Y) = (0.178249971, 0.1504291575);
+    (A1 => Y) = (0.2741845834, 0.1482615295);
+    (A2 => Y) = (0.2600513825, 0.1388874942);
+    (B1 => Y) = (0.1782499787, 0.1504283606);
   endspecify
 endmodule
 `endcelldefine
@@ -123,9 +123,9 @@ module emtal_th23w2_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
   emtal_th23w2_1_udp_IQ state_Z (Z, A, B, C);
 
   specify
-    (A => Z) = (0.2347504602, 0.3457164066);
-    (B => Z) = (0.3233578194, 0.4228293539);
-    (C => Z) = (0.3183730482, 0.4308442392);
+    (A => Z) = (0.2347511796, 0.3457156865);
+    (B => Z) = (0.323358578, 0.4228293439);
+    (C => Z) = (0.3183722789, 0.4308442258);
   endspecify
 endmodule
 `endcelldefine
@@ -149,10 +149,10 @@ module emtal_th23w2s_1 (A, B, C, S, VGND, VNB, VPB, VPWR, Z);
   assign Z = ~S & (A | (B & C));
 
   specify
-    (A => Z) = (0.3100587611, 0.277706878);
-    (B => Z) = (0.3150633667, 0.2279567555);
-    (C => Z) = (0.3138028407, 0.2469430605);
-    (S => Z) = (0.2525952456, 0.09903985169);
+    (A => Z) = (0.3100598262, 0.2777059332);
+    (B => Z) = (0.3150636773, 0.2279570029);
+    (C => Z) = (0.3138011858, 0.2469432599);
+    (S => Z) = (0.2525952548, 0.09904001608);
   endspecify
 endmodule
 `endcelldefine
@@ -193,9 +193,92 @@ module emtal_th22_1 (A, B, VGND, VNB, VPB, VPWR, Z);
   emtal_th22_1_udp_IQ state_Z (Z, A, B);
 
   specify
-    (A => Z) = (0.243080523, 0.2914513616);
-    (B => Z) = (0.2516227342, 0.2883660474);
+    (A => Z) = (0.2430787764, 0.2914511385);
+    (B => Z) = (0.2516240011, 0.2883664308);
   endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_inv_1
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_inv_1 (A, VGND, VNB, VPB, VPWR, Y);
+  input  A;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output Y;
+
+  assign Y = ~A;
+
+  specify
+    (A => Y) = (0.1527498221, 0.09667120249);
+  endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_buf_2
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_buf_2 (A, VGND, VNB, VPB, VPWR, X);
+  input  A;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output X;
+
+  assign X = A;
+
+  specify
+    (A => X) = (0.1428135329, 0.1835536848);
+  endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_nor2_1
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
+  input  A;
+  input  B;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output Y;
+
+  assign Y = ~(A | B);
+
+  specify
+    (A => Y) = (0.2512223644, 0.106233765);
+    (B => Y) = (0.2653114595, 0.1119657492);
+  endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_tie
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_tie (HI, LO, VGND, VNB, VPB, VPWR);
+  output HI;
+  output LO;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
 endmodule
 `endcelldefine
 

@@ -8,16 +8,22 @@ The cells drawn so far are listed below with the kit's cell of the same function
 
 | Cell | Function | Sites | Width (um) | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
+| emtal_inv_1 | Y = !A | 3 | 1.38 | 3.2844 | inv_1 | 3.7536 |
+| emtal_buf_2 | X = A, drive 2 | 4 | 1.84 | 4.3792 | buf_2 | 5.0048 |
 | emtal_nand2_1 | Y = !(A & B) | 3 | 1.38 | 3.2844 | nand2_1 | 3.7536 |
+| emtal_nor2_1 | Y = !(A \| B) | 3 | 1.38 | 3.2844 | nor2_1 | 3.7536 |
 | emtal_aoi21_1 | Y = !((A1 & A2) \| B1) | 5 | 2.30 | 5.474 | a21oi_1 | 5.0048 |
 | emtal_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 1.84 | 4.3792 | o21ai_1 | 5.0048 |
 | emtal_th22_1 | NCL C-element: Z sets on A & B, resets when A and B are low, else holds | 7 | 3.22 | 7.6636 | maj3_1 with Z fed back | 10.0096 |
 | emtal_th23w2_1 | NCL TH23w2: Z sets on A \| (B & C), resets when A, B and C are low, else holds | 11 | 5.06 | 12.043 | or2_1 and maj3_1 | 16.2656 |
 | emtal_th23w2s_1 | Z = !S & (A \| (B & C)) | 7 | 3.22 | 7.6636 | a21oi_1 and nor2_1 | 8.7584 |
+| emtal_tie | HI = 1, LO = 0 | 3 | 1.38 | 3.2844 | conb_1 | 3.7536 |
 | emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
 aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 7 sites, with its X node routed on li1 and met1 inside the cell on tracks 1, 3, 4 and 5 (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
+
+inv_1 takes 3 sites, because one gate between two contact columns needs 0.94 um and 2 sites give 0.92 um (design review finding T14). buf_2 joins its inner node to the gates of its output stage on a met1 strap along track 3, which its LEF lists as an obstruction, so its A pin is reached on track 2 (finding T15). nor2_1 draws its nMOS at the least width of 0.42 um, because 0.48 um sped the fall by 8 % and left the rise unchanged. The tie drives HI from a pMOS gated by LO and LO from an nMOS gated by HI, so no gate connects to a rail.
 
 ## 2 Build and Test
 
@@ -30,16 +36,18 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
-The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into each run folder as `.spiceinit`), at the two corners of the specification. Each corner runs as one ngspice session in its own folder under `build/char/`, and both run at once.
+The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into each run folder as `.spiceinit`), at the two corners of the specification. Each corner is split into four groups of cells of about equal work (`CHAR_JOBS` in the Makefile), and each group runs as one single-thread ngspice session in its own folder under `build/char/CORNER/`. All eight run at once, and the groups' results are joined into one Liberty file a corner.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
 
-The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
+The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. A delay is the output's 50 % crossing less the input's, so it is negative where a slow input switches a gate before it reaches 50 % itself (inv_1 fall at 1.5 ns input transition and the least load, as in the kit's own tables). The tie has one leakage state and no arcs, and its HI and LO pins carry the functions 1 and 0. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
 
-The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th22_1 and th23w2_1 in every partial input pattern, reached by every order of monotonic input changes, for 100 us each, and reports the droop of Z and of the internal node X of each gate. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on the kit's nand2_1, a21oi_1 and o21ai_1 into `doc/complex_gates.rst`.
+The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th22_1 and th23w2_1 in every partial input pattern, reached by every order of monotonic input changes, for 100 us each, and reports the droop of Z and of the internal node X of each gate. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on nand2_1, aoi21_1, oai21_1, inv_1 and nor2_1 and on the kit's nand2_1, a21oi_1, o21ai_1, inv_1 and nor2_1 into `doc/complex_gates.rst`, with the kit's netlists from `signoff extract` on the installed models.
+
+`tests/test_abc.py` maps a 4-bit ripple-carry adder (`tests/cases/adder4.v`) with Yosys and `abc -liberty` onto each committed Liberty file and simulates the result in Icarus Verilog against the RTL on all 512 inputs. ABC may use inv_1, buf_2, nand2_1, nor2_1, aoi21_1 and oai21_1, and on the adder it picks nor2_1, nand2_1, inv_1, aoi21_1 and oai21_1. The threshold gates must be kept out of its mapping with `-dont_use`, as in `abc -liberty lib/emtal_tt_025C_1v80.lib -dont_use emtal_th22_1 -dont_use emtal_th23w2_1 -dont_use emtal_th23w2s_1`, because th23w2s_1 carries a plain function that ABC would otherwise take as a complex gate with a sleep input. Constants are tied with `hilomap -hicell emtal_tie HI -locell emtal_tie LO`.
 
 ## 3 Central Block
 
@@ -52,7 +60,7 @@ The project needs the sign-off command `signoff`, which judges the layouts, netl
 | Configuration | Cells | Routed block |
 |---|---|---|
 | `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | central |
-| `signoff/emtal.toml` | the cells above and th22_1 | mult4, not built yet |
+| `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | mult4, not built yet |
 
 The planted faults of the central cells are tried in `central.toml` and those of the later core cells in `emtal.toml`. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
