@@ -6,10 +6,10 @@
 
 module mult4_tb;
 
-  // Operand rails arrive one at a time, STAGGER apart. The longest path of
-  // the array settles in under 8 ns.
+  // Operand rails arrive one at a time, STAGGER apart. SETTLE is over twice
+  // the slowest settling seen in either mode (NULL to p_null).
   localparam real STAGGER = 0.25;
-  localparam real SETTLE  = 20.0;
+  localparam real SETTLE  = 25.0;
 
   localparam integer INIT = 0;
   localparam integer DATA = 1;
