@@ -76,12 +76,15 @@ def top_module(design, name=None):
     if name is not None:
         if name not in modules:
             raise DualRailError(f"module {name} is not in the JSON (it holds {', '.join(sorted(modules))})")
-        return name, modules[name]
-    tops = [key for key, module in modules.items() if is_top(module)]
-    if len(modules) == 1:
+        tops = [name]
+    elif len(modules) == 1:
         tops = list(modules)
+    else:
+        tops = [key for key, module in modules.items() if is_top(module)]
     if len(tops) != 1:
         raise DualRailError(f"cannot tell the top module among {', '.join(sorted(modules))}; give --top")
+    if not isinstance(modules[tops[0]], dict):
+        raise DualRailError(f"module {tops[0]} is not a JSON object")
     return tops[0], modules[tops[0]]
 
 
@@ -121,7 +124,9 @@ def gate_list(module_name, module):
             found = cell.get("type") if isinstance(cell, dict) else cell
             raise DualRailError(f"cell {name} is {found!r}; only $_AND_, $_OR_, $_XOR_ and $_NOT_ map to dual rail "
                                 "(flow/mult4.ys must leave no other cell)")
-        connections = cell.get("connections", {})
+        connections = cell.get("connections")
+        if not isinstance(connections, dict):
+            raise DualRailError(f"cell {name} has no 'connections' object")
         pins = ("A",) if kind == "not" else ("A", "B")
         inputs = []
         for pin in pins:
@@ -139,7 +144,10 @@ def gate_list(module_name, module):
 # Names of the top level come before those that flatten made.
 def public_names(module):
     names = {}
-    nets = [(name, net) for name, net in module.get("netnames", {}).items()
+    netnames = module.get("netnames", {})
+    if not isinstance(netnames, dict):
+        raise DualRailError("'netnames' is not a JSON object")
+    nets = [(name, net) for name, net in netnames.items()
             if isinstance(net, dict) and not net.get("hide_name", 1)]
     for name, net in sorted(nets, key=lambda item: ("." in item[0], item[0])):
         bits = net.get("bits", [])

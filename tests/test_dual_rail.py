@@ -376,6 +376,22 @@ def test_json_without_modules_fails(tmp_path):
     assert "no 'modules' object" in refused(tmp_path, json.dumps({"creator": "x"}))
 
 
+def test_module_that_is_not_an_object_fails(tmp_path):
+    assert "not a JSON object" in refused(tmp_path, json.dumps({"modules": {"gate": 5}}))
+
+
+def test_cell_without_connections_fails(tmp_path):
+    design = gate_design("and")
+    design["modules"]["gate"]["cells"]["g"]["connections"] = [2, 3, 9]
+    assert "no 'connections' object" in refused(tmp_path, design)
+
+
+def test_two_tops_fail(tmp_path):
+    design = gate_design("and")
+    design["modules"]["other"] = design["modules"]["gate"]
+    assert "cannot tell the top module" in refused(tmp_path, design)
+
+
 def test_constant_fails(tmp_path):
     design = gate_design("and")
     design["modules"]["gate"]["cells"]["g"]["connections"]["B"] = ["1"]
