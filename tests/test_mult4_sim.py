@@ -15,6 +15,7 @@ from emtal import netlist
 
 ROOT      = Path(__file__).resolve().parent.parent
 BENCH     = ROOT / "tests" / "mult4_tb.v"
+MONITORS  = ROOT / "tests" / "mult4_monitor_tb.v"
 MODELS    = ROOT / "verilog" / "emtal.v"
 TOP       = ROOT / "rtl" / "mult4_top.v"
 RTL       = ROOT / "rtl" / "mult4.v"
@@ -25,6 +26,9 @@ STAND_INS = ROOT / "tests" / "cases" / "mult4_stand_ins.v"
 # 1 initial NULL; for each of 256 pairs 5 checks in the DATA wave and 4 in the
 # NULL wave, and one more for the 128 pairs that sleep the MTNCL register first
 CHECKS = 2433
+
+# every product bit NULL, 0 or 1
+MONITOR_CHECKS = 3 ** 8
 
 LOGIC = ("emtal_inv_1", "emtal_buf_2", "emtal_nand2_1", "emtal_nor2_1", "emtal_aoi21_1", "emtal_oai21_1",
          "emtal_th22_1", "emtal_th23w2_1", "emtal_th23w2s_1", "emtal_tie")
@@ -79,10 +83,10 @@ def arrays(tmp_path_factory):
 # Compile, run and parse
 # ------------------------------------------------------------------------------
 
-def verdict(returncode, stdout):
+def verdict(returncode, stdout, checks=CHECKS, delays=True):
     lines    = [line for line in stdout.splitlines() if line.strip()]
     failures = [line for line in lines if line.startswith("FAIL ") and not re.fullmatch(r"FAIL \d+ of \d+", line)]
-    delays   = dict(re.findall(r"^(DATA to p_done|NULL to p_null): (\d+\.\d+) ns at most, pair \d+$",
+    figures  = dict(re.findall(r"^(DATA to p_done|NULL to p_null): (\d+\.\d+) ns at most, pair \d+$",
                                stdout, re.M))
 
     if returncode != 0:
@@ -94,26 +98,30 @@ def verdict(returncode, stdout):
         return Verdict(False, f"final line is not PASS: {lines[-1]}", failures)
     if failures:
         return Verdict(False, f"{len(failures)} FAIL lines before PASS", failures)
-    if int(final.group(1)) != CHECKS:
-        return Verdict(False, f"{final.group(1)} checks run, {CHECKS} expected", failures)
-    if len(delays) != 2 or not all(float(value) > 0.0 for value in delays.values()):
+    if int(final.group(1)) != checks:
+        return Verdict(False, f"{final.group(1)} checks run, {checks} expected", failures)
+    if not delays:
+        return Verdict(True, lines[-1], failures)
+    if len(figures) != 2 or not all(float(value) > 0.0 for value in figures.values()):
         return Verdict(False, "no DATA to p_done or NULL to p_null delay", failures)
-    return Verdict(True, lines[-1], failures, float(delays["DATA to p_done"]), float(delays["NULL to p_null"]))
+    return Verdict(True, lines[-1], failures, float(figures["DATA to p_done"]), float(figures["NULL to p_null"]))
 
 
 # Icarus ignores specify blocks without -gspecify. The -s keeps the stand-ins
 # and the unused cell models from becoming roots.
-def simulate(folder, sources, extra=()):
+def simulate(folder, sources, extra=(), bench=BENCH):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    program = folder / "mult4.vvp"
-    command = ["iverilog", "-g2012", "-gspecify", "-s", "mult4_tb", "-o", str(program)]
+    program = folder / f"{bench.stem}.vvp"
+    command = ["iverilog", "-g2012", "-gspecify", "-s", bench.stem, "-o", str(program)]
 
-    built = subprocess.run(command + [str(source) for source in (BENCH, *sources, *extra, MODELS)],
+    built = subprocess.run(command + [str(source) for source in (bench, *sources, *extra, MODELS)],
                            capture_output=True, text=True)
     if built.returncode != 0:
         return Verdict(False, f"iverilog failed: {built.stderr.strip()}")
 
     run = subprocess.run(["vvp", "-n", str(program)], cwd=folder, capture_output=True, text=True, timeout=600)
+    if bench == MONITORS:
+        return verdict(run.returncode, run.stdout, MONITOR_CHECKS, delays=False)
     return verdict(run.returncode, run.stdout)
 
 
@@ -177,6 +185,11 @@ def test_netlist_with_power_pins(tmp_path, arrays):
     assert result.passed, result.reason + "\n" + "\n".join(result.failures[:20])
 
 
+def test_monitors_over_every_product_state(tmp_path, arrays):
+    result = simulate(tmp_path, [TOP, arrays["weighted"]], bench=MONITORS)
+    assert result.passed, result.reason + "\n" + "\n".join(result.failures[:20])
+
+
 # ------------------------------------------------------------------------------
 # Testbench against planted bugs
 # ------------------------------------------------------------------------------
@@ -210,6 +223,33 @@ def test_planted_bug_fails(tmp_path, arrays, name):
     assert not result.passed
     assert result.failures, result.reason
     assert kinds <= result.kinds(), sorted(result.kinds())
+
+
+# The array settles product bit 1 early in every wave, so only the monitor
+# testbench sees a monitor that ignores it.
+MONITOR_MUTANTS = {
+    "p_done without bit 1": [(".B1(bit_null[1]), .Y(odd_data[0])", ".B1(bit_null[3]), .Y(odd_data[0])")],
+    "p_null without bit 1": [(".A(bit_null[0]), .B(bit_null[1]), .Y(pair_some[0])",
+                              ".A(bit_null[0]), .B(bit_null[0]), .Y(pair_some[0])")],
+}
+
+
+@pytest.mark.parametrize("name", MONITOR_MUTANTS)
+def test_planted_monitor_bug_fails(tmp_path, arrays, name):
+    top = mutant(tmp_path, TOP, MONITOR_MUTANTS[name])
+    result = simulate(tmp_path, [top, arrays["weighted"]], bench=MONITORS)
+    assert not result.passed
+    assert result.kinds() == {"monitor"}
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                               reason="product bit 1 always settles before the deep bits"))
+    for name in MONITOR_MUTANTS
+])
+def test_listed_miss_of_the_pair_testbench(tmp_path, arrays, name):
+    top = mutant(tmp_path, TOP, MONITOR_MUTANTS[name])
+    assert not simulate(tmp_path, [top, arrays["weighted"]]).passed
 
 
 def test_gate_without_reset_fails_initial_null(tmp_path, arrays):
@@ -264,6 +304,15 @@ DELAYS = "DATA to p_done: 6.500 ns at most, pair 239\nNULL to p_null: 8.000 ns a
 ])
 def test_verdict(returncode, stdout, passed):
     assert verdict(returncode, stdout).passed is passed
+
+
+@pytest.mark.parametrize("stdout, passed", [
+    (f"PASS {MONITOR_CHECKS} checks\n",     True),
+    (f"PASS {MONITOR_CHECKS - 1} checks\n", False),
+    (f"FAIL monitor p_t 0 p_f 0: ...\nPASS {MONITOR_CHECKS} checks\n", False),
+])
+def test_monitor_verdict(stdout, passed):
+    assert verdict(0, stdout, MONITOR_CHECKS, delays=False).passed is passed
 
 
 def test_verdict_reads_the_delays():
