@@ -99,15 +99,25 @@ mult4: $(VENV)/stamp
 TECH_LEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_buf_2.lef lef/emtal_tie.lef lef/emtal_tap.lef
 
-blocks: cells
-	mkdir -p $(BUILD)/central
-	BLOCK=central OUT=$(BUILD)/central TECH_LEF=$(TECH_LEF) openroad -no_init -exit flow/route.tcl > $(BUILD)/central/route.log 2>&1 \
-		|| { tail -20 $(BUILD)/central/route.log; exit 1; }
-	$(VPY) -m emtal.block $(BUILD)/central/central.def $(BUILD)/central/route.log $(ROW_LEFS) > $(BUILD)/central/summary.txt \
-		|| { cat $(BUILD)/central/summary.txt; exit 1; }
-	cat $(BUILD)/central/summary.txt
-	$(PYTHON_EXE) flow/stream.py --def $(BUILD)/central/central.def --lef $(TECH_LEF) lef/emtal_site.lef $(ROW_LEFS) \
-		--gds $(BUILD)/gds/emtal_*.gds --top central --out $(BUILD)/central/final.gds
+# $(1) block, $(2) its netlist, $(3) utilisation of the core in %, $(4) the
+# cells it must use and how often
+define route_block
+	mkdir -p $(BUILD)/$(1)
+	BLOCK=$(1) OUT=$(BUILD)/$(1) NETLIST="$(2)" UTILISATION=$(3) TECH_LEF=$(TECH_LEF) \
+		openroad -no_init -exit flow/route.tcl > $(BUILD)/$(1)/route.log 2>&1 \
+		|| { tail -20 $(BUILD)/$(1)/route.log; exit 1; }
+	$(VPY) -m emtal.block $(BUILD)/$(1)/$(1).def $(BUILD)/$(1)/route.log $(ROW_LEFS) $(4) > $(BUILD)/$(1)/summary.txt \
+		|| { cat $(BUILD)/$(1)/summary.txt; exit 1; }
+	cat $(BUILD)/$(1)/summary.txt
+	$(PYTHON_EXE) flow/stream.py --def $(BUILD)/$(1)/$(1).def --lef $(TECH_LEF) lef/emtal_site.lef $(ROW_LEFS) \
+		--gds $(BUILD)/gds/emtal_*.gds --top $(1) --out $(BUILD)/$(1)/final.gds
+endef
+
+# mult4 at 85 %: 70, 75, 80 and 85 % route clean, 86 to 88 % end with
+# violations, and 90 % does not place.
+blocks: cells mult4
+	$(call route_block,central,rtl/central.v,45,--least 4)
+	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(LOGIC) --least 1)
 
 # ------------------------------------------------------------------------------
 # Sign-off, one configuration after another

@@ -44,7 +44,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - high
      - ABC maps the output monitors of mult4 to nand2 and nor2 alone, so the block would hold no aoi21_1 or oai21_1 and the routed check fails.
      - The monitors are a structural netlist written by hand.
-     - Not built. Comes with mult4 (routed check of ``signoff/emtal.toml`` and a test that counts every core cell).
+     - The monitors in ``rtl/mult4_top.v`` use oai21_1 (4), aoi21_1 (4), nand2_1 (6), nor2_1 (12) and inv_1 (2). ``test_cell_counts`` in ``tests/test_mult4_sim.py`` counts every core logic cell of the mapped block in both modes and finds all ten. The routed check of ``signoff run signoff/emtal.toml`` finds every row cell in the routed mult4 (section 6).
    * - 6
      - medium
      - The kit's KLayout technology has an empty LEF/DEF layer map, so routing streamed with it lands on unnumbered layers.
@@ -54,7 +54,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - medium
      - The threshold gates wake up unknown and have no reset, so a testbench that starts with a DATA wave fails at its first pair.
      - Block testbenches start with a NULL wave and check that it clears every output. The cell models keep no initial value.
-     - ``tests/central_tb.v`` on the routed netlist of the central block (``tests/test_central_sim.py``) starts with a NULL wave and checks that it clears every output, then runs every input pattern as a DATA and a NULL wave, whole and one rail at a time (465 checks). A threshold gate model that never resets fails at that first NULL. The mult4 test comes with mult4.
+     - ``tests/central_tb.v`` on the routed netlist of the central block (``tests/test_central_sim.py``) starts with a NULL wave and checks that it clears every output, then runs every input pattern as a DATA and a NULL wave, whole and one rail at a time (465 checks). A threshold gate model that never resets fails at that first NULL. ``tests/mult4_tb.v`` starts with the same NULL wave (operand rails low, ncl_ki low, mt_sleep high) on the mapped and on the routed netlist of mult4, and a th22_1 model without reset fails at that first NULL (test_gate_without_reset_fails_initial_null).
    * - 8
      - medium
      - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
@@ -165,7 +165,7 @@ Drawing, characterising and routing the central cells found the cases below, whi
 3 Cases of the Second Review
 ----------------------------
 
-A second reading of the plan raised the case below. It concerns a part that is not built yet, so its rule is recorded here and as a ``brief:`` row of ``signoff/pending``.
+A second reading of the plan raised the case below, on the testbench of mult4, before mult4 was built.
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +178,7 @@ A second reading of the plan raised the case below. It concerns a part that is n
    * - R2.1
      - The planned 256-pair test of mult4 never states that ncl_ki rises and mt_sleep falls in the DATA waves, so the registers may never load, and a register with swapped rails or a ko stuck high would pass.
      - In each DATA wave the mult4 testbench raises ncl_ki and lowers mt_sleep, checks that ncl_q equals product bits 1 and 0 and mt_q equals bit 2, and that both ko outputs fall. After the NULL wave it checks that they rise again.
-     - Not built. Listed as ``brief:test:mult4_registers`` in ``signoff/pending``.
+     - ``tests/mult4_tb.v`` applies the rule in all 256 pairs on the mapped and on the routed netlist of mult4 (``tests/test_mult4_sim.py``). Each DATA wave raises ncl_ki and lowers mt_sleep, before the operands in even pairs and after the product has settled in odd pairs. In each NULL wave the operand rails fall one at a time while ncl_ki is still high, the testbench checks that ncl_q still holds its DATA, then lowers ncl_ki and checks that every output clears and both ko rise. The planted rail swap of one partial product, an NCL register gate without hold and mt_ko stuck high each fail it.
 
 4 Central Block
 ---------------
@@ -206,3 +206,69 @@ The central block, ``rtl/central.v``, holds six slices that each compute a | (b 
      - 13.34 um at most, from a cell side to a tap of the same well
 
 ``tapcell -distance 14`` placed one tap at x = 16.56 um in rows 0, 2, 4, 6, 8 and 9. Each of the other rows shares its nwell with the row below and its pwell with the row above, both of which have a tap. The reach is measured along the row only, because a shared well runs unbroken across the rail between the two rows.
+
+5 Review of the Multiplier Mapping
+----------------------------------
+
+The review of the multiplier mapping found the four cases below on the plan's wording. The table gives each with the test that covers it now that the pass exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - low
+     - The plan said the four-minterm form takes about 1.4 times the cells.
+     - The plan states about 1.4 times the devices and 1.1 to 1.3 times the cells.
+     - test_array_cells in ``tests/test_dual_rail.py`` and test_cell_counts in ``tests/test_mult4_sim.py``. The array takes 344 cells against 384 (1.116), 3588 devices against 4992 (1.391) and 2618.762 um2 against 3503.360 um2 (1.338). The whole block takes 384 cells against 424 and 2795.024 um2 against 3679.623 um2 (``make mult4``, run of 2026-12-21).
+   * - M2
+     - low
+     - The Cells column counted the OR as one cell, where it is nor2_1 and inv_1.
+     - The column names nor2_1 and inv_1.
+     - test_form_cells (AND and OR take 6 cells in both modes, and 57 devices against 78) and test_weighted_and_matches_the_architecture in ``tests/test_dual_rail.py``.
+   * - M3
+     - medium
+     - The orphan argument covered only gate outputs that rise in a DATA wave.
+     - The plan covers changes in either direction.
+     - test_form_is_delay_insensitive explores every reachable state of each form (AND, OR, XOR and the inverter, both modes, 45 to 69 states a form) with each threshold gate as one gate and again with a separate delay for its output inverter, and checks function, early set, early reset, both rails high, orphans and deadlock for every input pair and arrival order. test_adder_is_delay_insensitive does the same on the half and full adders. The planted form ``tests/faults/dual_rail_th22_as_or.patch`` fails every two-input form in both modes with an early set.
+   * - M4
+     - medium
+     - An OR of one input's two rails standing in for a minterm sets the next wave's rail early and resets it early.
+     - The plan forbids that substitution.
+     - The planted form ``tests/faults/dual_rail_and_either_b.patch`` fails the weighted AND with an early set, an early reset and an orphan, and leaves the other forms clean (test_and_false_rail_from_either_rail_of_b_fails and test_and_false_rail_patch_touches_only_that_form).
+
+The longest delay from the last operand rail of a DATA wave to p_done rising is 7.533 ns in the Icarus run of ``tests/mult4_tb.v`` on the mapped netlist (pair 239, a = 15, b = 14), and 9.006 ns from the last operand rail of a NULL wave to p_null. These use the single path delay of each arc in ``verilog/emtal.v`` (the middle point of the tt tables, no wire load), so they are not a timing figure of the routed block.
+
+6 Multiplier Block
+------------------
+
+``make blocks`` places and routes the weighted mult4 with ``flow/route.tcl`` and streams it with ``flow/stream.py``, as it does central. The run of 2026-12-21 gave the figures below, which ``python -m emtal.block`` reads from the DEF and the router's log into ``build/mult4/summary.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Logic cells
+     - 384 (46 inv_1, 1 buf_2, 6 nand2_1, 59 nor2_1, 4 aoi21_1, 4 oai21_1, 177 th22_1, 84 th23w2_1, 2 th23w2s_1, 1 tie)
+   * - Taps and fill
+     - 52 emtal_tap, 347 emtal_fill_1
+   * - Core area
+     - 3231.850 um2 (24 rows), die 62.105 x 62.105 um
+   * - Utilisation
+     - 85 % asked of the floorplan; 86.5 % logic and 88.2 % logic and taps over the core
+   * - Routed wire length
+     - 6709 um (met1 1438, met2 3416, met3 1551, met4 302)
+   * - Detailed router
+     - 5 passes; 391 violations after the first (263 met1, 121 met2 and 7 met3, of which 218 shorts, 131 spacing, 4 minimum holes and 38 rechecks), then 188, 161, 24 and 0
+   * - Tap reach
+     - 13.80 um at most, from a cell side to a tap of the same well
+   * - Routing time
+     - about 90 s for placement, routing and streaming on eight cores, of which 75 s detailed routing
+
+The floorplan's utilisation was raised from 70 % in probe runs of the same script, each from scratch. 70, 75, 80 and 85 % route with no violation. 86, 87 and 88 % end with 41, 122 and 63 violations after the router's last pass, 89 % routes clean, and 90 % fails detailed placement. ``make blocks`` uses 85 %, the highest utilisation below which every tried value routes clean, because the router's result does not fall monotonically with utilisation. The routed check of ``signoff run signoff/emtal.toml`` finds every row cell in the block, no violation in Magic's and KLayout's DRC, and 3812 devices matched in LVS. ``tests/mult4_tb.v`` passes on the routed netlist with all 2433 checks.

@@ -11,7 +11,7 @@ from pathlib import Path
 TAP = "emtal_tap"
 FILL = "emtal_fill_1"
 TAP_REACH = 14.0            # um, cell side to the nearest tap of each well
-LEAST_USE = 4               # instances of each central cell
+LEAST_USE = 4               # instances of each central cell in the central block
 LEAST_CELLS = 40            # logic instances of the block
 CENTRAL = ("emtal_nand2_1", "emtal_aoi21_1", "emtal_oai21_1",
            "emtal_th23w2_1", "emtal_th23w2s_1")
@@ -164,7 +164,7 @@ def core_area(log):
 # Report
 # ------------------------------------------------------------------------------
 
-def report(def_path, log_path, lef_files):
+def report(def_path, log_path, lef_files, used=CENTRAL, least=LEAST_USE):
     sizes = macro_sizes(lef_files)
     height = {h for _, h in sizes.values()}
     if len(height) != 1:
@@ -185,9 +185,9 @@ def report(def_path, log_path, lef_files):
     reach, where = tap_reach(rows, placed, height)
 
     faults = []
-    for master in CENTRAL:
-        if counts.get(master, 0) < LEAST_USE:
-            faults.append(f"{master} is used {counts.get(master, 0)} times, under {LEAST_USE}")
+    for master in used:
+        if counts.get(master, 0) < least:
+            faults.append(f"{master} is used {counts.get(master, 0)} times, under {least}")
     if len(logic) < LEAST_CELLS:
         faults.append(f"{len(logic)} logic instances, under {LEAST_CELLS}")
     if violations[-1]:
@@ -213,9 +213,11 @@ def main(argv=None):
     parser.add_argument("def_path")
     parser.add_argument("log_path")
     parser.add_argument("lef", nargs="+")
+    parser.add_argument("--uses", nargs="+", default=list(CENTRAL), help="cells that the block must use")
+    parser.add_argument("--least", type=int, default=LEAST_USE, help="instances of each of them")
     args = parser.parse_args(argv)
     try:
-        lines, faults = report(args.def_path, args.log_path, args.lef)
+        lines, faults = report(args.def_path, args.log_path, args.lef, args.uses, args.least)
     except (BlockError, OSError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

@@ -4,14 +4,17 @@
 
 # Run from the project's root:
 #   openroad -no_init -exit flow/route.tcl
-# with BLOCK (the top module, whose RTL is rtl/BLOCK.v), OUT (the run folder)
-# and TECH_LEF (the kit's technology LEF), as make blocks sets them.
+# with BLOCK (the top module), OUT (the run folder) and TECH_LEF (the kit's
+# technology LEF), as make blocks sets them. NETLIST (default rtl/BLOCK.v)
+# and UTILISATION (default 45, in % of the core) are optional.
 
 set block    $::env(BLOCK)
 set out      $::env(OUT)
 set threads  4
 set seed     42             ;# detailed router; placement and pin placement take no seed here
 set tech_lef $::env(TECH_LEF)
+set netlist  [expr {[info exists ::env(NETLIST)] ? $::env(NETLIST) : "rtl/$block.v"}]
+set percent  [expr {[info exists ::env(UTILISATION)] ? $::env(UTILISATION) : 45}]
 
 file mkdir $out
 set_thread_count $threads
@@ -27,13 +30,15 @@ foreach lef [lsort [glob lef/emtal_*.lef]] {
     }
 }
 read_liberty lib/emtal_tt_025C_1v80.lib
-read_verilog rtl/$block.v
+foreach source $netlist {
+    read_verilog $source
+}
 link_design $block
 
 # ------------------------------------------------------------------------------
 # Floorplan, tracks and taps
 # ------------------------------------------------------------------------------
-initialize_floorplan -site emtal7t -utilization 45 -aspect_ratio 1 -core_space 2.38
+initialize_floorplan -site emtal7t -utilization $percent -aspect_ratio 1 -core_space 2.38
 
 make_tracks li1  -x_offset 0.23 -x_pitch 0.46 -y_offset 0.17 -y_pitch 0.34
 make_tracks met1 -x_offset 0.17 -x_pitch 0.34 -y_offset 0.17 -y_pitch 0.34
@@ -67,7 +72,8 @@ pdngen
 # ------------------------------------------------------------------------------
 place_pins -hor_layers met3 -ver_layers met2
 
-global_placement -density 0.60
+# The target density must stay above the utilisation of a dense block.
+global_placement -density [expr {max(0.60, $percent / 100.0 + 0.05)}]
 detailed_placement
 check_placement -verbose
 

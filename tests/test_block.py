@@ -129,3 +129,10 @@ def test_violations_left(case):
 
 def test_missing_files(tmp_path):
     assert block.main([str(tmp_path / "none.def"), str(tmp_path / "none.log"), *LEFS]) == 1
+
+
+@pytest.mark.parametrize("least, fails", [(2, False), (3, True)])
+def test_cells_a_block_must_use(case, least, fails):
+    _, faults = block.report(*case(), LEFS, used=("emtal_nand2_1",), least=least)
+    assert any("emtal_nand2_1 is used 2 times, under 3" in fault for fault in faults) is fails
+    assert not any("aoi21_1" in fault for fault in faults)

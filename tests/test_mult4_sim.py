@@ -22,6 +22,7 @@ RTL       = ROOT / "rtl" / "mult4.v"
 SCRIPT    = ROOT / "flow" / "mult4.ys"
 PASS      = ROOT / "flow" / "dual_rail.py"
 STAND_INS = ROOT / "tests" / "cases" / "mult4_stand_ins.v"
+ROUTED    = ROOT / "build" / "mult4" / "routed.v"
 
 # 1 initial NULL; for each of 256 pairs 5 checks in the DATA wave and 4 in the
 # NULL wave, and one more for the 128 pairs that sleep the MTNCL register first
@@ -182,6 +183,21 @@ def test_netlist_with_power_pins(tmp_path, arrays):
     assert sources[0].read_text().count(".VPWR(VPWR)") == 40
     assert sources[1].read_text().count(".VNB(VGND)") == 344
     result = simulate(tmp_path, sources)
+    assert result.passed, result.reason + "\n" + "\n".join(result.failures[:20])
+
+
+def test_routed_netlist(tmp_path):
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED} is missing; run `make blocks` first")
+    result = simulate(tmp_path, [ROUTED])
+    assert result.passed, result.reason + "\n" + "\n".join(result.failures[:20])
+    print(f"\nrouted: DATA to p_done {result.done:.3f} ns, NULL to p_null {result.null:.3f} ns at most")
+
+
+def test_routed_monitors_over_every_product_state(tmp_path):
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED} is missing; run `make blocks` first")
+    result = simulate(tmp_path, [ROUTED], bench=MONITORS)
     assert result.passed, result.reason + "\n" + "\n".join(result.failures[:20])
 
 

@@ -31,8 +31,8 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 
 | Command | Does |
 |---|---|
-| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, routes the central block and runs the sign-off |
-| `make test` | characterises the cells and routes the central block, runs the project tests with pytest, then the sign-off |
+| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, builds the mult4 netlist, routes central and mult4 and runs the sign-off |
+| `make test` | characterises the cells, routes central and mult4, runs the project tests with pytest, then the sign-off |
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
@@ -53,30 +53,54 @@ The benches in `benches/` run on the extracted netlists under `signoff run`. `ho
 
 `rtl/central.v` is a dual-rail block of 42 central cells. `make blocks` places and routes it on emtal7t rows with `flow/route.tcl` (OpenROAD, with taps, a met1 and met4 grid, fill and fixed seeds), writes its figures to `build/central/summary.txt` and streams its GDS with `flow/stream.py`, which reads the sky130hd platform's LEF/DEF layer map under `$FLOW_HOME`. The routed check of the sign-off runs DRC and LVS on that GDS, and `tests/test_central_sim.py` runs the Icarus testbench `tests/central_tb.v` on the routed netlist. The testbench starts with a NULL wave, because the threshold gates have no reset. Design review section 4 gives the block's figures.
 
-## 4 Sign-off
+## 4 Multiplier Block
+
+`mult4` is a 4-bit dual-rail array multiplier with a 2-bit NCL register on product bits 1 and 0, a 1-bit MTNCL register on bit 2, and the monitors `p_done` and `p_null`. Its array, `rtl/mult4.v`, is the textbook carry-save array in single-rail form, with 16 partial products, carry-save rows of half and full adders and a ripple row. The chapters of Roark's thesis, Analysis of Parameter Tuning on Energy Efficiency in Asynchronous Circuits, that hold its multiplier figures are not in the project's copy, so the array is not taken from them. `make mult4` flattens the array with Yosys (`flow/mult4.ys`, without ABC) to 36 AND, 8 OR and 20 XOR gates. `flow/dual_rail.py` then replaces each gate by its dual-rail form on th22_1, th23w2_1, nor2_1 and inv_1 (architecture section 4.2), and `--mode minterm` gives the four-minterm reference. The registers and monitors are instantiated by hand in `rtl/mult4_top.v`, whose module `mult4` wraps the generated array, and the block netlist is written to `build/mult4/mult4.v`.
+
+The following table gives the cells of the block in both modes, as `python -m emtal.netlist` counted them in the run of 2026-12-21.
+
+| Cell | Weighted forms | Four-minterm forms |
+|---|---|---|
+| inv_1 | 46 | 2 |
+| buf_2 | 1 | 1 |
+| nand2_1 | 6 | 6 |
+| nor2_1 | 59 | 15 |
+| aoi21_1 | 4 | 4 |
+| oai21_1 | 4 | 4 |
+| th22_1 | 177 | 261 |
+| th23w2_1 | 84 | 128 |
+| th23w2s_1 | 2 | 2 |
+| tie | 1 | 1 |
+| Cells | 384 | 424 |
+| Cell area (um2) | 2795.024 | 3679.623 |
+| Devices | 3812 | 5216 |
+
+`make blocks` places and routes the weighted block at 85 % utilisation of the core with `flow/route.tcl`, as it routes central, and streams `build/mult4/final.gds`. The routed check of `signoff/emtal.toml` runs DRC and LVS on it. `tests/test_dual_rail.py` explores every reachable state of each gate form and of the array's adders under unbounded gate delays. `tests/mult4_tb.v` runs the mapped netlist and the routed netlist in Icarus Verilog on all 256 operand pairs after an initial NULL wave, and checks the product, the monitors, the register rule of design review row R2.1 and every rail pair throughout. `tests/mult4_monitor_tb.v` drives the product rails through every state of the eight bits. Design review section 6 gives the block's figures.
+
+## 5 Sign-off
 
 The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. Two configurations are run, in the following order, by `make signoff` and `make test`, which stop at the first that fails.
 
 | Configuration | Cells | Routed block |
 |---|---|---|
 | `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | central |
-| `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | mult4, not built yet |
+| `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | mult4 |
 
 The planted faults of the central cells are tried in `central.toml` and those of the later core cells in `emtal.toml`. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
-## 5 Repository
+## 6 Repository
 
 The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures, netlist counts |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
 | `verilog/` | cell models, generated and committed |
-| `rtl/` | block netlists |
-| `flow/` | OpenROAD script and the stream script |
+| `rtl/` | block RTL and the hand-written registers and monitors of mult4 |
+| `flow/` | Yosys script and dual-rail pass of mult4, OpenROAD script, stream script |
 | `signoff/` | configurations, locked limits, pending list |
 | `benches/` | ngspice decks run on extracted netlists |
 | `tests/` | pytest suite |
