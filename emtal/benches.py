@@ -83,12 +83,25 @@ def sequences(gate):
     return walks
 
 
+def walk_label(direction, start, steps):
+    """The walk as one word: rise:B,C,A raises B, then C, then A from NULL;
+    fall:ABC:A,B,C lowers A, then B, then C from the DATA pattern ABC."""
+    order, before = [], set(start)
+    for pattern in steps:
+        order += sorted(before ^ set(pattern))
+        before = set(pattern)
+    if direction == "rise":
+        return "rise:" + ",".join(order)
+    return f"fall:{''.join(start)}:" + ",".join(order)
+
+
 def hold_schedule(gate):
     """Times of every pattern of every walk, and the held windows with the
-    rail that Z holds in each."""
+    rail that Z holds in each and the walk that reaches it."""
     events, windows = [], []
     t = STEP
     for direction, start, steps in sequences(gate):
+        walk = walk_label(direction, start, steps)
         # reach the start: NULL, then the DATA pattern all at once
         events.append((t, ()))
         t += STEP
@@ -99,7 +112,7 @@ def hold_schedule(gate):
         for pattern in steps:
             events.append((t, pattern))
             if gate.held(pattern):
-                windows.append((t + SETTLE, t + HOLD, level, pattern))
+                windows.append((t + SETTLE, t + HOLD, level, pattern, walk))
                 t += HOLD
             else:
                 t += STEP
@@ -126,11 +139,14 @@ def hold_nodes(gate):
 
 
 def hold_measures(gate, windows):
-    """The worst droop of Z and of X over the held windows of one gate."""
+    """The worst droop of Z and of X over the held windows of one gate. Each
+    window also echoes "window GATE INDEX PATTERN RAIL WALK z ZD x XD", with
+    both droops in volts and no '=', so that sign-off reads no figure from it
+    and the spread report finds the window of a worst droop in the run's log."""
     name = gate.short
     _, out, probe = hold_nodes(gate)
     lines = [f"let {name}_zdroop = 0", f"let {name}_xdroop = 0"]
-    for index, (start, end, level, pattern) in enumerate(windows):
+    for index, (start, end, level, pattern, walk) in enumerate(windows):
         label = "".join(pattern)
         span = f"from={start * 1e9:.3f}n to={end * 1e9:.3f}n"
         zext, xext = f"{name}_zext{index}", f"{name}_xext{index}"
@@ -149,6 +165,8 @@ def hold_measures(gate, windows):
                       f"let xd = supply - {xext}"]
         lines += [f"if {zext} < -100 or {xext} < -100",
                   f'  echo "error: held window {index} of {name} ({label}) was not measured"', "  quit 1", "end"]
+        lines += [f'echo "window {name} {index} {label} {"high" if level else "low"} {walk} '
+                  f'z $&zd x $&xd"']
         lines += [f"if zd > {name}_zdroop", f"  let {name}_zdroop = zd", "end",
                   f"if xd > {name}_xdroop", f"  let {name}_xdroop = xd", "end"]
     lines += [

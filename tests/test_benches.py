@@ -44,7 +44,7 @@ def test_held_windows_of_th23w2():
     assert {window[3] for window in windows} == {("B",), ("C",)}
     assert sum(1 for window in windows if window[2] == 0) == 4
     assert sum(1 for window in windows if window[2] == 1) == 8
-    for start, end, _, _ in windows:
+    for start, end, _, _, _ in windows:
         assert end - start == pytest.approx(benches.HOLD - benches.SETTLE)
 
 
@@ -52,6 +52,30 @@ def test_held_windows_of_th22():
     _, windows, _ = benches.hold_schedule(benches.TH22)
     assert sorted((window[3], window[2]) for window in windows) == [
         (("A",), 0), (("A",), 1), (("B",), 0), (("B",), 1)]
+
+
+def test_walks_of_th22_windows():
+    _, windows, _ = benches.hold_schedule(benches.TH22)
+    assert [(window[3], window[4]) for window in windows] == [
+        (("A",), "rise:A,B"), (("B",), "rise:B,A"), (("B",), "fall:AB:A,B"), (("A",), "fall:AB:B,A")]
+
+
+def test_walks_of_th23w2_windows():
+    _, windows, _ = benches.hold_schedule(benches.TH23W2)
+    walks = [window[4] for window in windows]
+    # every rising order holds its first input alone only where that input is B or C
+    assert sorted(walk for walk in walks if walk.startswith("rise")) == [
+        "rise:B,A,C", "rise:B,C,A", "rise:C,A,B", "rise:C,B,A"]
+    assert "fall:ABC:A,B,C" in walks and "fall:BC:B,C" in walks
+    assert len(set(zip(walks, (window[3] for window in windows)))) == len(windows)
+
+
+@pytest.mark.parametrize("direction, start, steps, label", [
+    ("rise", (), [("B",), ("B", "C"), ("A", "B", "C")], "rise:B,C,A"),
+    ("fall", ("A", "B", "C"), [("B", "C"), ("C",), ()], "fall:ABC:A,B,C"),
+    ("fall", ("A", "B"), [("A",), ()], "fall:AB:B,A")])
+def test_walk_labels(direction, start, steps, label):
+    assert benches.walk_label(direction, start, steps) == label
 
 
 @pytest.mark.parametrize("gate, pattern, sets", [
@@ -73,7 +97,7 @@ def stand_in(gate, offsets, node_offsets):
     away from the rails that the window holds."""
     _, windows, stop = benches.hold_schedule(gate)
     z_points, x_points = ["0 0"], ["0 0"]
-    for (start, end, level, _), dz, dx in zip(windows, offsets, node_offsets):
+    for (start, end, level, _, _), dz, dx in zip(windows, offsets, node_offsets):
         z = (1 - dz) * VDD if level else dz * VDD
         x = dx * VDD if level else (1 - dx) * VDD
         for points, value in ((z_points, z), (x_points, x)):
@@ -112,6 +136,12 @@ def run_hold(tmp_path, gate, offsets, node_offsets, cut=None):
         found = re.findall(rf"^{other.short}_(droop_frac|node_droop_frac|pass) = (\S+)", result.stdout, re.M)
         figures[other.short] = {name: float(value) for name, value in found}
     return result, figures
+
+
+def window_lines(text, gate):
+    """(index, pattern, rail, walk, Z droop, X droop) of each window line of a gate."""
+    found = re.findall(rf"^window {gate.short} (\d+) (\S+) (high|low) (\S+) z (\S+) x (\S+)$", text, re.M)
+    return [(int(index), pattern, rail, walk, float(z), float(x)) for index, pattern, rail, walk, z, x in found]
 
 
 @pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
@@ -154,6 +184,21 @@ def test_one_gate_does_not_take_the_others_droop(tmp_path, gate):
         expected = 0.08 if other is gate else 0.0
         assert figures[other.short]["droop_frac"] == pytest.approx(expected, abs=1e-4)
         assert figures[other.short]["pass"] == 1
+
+
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
+def test_window_lines_name_each_window(tmp_path, gate):
+    count = windows(gate)
+    offsets = [0.01 * (index + 1) for index in range(count)]
+    nodes = [0.005 * (count - index) for index in range(count)]
+    result, _ = run_hold(tmp_path, gate, offsets, nodes)
+    lines = window_lines(result.stdout, gate)
+    _, schedule, _ = benches.hold_schedule(gate)
+    assert [line[0] for line in lines] == list(range(count))
+    for (index, pattern, rail, walk, z, x), window in zip(lines, schedule):
+        assert (pattern, rail, walk) == ("".join(window[3]), "high" if window[2] else "low", window[4])
+        assert z == pytest.approx(offsets[index] * VDD, abs=1e-4)
+        assert x == pytest.approx(nodes[index] * VDD, abs=1e-4)
 
 
 def test_run_cut_short_is_an_error(tmp_path):
