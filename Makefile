@@ -11,7 +11,7 @@ CORNERS := tt_025C_1v80 ss_100C_1v60
 LOGIC   := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 emtal_th23w2s_1
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates blocks signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates spread blocks signoff test clean
 
 all: models blocks signoff
 
@@ -74,6 +74,25 @@ views:
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/emtal_*.lib lib/
 	cp $(BUILD)/verilog/emtal.v verilog/
+
+# ------------------------------------------------------------------------------
+# Hold under spread: ff, ss, sf, fs and mismatch at tt, kept out of CI
+# ------------------------------------------------------------------------------
+
+SPREAD_RUN := signoff run signoff/spread.toml --only spec
+SPREAD_LOG := $(BUILD)/spread/run.txt
+
+# The report is written whatever the verdict, so that every miss is listed,
+# and the target then ends with the exit status of sign-off.
+spread: cells
+	$(VPY) -m emtal.spread models
+	@mkdir -p $(BUILD)/spread; rm -f $(SPREAD_LOG); \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	$(SPREAD_RUN); status=$$?; \
+	printf 'command %s\nstarted %s\nended %s\nstatus %s\n' "$(SPREAD_RUN)" "$$started" \
+		"$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$status" > $(SPREAD_LOG); \
+	$(VPY) -m emtal.spread report --out doc/hold_spread.rst || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Blocks: place, route and stream
