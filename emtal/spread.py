@@ -419,6 +419,8 @@ def report_text(limits, runs, verdict, stamp):
     summaries = [summarise(row, name, runs.samples[name]) for row in limits.yields for name in row.corners]
     for summary in summaries:
         agree(summary, verdict)
+    if len({(summary.corner, tuple(summary.seeds)) for summary in summaries}) != 1:
+        raise SpreadError("the mismatch rows draw different samples, and the report describes one draw")
     spec = "passed" if all(status == "pass" for status, _ in verdict.rows.values()) else "did not pass"
     lines = [
         "..",
@@ -436,7 +438,7 @@ def report_text(limits, runs, verdict, stamp):
         f"The figures below come from one run of ``make spread``, which ran ``{stamp.command}`` from "
         f"{stamp.started} to {stamp.ended} (UTC). The run ended with exit status {stamp.status} and the verdict "
         f"SIGNOFF {verdict.verdict}, and its spec check {spec}. ngspice keeps seven significant digits of a "
-        "measured extreme, so a droop is resolved to about 1 uV, and every window whose droop equals the worst at "
+        "measured extreme, so a droop is resolved to about 1 uV or better, and every window whose droop equals the worst at "
         "that resolution is listed.",
         "",
         *heading("1 Corners"),
