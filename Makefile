@@ -13,7 +13,7 @@ LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emta
            emtal_th23w2s_1 emtal_tie
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates mult4 blocks signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates spread mult4 blocks signoff test clean
 
 all: models mult4 blocks signoff
 
@@ -76,6 +76,25 @@ views:
 	mkdir -p lib verilog
 	cp $(BUILD)/lib/emtal_*.lib lib/
 	cp $(BUILD)/verilog/emtal.v verilog/
+
+# ------------------------------------------------------------------------------
+# Hold under spread: ff, ss, sf, fs and mismatch at tt, kept out of CI
+# ------------------------------------------------------------------------------
+
+SPREAD_RUN := signoff run signoff/spread.toml --only spec
+SPREAD_LOG := $(BUILD)/spread/run.txt
+
+# The report is written whatever the verdict, so that every miss is listed,
+# and the target then ends with the exit status of sign-off.
+spread: cells
+	$(VPY) -m emtal.spread models
+	@mkdir -p $(BUILD)/spread; rm -f $(SPREAD_LOG); \
+	started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	$(SPREAD_RUN); status=$$?; \
+	printf 'command %s\nstarted %s\nended %s\nstatus %s\n' "$(SPREAD_RUN)" "$$started" \
+		"$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$status" > $(SPREAD_LOG); \
+	$(VPY) -m emtal.spread report --out doc/hold_spread.rst || exit 1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # mult4 netlist: Yosys, the dual-rail pass, registers and monitors

@@ -39,7 +39,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - high
      - ``make spread`` runs ``--only spec``, which leaves out the faults check, so a fault placed in ``spread.toml`` is never tried.
      - Every fault entry goes in ``central.toml`` or ``emtal.toml``, which CI runs whole.
-     - The faults check of ``signoff run signoff/central.toml`` in CI plants all five faults of the central stage. ``lvs_weight_swap`` and ``sleep_licon_cut`` fail lvs, ``logic_weight_swap`` fails logic, and ``hold1_z_removed`` and ``hold1_b_removed`` fail spec th23w2_hold_node. The faults check of ``signoff run signoff/emtal.toml``, which CI runs next, plants ``th22_hold1_z_removed``, which fails spec th22_hold_node.
+     - The faults check of ``signoff run signoff/central.toml`` in CI plants all five faults of the central stage. ``lvs_weight_swap`` and ``sleep_licon_cut`` fail lvs, ``logic_weight_swap`` fails logic, and ``hold1_z_removed`` and ``hold1_b_removed`` fail spec th23w2_hold_node. The faults check of ``signoff run signoff/emtal.toml``, which CI runs next, plants ``th22_hold1_z_removed``, which fails spec th22_hold_node. ``signoff/spread.toml`` holds no fault entry. The fault hold1_z_removed was also run once under ``make spread`` on a patched copy (run of 2026-12-21, not a CI gate): th23w2_1 missed in all 200 mismatch samples, with an X droop of 0.369 to 0.378 of VDD in the pattern C with Z high, and th23w2_hold_node failed at all five corners.
    * - 5
      - high
      - ABC maps the output monitors of mult4 to nand2 and nor2 alone, so the block would hold no aoi21_1 or oai21_1 and the routed check fails.
@@ -64,7 +64,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - medium
      - A pass fraction of at least 0.99 over 200 samples allows two misses and bounds the miss rate only below 1.5 % or 3.1 % at 95 % confidence.
      - The hold study reports the misses and the 95 % upper bound, and claims no yield for a block.
-     - Not built. Comes with the hold study (``make spread``).
+     - ``doc/hold_spread.rst``, written by ``make spread`` (``emtal/spread.py``), gives each cell's misses, every miss with its seed and pattern, and the one-sided Clopper-Pearson 95 % upper bound on the miss rate, and claims no yield for a block. The run of 2026-12-21 found no miss in 200 samples at tt for th22_1 or th23w2_1, a bound of 1.49 % each. ``tests/test_spread.py`` checks the bound at 0 misses in 200 (against 1 - 0.05^(1/200) = 0.01487), 2 (3.11 %) and 3, which fails the pass fraction of 0.99, and fails a missing or garbled run record.
 
 2 Findings of the Row Template
 ------------------------------

@@ -86,6 +86,8 @@ The project needs the sign-off command `signoff`, which judges the layouts, netl
 | `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | central |
 | `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | mult4 |
 
+A third configuration, `signoff/spread.toml`, runs the hold bench on th22_1 and th23w2_1 at ff, ss, sf and fs and in 200 mismatch samples at tt. `make spread` runs it with `--only spec`, outside CI, so it holds no faults, because `--only spec` leaves the faults check out. `make spread` stops first if the kit's library has no `tt_mm` section, and writes `doc/hold_spread.rst` with the worst droop of each cell at each corner, every miss and the 95 % upper bound on the miss rate.
+
 The planted faults of the central cells are tried in `central.toml` and those of the later core cells in `emtal.toml`. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
 ## 6 Repository
