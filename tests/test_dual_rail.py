@@ -14,7 +14,6 @@ import pytest
 
 ROOT   = Path(__file__).resolve().parent.parent
 PASS   = ROOT / "flow" / "dual_rail.py"
-SCRIPT = ROOT / "flow" / "mult4.ys"
 RTL    = ROOT / "rtl" / "mult4.v"
 FAULTS = ROOT / "tests" / "faults"
 
@@ -426,15 +425,8 @@ def test_checker_refuses_garbled_netlist():
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def array_json(tmp_path_factory):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    root = tmp_path_factory.mktemp("mult4")
-    (root / "rtl").mkdir()
-    (root / "build" / "mult4").mkdir(parents=True)
-    shutil.copy(RTL, root / "rtl" / "mult4.v")
-    result = subprocess.run(["yosys", "-q", "-s", str(SCRIPT)], cwd=root, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return root / "build" / "mult4" / "mult4_array.json"
+def array_json(mult4_json):
+    return mult4_json
 
 
 def test_yosys_keeps_the_array(array_json):

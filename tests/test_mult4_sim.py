@@ -18,8 +18,6 @@ BENCH     = ROOT / "tests" / "mult4_tb.v"
 MONITORS  = ROOT / "tests" / "mult4_monitor_tb.v"
 MODELS    = ROOT / "verilog" / "emtal.v"
 TOP       = ROOT / "rtl" / "mult4_top.v"
-RTL       = ROOT / "rtl" / "mult4.v"
-SCRIPT    = ROOT / "flow" / "mult4.ys"
 PASS      = ROOT / "flow" / "dual_rail.py"
 STAND_INS = ROOT / "tests" / "cases" / "mult4_stand_ins.v"
 ROUTED    = ROOT / "build" / "mult4" / "routed.v"
@@ -62,20 +60,12 @@ class Verdict:
 # ------------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def arrays(tmp_path_factory):
-    assert shutil.which("yosys"), "yosys is not on PATH"
-    root = tmp_path_factory.mktemp("mult4")
-    (root / "rtl").mkdir()
-    (root / "build" / "mult4").mkdir(parents=True)
-    shutil.copy(RTL, root / "rtl" / "mult4.v")
-    result = subprocess.run(["yosys", "-q", "-s", str(SCRIPT)], cwd=root, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
-
+def arrays(mult4_json):
     found = {}
     for mode in ARRAY:
-        found[mode] = root / f"array_{mode}.v"
-        result = subprocess.run([sys.executable, str(PASS), str(root / "build" / "mult4" / "mult4_array.json"),
-                                 str(found[mode]), "--mode", mode], capture_output=True, text=True, timeout=60)
+        found[mode] = mult4_json.parent / f"array_{mode}.v"
+        result = subprocess.run([sys.executable, str(PASS), str(mult4_json), str(found[mode]), "--mode", mode],
+                                capture_output=True, text=True, timeout=60)
         assert result.returncode == 0, result.stderr
     return found
 
