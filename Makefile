@@ -116,6 +116,7 @@ mult4: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 
 TECH_LEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_buf_2.lef lef/emtal_tie.lef lef/emtal_tap.lef
 
 # $(1) block, $(2) its netlist, $(3) utilisation of the core in %, $(4) the
@@ -134,9 +135,14 @@ endef
 
 # mult4 at 85 %: 70, 75, 80 and 85 % route clean, 86 to 88 % end with
 # violations, and 90 % does not place.
+# The register paths of mult4 take their net capacitance from OpenRCX, for the
+# energy bench of the sign-off.
 blocks: cells mult4
 	$(call route_block,central,rtl/central.v,45,--least 4)
 	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(LOGIC) --least 1)
+	BLOCK=mult4 OUT=$(BUILD)/mult4 RCX_RULES=$(RCX_RULES) openroad -no_init -exit flow/extract.tcl \
+		> $(BUILD)/mult4/extract.log 2>&1 || { tail -20 $(BUILD)/mult4/extract.log; exit 1; }
+	$(VPY) -m emtal.registers $(BUILD)/mult4/routed.v $(BUILD)/mult4/mult4.spef --out $(BUILD)/mult4/register_paths.sp
 
 # ------------------------------------------------------------------------------
 # Sign-off, one configuration after another
