@@ -13,7 +13,7 @@ LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emta
            emtal_th23w2s_1 emtal_tie
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates spread mult4 blocks signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates spread energy mult4 blocks signoff test clean
 
 all: models mult4 blocks signoff
 
@@ -95,6 +95,26 @@ spread: cells
 		"$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$status" > $(SPREAD_LOG); \
 	$(VPY) -m emtal.spread report --out doc/hold_spread.rst || exit 1; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Register energy of mult4: the sign-off bench at both corners, a longer
+# settle, the second method and the whole routed block, kept out of CI
+# ------------------------------------------------------------------------------
+
+ENERGY     := $(BUILD)/energy
+ENERGY_SIM := $(BUILD)/signoff/emtal.sim.energy/spec/energy
+
+energy: extract blocks
+	mkdir -p $(ENERGY)
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(ENERGY)/started.txt
+	signoff sim signoff/emtal.toml energy > $(ENERGY)/signoff.txt || { cat $(ENERGY)/signoff.txt; exit 1; }
+	for corner in $(CORNERS); do \
+		$(VPY) -m emtal.energy run --corner $$corner --longer 2 --folder $(ENERGY)/settle/$$corner \
+			> $(ENERGY)/settle-$$corner.txt || exit 1; \
+	done
+	$(VPY) -m emtal.energy second --cycles $(ENERGY_SIM)/tt_025C_1v80/command.log --out $(ENERGY)/second.json
+	$(VPY) -m emtal.study study --out $(ENERGY)/study.json
+	$(VPY) -m emtal.study report --out doc/register_energy.rst
 
 # ------------------------------------------------------------------------------
 # mult4 netlist: Yosys, the dual-rail pass, registers and monitors
