@@ -114,6 +114,7 @@ energy: extract blocks
 	done
 	$(VPY) -m emtal.energy second --cycles $(ENERGY_SIM)/tt_025C_1v80/command.log --out $(ENERGY)/second.json
 	$(VPY) -m emtal.study study --out $(ENERGY)/study.json
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(ENERGY)/ended.txt
 	$(VPY) -m emtal.study report --out doc/register_energy.rst
 
 # ------------------------------------------------------------------------------

@@ -272,3 +272,45 @@ The longest delay from the last operand rail of a DATA wave to p_done rising is 
      - about 90 s for placement, routing and streaming on eight cores, of which 75 s detailed routing
 
 The floorplan's utilisation was raised from 70 % in probe runs of the same script, each from scratch. 70, 75, 80 and 85 % route with no violation. 86, 87 and 88 % end with 41, 122 and 63 violations after the router's last pass, 89 % routes clean, and 90 % fails detailed placement. ``make blocks`` uses 85 %, the highest utilisation below which every tried value routes clean, because the router's result does not fall monotonically with utilisation. The routed check of ``signoff run signoff/emtal.toml`` finds every row cell in the block, no violation in Magic's and KLayout's DRC, and 3812 devices matched in LVS. ``tests/mult4_tb.v`` passes on the routed netlist with all 2433 checks.
+
+7 Register Energy
+-----------------
+
+``make blocks`` extracts the routed mult4 with OpenRCX and writes the NCL and MTNCL register paths with their net capacitance, and the bench ``energy`` of ``signoff/emtal.toml`` measures their energy per DATA and NULL cycle at tt and ss. ``doc/register_energy.rst`` gives the figures, the second method and the whole-block study of ``make energy``, which took 1417 s on eight cores on 2026-12-21 (23.6 min, of which 21.3 min the whole-block step and 1.5 min the cell build and routing that it repeats). Building them found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - medium
+     - The energy of a cycle never settles within 0.1 % of a run with every wait doubled. Stack nodes left floating in a held state, among them the node between the series pMOS of nor2_1 with one input high and an inner node of th23w2s_1 whose sleep input has moved, relax through subthreshold conduction with a current that falls as 1/t, so each doubling of the wait adds about the same charge: 0.08 to 0.11 % of a cycle for every doubling from 50 to 200 ns at tt, and 0.09 to 0.28 % of the totals and up to 0.5 % of a half for the doubling from the bench's waits at tt and ss.
+     - None in the bench, which keeps a cycle of 21 ns (3 ns between the moves of a wave, 7 ns after the second), close to the block's own handshake. The datasheet reports the change of every figure.
+     - ``tests/test_energy.py`` lists the 0.1 % case as a miss (test_longer_settle_moves_figures_by_under_a_tenth_percent, xfail strict) and holds the totals at tt within 0.25 % (test_longer_settle_moves_the_totals_by_under_a_quarter_percent). Section 3 of ``doc/register_energy.rst`` gives the doubled run at both corners. The 50 to 200 ns figures come from a probe run with 200 ns waits on 2026-12-21, not kept as a test.
+   * - E2
+     - medium
+     - Without the routed capacitance the second method misses the bench by only 22.7 % at NCL DATA value 3 (bits 11), inside the bound of 25 %, so a comparison at that value would not show a lost extraction.
+     - The comparison is judged at each register's DATA value of largest energy (NCL 00, MTNCL 0), where the case without routed capacitance misses by 29.9 % and 40.9 % and the case with VDD doubled by 132.4 % and 113.7 %.
+     - test_second_method_agrees_at_the_largest_value, test_second_method_without_routed_capacitance_fails and test_second_method_with_vdd_doubled_fails in ``tests/test_energy.py``. test_without_routed_capacitance_fails_at_every_value lists the value 3 case as a miss (xfail strict).
+   * - E3
+     - low
+     - With the trapezoidal method the current through each supply source rings from step to step after every edge. Gear damps it but moves the energy with the step, by 0.4 % between 5 and 20 ps.
+     - The trapezoidal method stays, because the trapezoid integral of its current is exactly the charge that the method moved. At steps of 5 ps the cycle is within 0.03 % of 1 ps steps (NCL 221.99 against 221.93 fJ, MTNCL 100.69 against 100.68 fJ, means at tt).
+     - A step sweep of the bench at tt, run once on 2026-12-21 and not kept as a test (1, 2, 5, 20, 50 and 200 ps, both methods).
+   * - E4
+     - medium
+     - An ngspice run of the whole routed mult4 holds about 2.6 GB. Eight at once exhausted the machine's 23 GB, and the kernel killed one of them.
+     - ``emtal/study.py`` runs four at once (WORKERS), and every run saves only the three supply currents and the probed outputs.
+     - ``make energy``, whose whole-block step ran the 8 pairs in four at a time.
+   * - E5
+     - low
+     - The second method falls 15 % short on the MTNCL register, because the Liberty holds no energy for an input change that leaves the output alone, while mt_sleep toggles the S pin of both th23w2s_1 and only one of them switches.
+     - None. The gap stays within the bound of 25 %, and a hidden-power table of the S pin is a matter for the characteriser.
+     - Section 4 of ``doc/register_energy.rst``.
+
+The register group of the whole-block study, with the array's own product rails in place of the bench's ideal sources, agrees with the sum of the bench's cycles of the two paths at the same product bits within 0.1 % for each of the 8 pairs (section 5 of ``doc/register_energy.rst``).

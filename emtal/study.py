@@ -407,7 +407,7 @@ def stamp(path):
     path = Path(path)
     text = path.read_text().strip() if path.is_file() else ""
     if not re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", text):
-        raise StudyError(f"{path} holds no start time; make energy writes it")
+        raise StudyError(f"{path} holds no time; make energy writes it")
     return text
 
 
@@ -432,9 +432,9 @@ def report_text(paths, bench, settle, second_record, study_record, started, ende
         "ncl_register_energy and mtncl_register_energy of ``signoff/emtal.toml`` record the mean over the DATA "
         "values at tt and ss. They are stretch rows, judged by no limit.",
         "",
-        f"Unless a paragraph names another source, every figure below comes from one run of ``make energy``, "
-        f"from {started} to {ended} (UTC, {minutes:.0f} min on eight cores), and each table names the step of "
-        "that run that made it.",
+        "Unless a paragraph names another source, every figure below comes from one run of ``make energy``, "
+        f"whose steps after ``make extract`` and ``make blocks`` ran from {started} to {ended} (UTC, "
+        f"{minutes:.0f} min on eight cores), and each table names the step of that run that made it.",
         "",
         *heading("1 Register Paths"),
         "``make blocks`` extracts the routed mult4 with ``flow/extract.tcl`` (OpenRCX with the sky130hd "
@@ -689,10 +689,11 @@ def report(out=REPORT, paths="build/mult4/register_paths.json", signoff=SIGNOFF,
     settle = {corner: read_cycles(Path(folder) / f"settle-{corner}.txt", "make energy") for corner in CORNERS}
     second_record = read_json(Path(folder) / "second.json", "python -m emtal.energy second")
     study_record = read_json(Path(folder) / "study.json", "python -m emtal.study study")
-    started = stamp(Path(folder) / "started.txt")
-    now = time.gmtime()
-    ended = time.strftime("%Y-%m-%dT%H:%M:%SZ", now)
-    minutes = (time.mktime(now) - time.mktime(time.strptime(started, "%Y-%m-%dT%H:%M:%SZ"))) / 60
+    started, ended = stamp(Path(folder) / "started.txt"), stamp(Path(folder) / "ended.txt")
+    moments = [time.mktime(time.strptime(each, "%Y-%m-%dT%H:%M:%SZ")) for each in (started, ended)]
+    if moments[1] < moments[0]:
+        raise StudyError(f"make energy ended at {ended}, before it started at {started}")
+    minutes = (moments[1] - moments[0]) / 60
     write_whole(out, report_text(record, bench, settle, second_record, study_record, started, ended, minutes) + "\n")
 
 

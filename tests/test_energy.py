@@ -121,9 +121,10 @@ def test_cells_missing_or_reordered_fail(registers, tmp_path):
 # Measurement of a cycle
 # ------------------------------------------------------------------------------
 
-def wave_file(path, register, value, copy, current=1e-6, stop=None, break_port=None):
+def wave_file(path, register, value, copy, current=1e-6, stop=None, break_port=None, droop=0.0):
     """A waveform with a constant supply current and the outputs at their
-    rails: NULL before the DATA half ends, the DATA value at its end."""
+    rails: NULL before the DATA half ends, the DATA value at its end. A
+    droop moves the DATA-half ko toward the other rail by that many volts."""
     schedule = Schedule()
     stop = stop or schedule.stop
     names = energy.probes(register, copy)
@@ -143,7 +144,10 @@ def wave_file(path, register, value, copy, current=1e-6, stop=None, break_port=N
                                 for i, bit in enumerate(register.bits)]
             if port == break_port and in_data:
                 high = not high
-            row.append(VDD if high else 0.0)
+            level = VDD if high else 0.0
+            if in_data and port == register.handshake.ko:
+                level += droop
+            row.append(level)
         rows.append(" ".join(f"{x:.6e}" for x in row))
     times_row = ["time"] + names
     path.write_text(" ".join(times_row) + "\n" + "\n".join(rows) + "\n")
@@ -165,6 +169,17 @@ def test_cycle_with_a_wrong_output_fails(registers, tmp_path):
     path = wave_file(tmp_path / "w.txt", register, 2, "ncl2", break_port="ncl_q_t_1")
     with pytest.raises(EnergyError, match="ncl_q_t_1 is at 0.000 V at the end of the DATA half, not at VDD"):
         energy.cycle(register, 2, "ncl2", path, VDD, Schedule())
+
+
+@pytest.mark.parametrize("share, passes", [(0.099, True), (0.101, False)])
+def test_output_level_just_past_the_limit(registers, tmp_path, share, passes):
+    register = registers["ncl_register"]
+    path = wave_file(tmp_path / "w.txt", register, 1, "ncl1", droop=share * VDD)
+    if passes:
+        energy.cycle(register, 1, "ncl1", path, VDD, Schedule())
+    else:
+        with pytest.raises(EnergyError, match="ncl_ko is at 0.182 V at the end of the DATA half"):
+            energy.cycle(register, 1, "ncl1", path, VDD, Schedule())
 
 
 def test_cycle_of_a_short_run_fails(registers, tmp_path):

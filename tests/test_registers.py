@@ -163,6 +163,17 @@ def test_garbled_spef_fails(tmp_path, edit, message):
         registers.read_spef(path)
 
 
+@pytest.mark.parametrize("value, passes", [("0", True), ("-1e-9", False)])
+def test_capacitance_just_past_zero(tmp_path, value, passes):
+    path = tmp_path / "top.spef"
+    path.write_text(spef().replace("*D_NET *3 0.003", f"*D_NET *3 {value}"))
+    if passes:
+        assert registers.read_spef(path)["mt_sleep"] == 0
+    else:
+        with pytest.raises(PathError, match=f"capacitance {value}"):
+            registers.read_spef(path)
+
+
 def test_missing_spef_fails(tmp_path):
     with pytest.raises(PathError, match="no SPEF file"):
         registers.read_spef(tmp_path / "top.spef")

@@ -115,11 +115,16 @@ def test_pair_with_a_wrong_product_fails(tmp_path):
         study.measure_pair((7, 3), wave(tmp_path / "w.txt", (7, 3), wrong="p_t[4]"), VDD, Timing())
 
 
-def test_pair_whose_product_comes_after_ncl_ki_fails(tmp_path):
+@pytest.mark.parametrize("past, passes", [(-2e-12, True), (2e-12, False)])
+def test_product_just_past_ncl_ki(tmp_path, past, passes):
     timing = Timing()
-    late = timing.moves()["operands"][0] + timing.wave + 1e-9
-    with pytest.raises(StudyError, match="after ncl_ki moved"):
-        study.measure_pair((7, 3), wave(tmp_path / "w.txt", (7, 3), done_at=late), VDD, timing)
+    done_at = timing.moves()["operands"][0] + study.RAMP / 2 + timing.wave + past
+    path = wave(tmp_path / "w.txt", (7, 3), done_at=done_at)
+    if passes:
+        assert study.measure_pair((7, 3), path, VDD, timing)["delays"]["data"] < timing.wave
+    else:
+        with pytest.raises(StudyError, match="after ncl_ki moved"):
+            study.measure_pair((7, 3), path, VDD, timing)
 
 
 def test_missing_wave_fails(tmp_path):
@@ -162,7 +167,7 @@ def test_report_without_its_records_fails(tmp_path):
 
 def test_start_stamp_must_be_a_time(tmp_path):
     (tmp_path / "started.txt").write_text("yesterday\n")
-    with pytest.raises(StudyError, match="holds no start time"):
+    with pytest.raises(StudyError, match="holds no time"):
         study.stamp(tmp_path / "started.txt")
     (tmp_path / "started.txt").write_text("2026-12-21T03:00:00Z\n")
     assert study.stamp(tmp_path / "started.txt") == "2026-12-21T03:00:00Z"
