@@ -31,8 +31,8 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 
 | Command | Does |
 |---|---|
-| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, builds the mult4 netlist, routes central and mult4 and runs the sign-off |
-| `make test` | characterises the cells, routes central and mult4, runs the project tests with pytest, then the sign-off |
+| `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, builds the mult4 netlist, routes central and mult4, extracts mult4 and runs the sign-off |
+| `make test` | characterises the cells, routes central and mult4, extracts mult4, runs the project tests with pytest, then the sign-off |
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
@@ -77,6 +77,14 @@ The following table gives the cells of the block in both modes, as `python -m em
 
 `make blocks` places and routes the weighted block at 85 % utilisation of the core with `flow/route.tcl`, as it routes central, and streams `build/mult4/final.gds`. The routed check of `signoff/emtal.toml` runs DRC and LVS on it. `tests/test_dual_rail.py` explores every reachable state of each gate form and of the array's adders under unbounded gate delays. `tests/mult4_tb.v` runs the mapped netlist and the routed netlist in Icarus Verilog on all 256 operand pairs after an initial NULL wave, and checks the product, the monitors, the register rule of design review row R2.1 and every rail pair throughout. `tests/mult4_monitor_tb.v` drives the product rails through every state of the eight bits. Design review section 6 gives the block's figures.
 
+### 4.1 Register Energy
+
+After routing, `make blocks` extracts mult4 with OpenRCX and the sky130hd platform's `rcx_patterns.rules` (`flow/extract.tcl`, which writes `build/mult4/mult4.spef`), and `python -m emtal.registers` finds the two register paths in the routed netlist. A cell joins a path when its output drives one of the register's output ports (`ncl_*` or `mt_*`) or an input of a cell already on the path, and the walk stops at the block's input ports and at the product rails. The script writes each path as a subcircuit with the extracted capacitance of every net to `build/mult4/register_paths.sp`, with its gate count, area and device count beside it in `register_paths.json`, and stops with the net's name if the extraction lacks a net of a path. The NCL register path holds 5 th22_1 and 2 nor2_1, and the MTNCL register path 2 th23w2s_1, buf_2, nor2_1 and the tie.
+
+The bench `energy` of `signoff/emtal.toml` is a command bench, `python -m emtal.energy bench`. It runs each register at each DATA value (four for NCL, two for MTNCL) on the extracted cells that signoff supplies, with ideal inputs of 50 ps transitions in the handshake order of the block, from the NULL operating point through a DATA and a NULL wave. Each copy is a single-thread ngspice run in its own folder, all at once, and the bench fails without `register_paths.sp`. It prints the energy drawn from VPWR over the cycle, leakage included, as the mean over the DATA values (`ncl_register_fj`, `mtncl_register_fj`, the stretch rows), the largest (`ncl_register_max_fj`, `mtncl_register_max_fj`), each half and the NULL-state leakage. A run of `signoff sim signoff/emtal.toml energy` on 2026-12-21 took 13 s for both corners on eight cores.
+
+`make energy`, kept out of CI, runs the bench under `signoff sim`, repeats it with every wait doubled, compares it at tt with a second method (C VDD^2 of the switched nets plus the Liberty internal energy, `python -m emtal.energy second`), simulates the whole routed mult4 at tt over 8 operand pairs with a fixed seed (`python -m emtal.study study`, four runs at once, because each holds about 2.6 GB) and writes `doc/register_energy.rst`. `tests/test_energy.py` runs the bench at tt and the second-method comparison with its two planted cases in CI.
+
 ## 5 Sign-off
 
 The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. Two configurations are run, in the following order, by `make signoff` and `make test`, which stop at the first that fails.
@@ -96,14 +104,14 @@ The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures, netlist counts |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
 | `verilog/` | cell models, generated and committed |
 | `rtl/` | block RTL and the hand-written registers and monitors of mult4 |
-| `flow/` | Yosys script and dual-rail pass of mult4, OpenROAD script, stream script |
+| `flow/` | Yosys script and dual-rail pass of mult4, OpenROAD scripts for routing and extraction, stream script |
 | `signoff/` | configurations, locked limits, pending list |
 | `benches/` | ngspice decks run on extracted netlists |
 | `tests/` | pytest suite |
-| `doc/` | design review table, complex gates beside the kit's |
+| `doc/` | design review table, complex gates beside the kit's, hold under spread, register energy |
