@@ -18,8 +18,8 @@ from pathlib import Path
 
 from . import measure
 from .characterise import CharacteriseError, kit_spiceinit, subckt_ports
-from .energy import (AGREEMENT, LIMITS, RAMP, EnergyError, corner_of, figures, largest, own_header,
-                     parse_cycles, read_liberty)
+from .energy import (AGREEMENT, EDGE, LIMITS, MAX_STEP, RAMP, EnergyError, Schedule, corner_of, figures,
+                     largest, own_header, parse_cycles, read_liberty)
 from .files import write_whole
 from .measure import MeasureError
 from .registers import (REGISTERS, PathError, lef_files, pin_directions, read_routed, read_spef, node, trace,
@@ -411,6 +411,10 @@ def stamp(path):
     return text
 
 
+def ns(seconds):
+    return f"{seconds * 1e9:g} ns"
+
+
 def fj(value):
     return f"{value * 1e15:.2f}"
 
@@ -418,6 +422,8 @@ def fj(value):
 def report_text(paths, bench, settle, second_record, study_record, started, ended, minutes):
     """The datasheet section, from the records of one run of make energy."""
     ncl, mtncl = paths["paths"]["ncl_register"], paths["paths"]["mtncl_register"]
+    schedule = Schedule()
+    data, null = schedule.data, schedule.null
     lines = [
         "..",
         "   ==============================================================================",
@@ -471,14 +477,16 @@ def report_text(paths, bench, settle, second_record, study_record, started, ende
         "register at each DATA value as its own copy on its own VPWR source (VPB joined to it), in a "
         "single-thread ngspice run. The cells are the extracted netlists that signoff supplies, and the routed "
         "net capacitance comes from ``build/mult4/register_paths.sp``, without which the bench stops. Inputs are "
-        "ideal sources with 50 ps transitions (20 to 80 %). A cycle starts from the operating point of the NULL "
-        "state. The NCL register's DATA wave raises one rail of each operand bit at 1 ns and ncl_ki at 4 ns, and "
-        "its NULL wave lowers the rails at 11 ns and ncl_ki at 14 ns. The MTNCL register's DATA wave lowers "
-        "mt_sleep at 1 ns and raises the data rail at 4 ns, and its NULL wave raises mt_sleep at 11 ns and "
-        "lowers the rail at 14 ns. The run ends at 21 ns. The DATA half is 0 to 11 ns and the NULL half 11 to "
-        "21 ns, and each energy is VDD times the integral of the current drawn from VPWR over the half, leakage "
-        "included, with the trapezoidal method at steps of 5 ps or less. The bench checks that every output rail "
-        "and ko stand at their NULL levels at the start and the end, and at the DATA value at 11 ns.",
+        f"ideal sources with {EDGE * 1e12:g} ps transitions (20 to 80 %). A cycle starts from the operating point "
+        f"of the NULL state. The NCL register's DATA wave raises one rail of each operand bit at {ns(data[0])} and "
+        f"ncl_ki at {ns(data[1])}, and its NULL wave lowers the rails at {ns(null[0])} and ncl_ki at "
+        f"{ns(null[1])}. The MTNCL register's DATA wave lowers mt_sleep at {ns(data[0])} and raises the data rail "
+        f"at {ns(data[1])}, and its NULL wave raises mt_sleep at {ns(null[0])} and lowers the rail at "
+        f"{ns(null[1])}. The run ends at {ns(schedule.stop)}. The DATA half is 0 to {ns(null[0])} and the NULL "
+        f"half {ns(null[0])} to {ns(schedule.stop)}, and each energy is VDD times the integral of the current "
+        "drawn from VPWR over the half, leakage included, with the trapezoidal method at steps of "
+        f"{MAX_STEP * 1e12:g} ps or less. The bench checks that every output rail and ko stand at their NULL "
+        f"levels at the start and the end, and at the DATA value at {ns(null[0])}.",
         "",
         "The tables below come from the step ``signoff sim signoff/emtal.toml energy`` of the run. The row "
         "figure is the mean of the totals over every DATA value, and the largest total is printed as "
@@ -517,7 +525,8 @@ def report_text(paths, bench, settle, second_record, study_record, started, ende
     lines += heading("3 Settling")
     lines += [
         "The step ``python -m emtal.energy run --longer 2`` of the run repeats the bench at both corners with "
-        "every wait doubled (3 to 6 ns between the moves of a wave, 7 to 14 ns after the second move), on the "
+        f"every wait doubled ({ns(schedule.gap)} to {ns(2 * schedule.gap)} between the moves of a wave, "
+        f"{ns(schedule.tail)} to {ns(2 * schedule.tail)} after the second move), on the "
         "extracted netlists that ``make extract`` wrote. The table below gives the change of each figure.",
         "",
     ]
@@ -538,7 +547,7 @@ def report_text(paths, bench, settle, second_record, study_record, started, ende
         "200 ns waits (2026-12-21, outside ``make energy`` and not kept as a test) drew 0.79 nA at 100 ns and "
         "0.38 nA at 200 ns into the DATA half of the MTNCL register at DATA value 0, and each doubling of the "
         "wait from 50 to 200 ns added 0.08 to 0.11 % to every cycle. The bench keeps the short waits above, "
-        "which give a cycle of 21 ns, close to the block's own handshake. ``tests/test_energy.py`` lists the "
+        f"which give a cycle of {ns(schedule.stop)}, close to the block's own handshake. ``tests/test_energy.py`` lists the "
         "0.1 % case as a miss.",
         "",
     ]
@@ -601,7 +610,8 @@ def study_section(record, bench):
     lines.append(
         f"The step ``python -m emtal.study study`` of the run ({record['seconds'] / 60:.0f} min) simulates the "
         f"whole routed mult4 at {record['corner']} on the extracted netlists of its cells, with the extracted "
-        "capacitance of every net, for 8 operand pairs drawn without repeats from the 256 with the fixed seed "
+        f"capacitance of every net, for {len(record['pairs'])} operand pairs drawn without repeats from the 256 "
+        "with the fixed seed "
         f"{record['seed']}. Each pair is one cycle from the NULL operating point. mt_sleep falls at "
         f"{timing['sleep'] * 1e9:g} ns, the operand rails rise at {timing['operands'] * 1e9:g} ns and ncl_ki "
         f"{timing['wave'] * 1e9:g} ns later. The NULL half starts at "
@@ -609,7 +619,7 @@ def study_section(record, bench):
         f"operand rails and ncl_ki fall in the same order and spacing, to the end at {timing['stop'] * 1e9:g} ns. "
         "The array, the two register paths and the monitors each have their own VPWR source, and the taps and "
         "fill, which hold no device, are left out. Each run checks the product, both registers and both "
-        "monitors at the end of each half, with the KLU solver at steps of 10 ps or less."
+        f"monitors at the end of each half, with the KLU solver at steps of {STEP * 1e12:g} ps or less."
     )
     lines += [""]
     rows = []
@@ -619,7 +629,7 @@ def study_section(record, bench):
     data = sum(found[(group, "data")] for group in GROUPS)
     null = sum(found[(group, "null")] for group in GROUPS)
     rows.append(["block", str(sum(record["counts"].values())), f"{data:.1f}", f"{null:.1f}", f"{data + null:.1f}"])
-    lines += ["The table below gives the mean energy of each group over the 8 cycles.", ""]
+    lines += [f"The table below gives the mean energy of each group over the {len(record['results'])} cycles.", ""]
     lines += table(["Group", "Cells", "DATA half (fJ)", "NULL half (fJ)", "Cycle (fJ)"], rows)
     ncl = {c.value: c.total for c in bench["ncl_register"]}
     mtncl = {c.value: c.total for c in bench["mtncl_register"]}
