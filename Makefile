@@ -13,7 +13,7 @@ LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emta
            emtal_th23w2s_1 emtal_tie
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates spread mult4 blocks signoff test clean
+.PHONY: all cells extract characterise models views benches complex-gates spread energy mult4 blocks signoff test clean
 
 all: models mult4 blocks signoff
 
@@ -97,6 +97,27 @@ spread: cells
 	exit $$status
 
 # ------------------------------------------------------------------------------
+# Register energy of mult4: the sign-off bench at both corners, a longer
+# settle, the second method and the whole routed block, kept out of CI
+# ------------------------------------------------------------------------------
+
+ENERGY     := $(BUILD)/energy
+ENERGY_SIM := $(BUILD)/signoff/emtal.sim.energy/spec/energy
+
+energy: extract blocks
+	mkdir -p $(ENERGY)
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(ENERGY)/started.txt
+	signoff sim signoff/emtal.toml energy > $(ENERGY)/signoff.txt || { cat $(ENERGY)/signoff.txt; exit 1; }
+	for corner in $(CORNERS); do \
+		$(VPY) -m emtal.energy run --corner $$corner --longer 2 --folder $(ENERGY)/settle/$$corner \
+			> $(ENERGY)/settle-$$corner.txt || exit 1; \
+	done
+	$(VPY) -m emtal.energy second --cycles $(ENERGY_SIM)/tt_025C_1v80/command.log --out $(ENERGY)/second.json
+	$(VPY) -m emtal.study study --out $(ENERGY)/study.json
+	date -u +%Y-%m-%dT%H:%M:%SZ > $(ENERGY)/ended.txt
+	$(VPY) -m emtal.study report --out doc/register_energy.rst
+
+# ------------------------------------------------------------------------------
 # mult4 netlist: Yosys, the dual-rail pass, registers and monitors
 # ------------------------------------------------------------------------------
 
@@ -116,6 +137,7 @@ mult4: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 
 TECH_LEF  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+RCX_RULES := $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 ROW_LEFS  := $(wildcard lef/emtal_*_1.lef) lef/emtal_buf_2.lef lef/emtal_tie.lef lef/emtal_tap.lef
 
 # $(1) block, $(2) its netlist, $(3) utilisation of the core in %, $(4) the
@@ -134,9 +156,14 @@ endef
 
 # mult4 at 85 %: 70, 75, 80 and 85 % route clean, 86 to 88 % end with
 # violations, and 90 % does not place.
+# The register paths of mult4 take their net capacitance from OpenRCX, for the
+# energy bench of the sign-off.
 blocks: cells mult4
 	$(call route_block,central,rtl/central.v,45,--least 4)
 	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(LOGIC) --least 1)
+	BLOCK=mult4 OUT=$(BUILD)/mult4 RCX_RULES=$(RCX_RULES) openroad -no_init -exit flow/extract.tcl \
+		> $(BUILD)/mult4/extract.log 2>&1 || { tail -20 $(BUILD)/mult4/extract.log; exit 1; }
+	$(VPY) -m emtal.registers $(BUILD)/mult4/routed.v $(BUILD)/mult4/mult4.spef --out $(BUILD)/mult4/register_paths.sp
 
 # ------------------------------------------------------------------------------
 # Sign-off, one configuration after another
