@@ -59,7 +59,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - medium
      - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
      - The budget is a measured run of ``taskset -c 0,1 bash .ci/run``.
-     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d, 2026-12-20). The slow-corner characterisation, 512 to 553 s, takes most of either run, because each corner is a single-thread worker and the two run side by side. Both sign-off configurations together take under a minute on eight cores. With mult4, its extraction and the register energy bench and tests added, clean clones on 2026-12-21 took 658 s on eight cores (commit 6cb6158) and 1383 s pinned to two (commit ac74fb9, which changes only the datasheet text). Pinned, pytest took 219 s and the spec check of ``signoff/emtal.toml``, which runs the energy bench, 69 s. No run of the commit before mult4 was repeated pinned, so the share of each later step is not separated.
+     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d). Each corner was then one single-thread worker, and the slow corner took 512 to 553 s of either run. With inv_1, buf_2, nor2_1 and tie added, each corner runs in four workers, and clean clones on 2026-12-21 took 504 s on eight cores and 1155 s pinned to two (both on commit 02a3f25). With mult4 routed, its extraction and the register energy bench added, they took 621 s on eight cores and 1021 s pinned to two (both on commit ed7205a). Pinned, the characterisation took 528 s (tt) and 557 s (ss) side by side, pytest 177 s, and the two sign-off runs about 2 minutes. The final pair ran with nothing else on the machine, while the earlier runs of 2026-12-21 shared it with other work.
    * - 9
      - medium
      - A pass fraction of at least 0.99 over 200 samples allows two misses and bounds the miss rate only below 1.5 % or 3.1 % at 95 % confidence.
