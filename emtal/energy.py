@@ -755,14 +755,20 @@ def record_register(record, name):
     return path, register
 
 
-def read_record(path=RECORD):
+def read_json(path, what):
+    """A JSON file that an earlier step wrote, named by that step."""
     path = Path(path)
     if not path.is_file():
-        raise EnergyError(f"{path}: no register paths record (make blocks writes it)")
+        raise EnergyError(f"{path} is missing; {what} writes it")
     try:
         return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise EnergyError(f"{path}: not JSON ({error})") from None
+
+
+def read_record(path=RECORD):
+    """The register paths record of make blocks."""
+    return read_json(path, "make blocks")
 
 
 CYCLE = re.compile(r"^cycle (\w+) value (\d+) data (\S+) null (\S+) total (\S+) fJ leak (\S+) pW( largest)?$")

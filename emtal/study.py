@@ -18,6 +18,7 @@ from pathlib import Path
 
 from . import measure
 from .characterise import CharacteriseError, kit_spiceinit, subckt_ports
+from .energy import read_json as energy_json
 from .energy import (AGREEMENT, EDGE, LIMITS, MAX_STEP, RAMP, EnergyError, Schedule, corner_of, figures,
                      largest, own_header, parse_cycles, read_liberty)
 from .files import write_whole
@@ -384,13 +385,10 @@ def table(header, rows):
 
 
 def read_json(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"{path} is missing; {what} writes it")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise StudyError(f"{path}: not JSON ({error})") from None
+        return energy_json(path, what)
+    except EnergyError as error:
+        raise StudyError(str(error)) from None
 
 
 def read_cycles(path, what):

@@ -298,7 +298,7 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
-    with pytest.raises(EnergyError, match="no register paths record"):
+    with pytest.raises(EnergyError, match="r.json is missing; make blocks writes it"):
         energy.read_record(tmp_path / "r.json")
     (tmp_path / "r.json").write_text('{"paths": ')
     with pytest.raises(EnergyError, match="not JSON"):
