@@ -4,7 +4,7 @@
 
 # Run from the project's root:
 #   openroad -no_init -exit flow/extract.tcl
-# with BLOCK, OUT and TECH_LEF as for route.tcl, and RCX_RULES (the sky130hd
+# with BLOCK and OUT as for route.tcl, and RCX_RULES (the sky130hd
 # platform's rcx_patterns.rules). Writes OUT/BLOCK.spef.
 
 set block    $::env(BLOCK)
