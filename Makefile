@@ -8,12 +8,12 @@ VENV    := $(BUILD)/venv
 VPY     := $(VENV)/bin/python
 CONFIGS := central emtal
 CORNERS := tt_025C_1v80 ss_100C_1v60
-CHAR_JOBS ?= 4
 LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 \
            emtal_th23w2s_1 emtal_tie
 CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise models views benches complex-gates spread energy mult4 blocks signoff test clean
+.PHONY: all cells extract characterise benchmark models views benches complex-gates spread energy mult4 blocks signoff \
+        test clean
 
 all: models mult4 blocks signoff
 
@@ -41,13 +41,18 @@ cells: $(VENV)/stamp
 extract: cells
 	signoff extract signoff/emtal.toml $(LOGIC)
 
-# Each corner in CHAR_JOBS workers, each with its own folder and one ngspice session.
+# One ngspice session for each corner, the corners side by side.
 characterise: extract
 	@pids=""; for corner in $(CORNERS); do \
-		$(VPY) -m emtal.characterise $$corner --jobs $(CHAR_JOBS) --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
+		$(VPY) -m emtal.characterise $$corner --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
 		pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
+
+# The characteriser of main before the one-session repair against this one,
+# each on its own core at ss, kept out of CI.
+benchmark: extract
+	$(VPY) -m emtal.benchmark
 
 # The central configuration judges a Liberty of its own cells only.
 models: characterise

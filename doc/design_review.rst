@@ -314,3 +314,81 @@ The floorplan's utilisation was raised from 70 % in probe runs of the same scrip
      - Section 4 of ``doc/register_energy.rst``.
 
 The register group of the whole-block study, with the array's own product rails in place of the bench's ideal sources, agrees with the sum of the bench's cycles of the two paths at the same product bits within 0.1 % for each of the 8 pairs (section 5 of ``doc/register_energy.rst``).
+
+8 Review of the Next Release
+----------------------------
+
+The plan of the next release (architecture section 10) was reviewed before any of it was built. The table keeps the review's rows with the test or run that covers each, and a row whose part is not built yet names that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - The CI budget did not add up. The library has about 525 cases (an edge of a pin in a side state that switches the output, at 49 table points) against the core's 64, and the characteriser then took about 16 s a case at ss in one session, so one corner would take about two hours. The hold bench, which held every partial pattern after every order of input changes, grows from 40 windows to 16,750. The characteriser's energies were not settled either: its fixed step moved internal energies by up to 22 fJ when halved, and its window ended before a series pMOS output had charged, so nor2_1 B, aoi21_1 A1, oai21_1 A1 and th23w2s_1 S read 14 to 15 fJ low at 1.5 ns and 0.167 pF.
+     - Each corner is one single-thread ngspice process in pipe mode, which reads the models and a deck of 34 cell copies once and alters sources and loads in place for each of its 122 transients. ngspice chooses every step by its truncation error, with a bound that grows with the load, five time points are forced along each input ramp, and ``meas`` and ``integ`` measure inside the session. A run ends once every output lies within 0.1 % of VDD of its rail, and the internal energy is the supply's charge up to that time less the leakage of the starting state and the charge then on the load. The ratio stays below the plan's five: ``make benchmark`` on 2026-12-21 ran the characteriser of commit 852cec0 in 699 s and this one in 259 s on the 64 cases at ss, each on its own core at the same time, a ratio of 2.70. The new run spent 7 s loading, 231 s simulating, 19 s measuring and 1 s in Python, which projects about 2,080 s a corner for 525 cases. The reduced hold bench is not built yet, and the issue that brings the first next-release gates brings it.
+     - ``tests/test_settling.py`` runs every arc and side state of the nine logic cells with arcs at seven table points at ss with every step halved and with the window doubled. In its run of 2026-12-21 no delay moved by more than 0.011 %, no transition by more than 0.066 % and no internal energy by more than 0.071 % of the point's supply energy, against the limit of 0.1 %. ``tests/test_energy_cycle.py`` holds the rise and fall energies of nor2_1 B and th23w2s_1 A within 0.5 fJ and 2 % of one full input cycle at fixed steps of 1 ps, and ``tests/test_characterise.py`` checks the energy sums and the truncation bound by hand. The arcs check passes in both configurations (197 and 291 items). ``make benchmark`` gives the throughput, and the CI times of each next-release issue the budget.
+   * - N2
+     - high
+     - Yosys ``extract_fa`` writes a half adder as ``$fa`` with C tied to 0. Mapped as a full adder, c0 is a false rail tied high, TH23(x0, y0, 1) sets on one input and never resets, and the NULL wave never completes.
+     - The pass maps every ``$fa`` with a constant input onto the AND and XOR forms and never ties a rail to a constant.
+     - Not built yet. The issue that maps mult4's array on the whole gate set brings the half-adder case of the pass's tests and the 256-pair test.
+   * - N3
+     - high
+     - A pipeline of th22_1 registers cannot start, because a register rail resets only when the next register holds DATA.
+     - th22n_1, TH22 with reset to NULL, in every register of mult8, a ``rst`` port, and a test that starts from unknown states with ``rst`` asserted.
+     - Not built yet. The issues of th22n_1 and mult8 bring it.
+   * - N4
+     - medium
+     - The routed check needs every row cell in the block, but mult8's array, registers and completion use about 10 of the library's 43 row cells.
+     - A gate bank written by hand holds every other cell, each driving a port that the Icarus test checks after every DATA and NULL wave.
+     - Not built yet. The issue of mult8 brings it.
+   * - N5
+     - medium
+     - No configuration that signoff runs whole reads the ff Liberty, so a committed ff file is never judged.
+     - ``signoff/corners.toml``, including the locked ``corners.limits.toml``, is run whole by ``make`` with [[rebuilt]] on the ff file.
+     - Not built yet. ``signoff/corners.limits.toml`` is copied from the lock and no configuration includes it. The issue of the ff corner brings it.
+   * - N6
+     - medium
+     - The abutment check lays at most 500 of the library's 3,741 junctions outside a release run, the same 500 on every landing.
+     - The datasheet states the sample, and ``make release`` runs ``library.toml`` with ``--release`` before a release.
+     - Not built yet. ``signoff/library.limits.toml`` is copied from the lock and no configuration includes it.
+
+The steps of the characteriser were measured one at a time on the ten logic cells at ss, with each run on a core of its own. Main's characteriser took 882 s alone and 699 to 862 s beside a run of the new one in ``make benchmark``. Every run of the table below was on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Step
+     - Time (s)
+     - Time points
+     - Finding
+   * - One pipe session, steps by truncation error (``trtol`` 0.03), measurement in ngspice, window from a first guess
+     - 851
+     - 130,376
+     - 76 of 198 transients ran again for a longer window.
+   * - Window scaled from the same arc at the next smaller load, output settled within 0.1 % of VDD
+     - 572
+     - 81,140
+     - No transient runs again, and an energy no longer moves with the window.
+   * - Five points along the input ramp instead of 20, bend probes at twice the steps
+     - 442
+     - 67,262
+     - In the first ``make benchmark``, against 862 s of main's characteriser beside it (ratio 1.95).
+   * - Truncation bound growing with the load (``trtol`` 0.025 up to 2.4 fF, 0.3 from 28.8 fF)
+     - 259
+     - 48,365
+     - In the final ``make benchmark``, against 699 s (ratio 2.70).
+
+Each transient costs its time points times every copy in the circuit, because the 34 copies of one circuit are all evaluated whether or not they switch. At 0.122 ns and 63 fF the 34 runs of a simulation took 749 time points together, against 263 to 411 for any one of them alone, so a run costs about twice the points that it needs. Five other changes were tried and dropped. Running only the slowest side state of an arc after probing five table points kept 3 of the 9 arcs with several side states, because the side state with the slowest delay is not the one with the slowest slew on the others, so it saved 6 of 64 cases. Shifting each copy's input edge so that the outputs switch together took 2.4 to 6 times the points, because every input corner is a breakpoint after which ngspice restarts with small steps. Loads chosen so that the outputs switch alike saved 9 %, and grouping the runs of a simulation by output edge saved under 4 %. ngspice's KLU solver, device bypass, the gear method and trapezoidal damping (``xmu``) saved nothing or took more points.
+
+At tt, which ``tests/test_settling.py`` does not run, the same seven points were run once with the same halved steps on 2026-12-21. Every transition moved by under 0.07 % and every energy by under 0.04 % of the supply energy, but one delay moved by 0.20 %: th23w2s_1 S rise with A low and B and C high, at 1.5 ns and 0.5 fF, is 7.893 ps and 7.904 ps with the step halved, a change of 0.011 ps. A delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, so its share moves with any change of the step.
+
+Inner stack nodes of the threshold gates that a transition leaves floating go on relaxing through leakage for microseconds after the output has settled (row E1). On th23w2_1 C rise with A low and B high, at 1.5 ns and 0.5 fF at ss, the internal energy reads 9.65 fJ when integrated to 3 ns after the edge and 10.15 fJ when integrated to 400 ns. The characteriser ends each energy at the output's settling time, so that charge is left to the leakage tables.

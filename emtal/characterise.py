@@ -3,14 +3,12 @@
 # ==============================================================================
 
 import argparse
-import concurrent.futures
 import itertools
 import json
 import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -19,6 +17,7 @@ from pathlib import Path
 
 from . import measure
 from .measure import MeasureError
+from .session import Session, SessionError, printed
 
 # Index points of the kit's nand2_1 tables, so that the two compare point by point.
 TRANSITIONS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]     # ns, 20 to 80 %
@@ -27,8 +26,21 @@ REFERENCE = (3, 3)          # table point of the pin capacitance
 SLEW_SPAN = 0.6             # 20 to 80 % of a straight ramp
 BEND_LIMIT = 0.04           # midpoint error of linear interpolation that adds a point
 BEND_FLOOR = 2e-12          # s, smaller errors never add a point
+BEND_FINENESS = 0.5         # steps of the probes against those of the tables
 
-T_STEP = 20e-12            # s, longest simulation step
+# Transients
+LEAD = 20e-12               # s, operating point to input edge
+SETTLE = 1e-3               # share of VDD within which an output has settled
+EXTENSIONS = 4              # doublings of a window before an unsettled run fails
+WINDOW_STEPS = 20           # the longest step is this share of the time after the edge
+RAMP_POINTS = 5             # time points forced along the input ramp
+SETTLE_MARGIN = 1.3         # on the settling time scaled from a smaller load
+INTRINSIC = 0.002           # pF, output capacitance of a cell, for that scaling
+TRTOL = 0.025               # ngspice's truncation error factor (default 7), at small loads
+TRTOL_MAX = 0.3             # at large loads
+TOLERANCE_LOAD = 0.0024     # pF, load above which the factor grows with it
+RELTOL = 1e-5               # ngspice's relative tolerance (default 1e-3)
+CHGTOL = 1e-14              # C, ngspice's charge tolerance (default 1e-14)
 
 
 class CharacteriseError(RuntimeError):
@@ -283,31 +295,69 @@ class Run:
     slot: int = None
     batch: int = None
     level: int = 0               # output value held before the edge, or in a leakage state
+    side_index: int = 0
 
     def times(self, vdd):
-        """The measured edge and the end of the run."""
+        """The input edge and the first guess of the end of the run, long
+        enough for the slowest core cell to settle within SETTLE of its rail.
+        A run that has not settled by then is run again for twice as long."""
         slow = (1.8 / vdd) ** 4
         ramp = self.slew * 1e-9 / SLEW_SPAN
-        edge = slow * (0.25e-9 + 37e-9 * self.load)
-        return edge, edge + ramp + slow * (0.6e-9 + 60e-9 * self.load)
+        return LEAD, LEAD + ramp + slow * (0.5e-9 + 300e-9 * self.load)
+
+
+@dataclass
+class Steps:
+    """Step controls of every transient. fineness = 2 halves every step
+    (the longest step, the steps along the input ramp and, through the
+    truncation error, the steps that ngspice chooses itself); settle = 2
+    doubles the time after the edge."""
+    fineness: float = 1.0
+    settle: float = 1.0
+
+    def options(self, load=0.0):
+        return f"option method=trap reltol={RELTOL:g} chgtol={CHGTOL:g} trtol={self.truncation(load):.6g}"
+
+    def truncation(self, load):
+        """ngspice bounds the charge error of each step absolutely, so the
+        bound grows with the load's charge, which the output edge moves.
+        Trapezoidal truncation error grows with the cube of the step."""
+        share = min(TRTOL_MAX / TRTOL, max(1.0, load / TOLERANCE_LOAD))
+        return TRTOL * share / self.fineness ** 3
+
+    def tran(self, stop, span):
+        longest = span / WINDOW_STEPS / self.fineness
+        return f"tran {stop / 100 / self.fineness:.6g} {stop:.6g} 0 {longest:.6g}"
+
+    def ramp(self):
+        return max(1, int(round(RAMP_POINTS * self.fineness)))
+
+
+def slot_key(cell, level):
+    """Copies of a threshold gate are kept apart by the held value of Z that
+    their nodeset gives, because a nodeset is fixed once the deck is read."""
+    return level if cell.statetable else None
 
 
 def slots_for(cells, runs):
     """Copies of each cell, so that each simulation switches one arc in every
-    copy and the cells with more arcs take no more simulations than the rest."""
-    tasks = [0] * len(cells)
+    copy and the cells with more arcs take no more simulations than the rest.
+    Every cell and held level that a run needs has at least one copy."""
     first = (runs[0].slew, runs[0].load)
+    tasks = {}
     for run in runs:
-        if (run.slew, run.load) == first:
-            tasks[run.cell] += 1
-    least = min(count for count in tasks if count) or 1
+        key = (run.cell, slot_key(cells[run.cell], run.level))
+        tasks.setdefault(key, 0)
+        if (run.slew, run.load) == first and run.arc is not None:
+            tasks[key] += 1
+    least = min((count for count in tasks.values() if count), default=1)
     slots = []
-    for index, count in enumerate(tasks):
-        slots += [index] * max(1, math.ceil(count / least))
+    for key in sorted(tasks, key=lambda key: (key[0], -1 if key[1] is None else key[1])):
+        slots += [key] * max(1, math.ceil(tasks[key] / least))
     return slots
 
 
-def batch(runs, slots):
+def batch(runs, slots, cells):
     """Puts runs of the same table point into simulations, one run a copy."""
     groups = {}
     for run in runs:
@@ -316,49 +366,51 @@ def batch(runs, slots):
     for point in sorted(groups):
         queues = {}
         for run in groups[point]:
-            queues.setdefault(run.cell, []).append(run)
+            key = (run.cell, slot_key(cells[run.cell], run.level))
+            if key not in slots:
+                raise CharacteriseError(f"{cells[run.cell].name}: no copy for held level {run.level}")
+            queues.setdefault(key, []).append(run)
         while any(queues.values()):
             number = len(batches)
             batches.append([])
-            for slot, cell in enumerate(slots):
-                if queues.get(cell):
-                    run = queues[cell].pop(0)
+            for slot, key in enumerate(slots):
+                if queues.get(key):
+                    run = queues[key].pop(0)
                     run.slot, run.batch = slot, number
                     batches[-1].append(run)
     return batches
 
 
-def deck(cells, corner, netlists, slots, batches, folder):
-    """One deck: every cell instanced in its copies, each simulation switching
-    one arc in every copy that has a run. Every run starts from the operating
-    point of its side state, with the held value of a threshold gate's output
-    chosen by a nodeset, because the inner nodes of its stacks settle through
-    leakage only (tens of nanoseconds and more)."""
+# ------------------------------------------------------------------------------
+# Deck of one session
+# ------------------------------------------------------------------------------
+
+def deck(cells, corner, netlists, slots):
+    """Every copy of every cell in one circuit, with placeholder sources and
+    loads that each simulation alters. A copy of a threshold gate holds Z at
+    its level through a nodeset, so that each run starts from the settled
+    held state, whose inner stack nodes settle through leakage only."""
     vdd = corner["vdd"]
     lines = [
         f"EMTAL characterisation at {corner['name']}",
         f".lib {models()} {corner['process']}",
         f".temp {corner['temp']}",
-        f".param vdd = {vdd}",
-        ".param ramp = 100p",
-        ".param edge = 0.3n",
     ]
     for path in netlists:
         lines.append(f".include {Path(path).resolve()}")
-    lines.append("VGND vgnd 0 0")
-    for slot, index in enumerate(slots):
+    lines += [
+        "VGND vgnd 0 0",
+        "* corners of this source are time points along every input ramp",
+        "VTICK tick 0 pwl(0 0 1 0)",
+        "RTICK tick 0 1meg",
+    ]
+    for slot, (index, level) in enumerate(slots):
         cell = cells[index]
-        lines.append(f".param cl{slot} = 5f z{slot} = 0")
-        if cell.output:
-            lines.append(f".nodeset v(c{slot}_out)={{z{slot}*vdd}}")
-        lines.append(f"VPWR{slot} vpwr{slot} 0 {{vdd}}")
+        lines.append(f"VPWR{slot} vpwr{slot} 0 {vdd}")
         nodes = []
         for port in cell.ports:
             if port in cell.inputs:
-                base = f"p{slot}_{port}"
-                lines.append(f".param {base}0 = 0 {base}1 = 0")
-                lines.append(f"V{slot}_{port} c{slot}_{port.lower()} 0 pwl(0 {{{base}0*vdd}} "
-                             f"{{edge}} {{{base}0*vdd}} {{edge+ramp}} {{{base}1*vdd}})")
+                lines.append(f"V{slot}_{port} c{slot}_{port.lower()} 0 pwl(0 0 1 0)")
                 nodes.append(f"c{slot}_{port.lower()}")
             elif port == cell.output:
                 nodes.append(f"c{slot}_out")
@@ -372,56 +424,26 @@ def deck(cells, corner, netlists, slots, batches, folder):
                 raise CharacteriseError(f"{cell.name}: port {port} is neither input, output nor supply")
         lines.append(f"X{slot} {' '.join(nodes)} {cell.name}")
         if cell.output:
-            lines.append(f"C{slot} c{slot}_out 0 {{cl{slot}}}")
-
-    lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames"]
-    state = {}
-
-    def alter(name, value):
-        if state.get(name) != value:
-            lines.append(f"alterparam {name} = {value:.6g}")
-            state[name] = value
-
-    for number, runs in enumerate(batches):
-        busy = {run.slot: run for run in runs}
-        for slot, index in enumerate(slots):
-            run = busy.get(slot)
-            for pin in cells[index].inputs:
-                base = f"p{slot}_{pin}"
-                alter(f"{base}0", run.before.get(pin, 0) if run else 0)
-                alter(f"{base}1", run.after.get(pin, 0) if run else 0)
-            alter(f"z{slot}", run.level if run else 0)
-            if run:
-                alter(f"cl{slot}", max(run.load, 1e-6) * 1e-12)
-        if all(run.arc is None for run in runs):
-            lines += ["reset", "op"]
-            for run in runs:
-                lines += [f"let leak = -i(vpwr{run.slot})", f"let level = {level_probe(cells[run.cell], run.slot)}",
-                          f'echo "EMTAL_LEAK {number} {run.slot} $&leak $&level"']
-            lines.append("destroy all")
-            continue
-        slew = runs[0].slew
-        ramp = slew * 1e-9 / SLEW_SPAN
-        alter("ramp", ramp)
-        edge, stop = runs[0].times(vdd)
-        alter("edge", edge)
-        # Steps of a tenth of the input ramp and a twentieth of the output
-        # edge; ngspice's own step control alone let 20 ps edges come out
-        # 18 % slow.
-        output = 1e-11 + 1.2e-8 * runs[0].load + 0.2 * ramp
-        step = max(0.5e-12, min(T_STEP, ramp / 10, output / 20))
-        lines.append("reset")
-        lines.append(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        vectors = []
-        for run in runs:
-            vectors += [f"v(c{run.slot}_out)", f"i(vpwr{run.slot})"]
-            if run.arc is not None:
-                pin = run.arc.pin.lower()
-                vectors += [f"v(c{run.slot}_{pin})", f"i(v{run.slot}_{pin})"]
-        lines.append(f"wrdata {folder / f'b{number}.txt'} {' '.join(vectors)}")
-        lines.append("destroy all")
-    lines += ["echo EMTAL_CHARACTERISE_DONE", "quit", ".endc", ".end"]
+            lines.append(f"C{slot} c{slot}_out 0 1f")
+        if level is not None:
+            lines.append(f".nodeset v(c{slot}_out)={level * vdd:g}")
+    lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def saved(cells, slots):
+    """The vectors that measurements read; ngspice keeps no others."""
+    names = []
+    for slot, (index, _) in enumerate(slots):
+        cell = cells[index]
+        names.append(f"i(vpwr{slot})")
+        if cell.output:
+            names.append(f"v(c{slot}_out)")
+        for pin in cell.inputs:
+            names += [f"v(c{slot}_{pin.lower()})", f"i(v{slot}_{pin.lower()})"]
+        for pin in (cell.constants or {}):
+            names.append(f"v(c{slot}_{pin.lower()})")
+    return names
 
 
 def level_probe(cell, slot):
@@ -436,76 +458,253 @@ def level_probe(cell, slot):
     return f"v(c{slot}_out)"
 
 
-def simulate(cells, corner, netlists, slots, runs, folder):
-    folder = Path(folder).resolve()
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    batches = batch(runs, slots)
-    path = folder / "char.sp"
-    path.write_text(deck(cells, corner, netlists, slots, batches, folder))
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    kit_spiceinit(folder)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "EMTAL_CHARACTERISE_DONE" not in result.stdout:
-        raise CharacteriseError(f"ngspice failed (exit {result.returncode}); see {folder / 'ngspice.log'}")
-    check_mode(result.stdout + result.stderr, folder / "ngspice.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.I):
-            raise CharacteriseError(f"ngspice reported '{line.strip()}'; see {folder / 'ngspice.log'}")
-    return len(batches)
-
-
 # ------------------------------------------------------------------------------
-# Measurements of one run
+# Simulation in one ngspice session
 # ------------------------------------------------------------------------------
 
-def measure_run(run, cell, vdd, folder):
-    """Delay, output slew, internal energy and input charge of an arc run."""
-    slot = run.slot
-    pin = run.arc.pin.lower()
-    out, supply = f"v(c{slot}_out)", f"i(vpwr{slot})"
-    source, current = f"v(c{slot}_{pin})", f"i(v{slot}_{pin})"
-    wave = measure.read_wrdata(Path(folder) / f"b{run.batch}.txt", [out, supply, source, current])
-    times = wave["time"]
-    out_edge = run.arc.out_edge
-    edge, _ = run.times(vdd)
-    where = f"{cell.name} {run.arc.pin} {run.arc.edge} side {run.side} at {run.slew} ns, {run.load} pF"
-    start = measure.interpolate(times, wave[out], edge, next(i for i, t in enumerate(times) if t >= edge))
-    if (start > vdd / 2) != (out_edge == "fall") or min(start, vdd - start) > 0.1 * vdd:
-        raise MeasureError(f"{where}: the output sits at {start:.3f} V before the edge, not at the other rail")
-    try:
-        delay = measure.delay(times, wave[source], wave[out], vdd, run.arc.edge, out_edge, edge)
-        slew = measure.slew(times, wave[out], vdd, out_edge, edge)
-    except MeasureError as error:
-        raise MeasureError(f"{where}: {error}") from None
-    stop = times[-1]
-    drawn = [-value for value in wave[supply]]
-    leak = drawn[-1]
-    charge = measure.integral(times, drawn, edge, stop) - leak * (stop - edge)
-    energy = vdd * charge
-    if out_edge == "rise":
-        energy -= run.load * 1e-12 * vdd * vdd
-    pin_charge = abs(measure.integral(times, wave[current], edge, stop))
-    return {"delay": delay * 1e9, "slew": slew * 1e9, "energy": energy * 1e12,
-            "capacitance": pin_charge / vdd * 1e12}
+def pwl(points):
+    return "[ " + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + " ]"
 
 
-def leak_points(log):
-    """Supply current and output level of each leakage state, from the
-    EMTAL_LEAK lines that the deck echoes."""
-    points = {}
-    for line in Path(log).read_text().splitlines():
-        if line.startswith("EMTAL_LEAK"):
-            parts = line.split()
+class Simulator:
+    """One ngspice process for a corner: the deck and the models are read
+    once, and every simulation alters sources and loads in place."""
+
+    def __init__(self, cells, corner, netlists, slots, folder, steps=None):
+        self.cells, self.corner, self.slots = cells, corner, slots
+        self.vdd = corner["vdd"]
+        self.steps = steps or Steps()
+        self.folder = Path(folder).resolve()
+        if self.folder.exists():
+            shutil.rmtree(self.folder)
+        self.folder.mkdir(parents=True)
+        path = self.folder / "char.sp"
+        path.write_text(deck(cells, corner, netlists, slots))
+        kit_spiceinit(self.folder)
+        self.stats = {"sessions": 1, "transients": 0, "extended": 0, "points": 0, "operating_points": 0}
+        self.alters = {}
+        self.settling = {}
+        try:
+            self.session = Session(self.folder)
+            lines = self.session.run(["set num_threads = 1", f"source {path}"], "load")
+            check_mode("".join(lines), self.folder / "ngspice.log")
+            self.session.run(["set numdgt = 10", self.steps.options(), "save " + " ".join(saved(cells, slots))],
+                             "load")
+        except SessionError as error:
+            raise CharacteriseError(str(error)) from None
+
+    def close(self):
+        self.session.close()
+
+    def alter(self, name, value, command="alter"):
+        if self.alters.get(name) != value:
+            self.alters[name] = value
+            return [f"{command} {name} = {value}" if command == "alter" else f"{command} {name}={value}"]
+        return []
+
+    def sources(self, runs, edge, ramp):
+        """Commands that set every input of every copy for one simulation."""
+        busy = {run.slot: run for run in runs}
+        commands = []
+        for slot, (index, _) in enumerate(self.slots):
+            run = busy.get(slot)
+            for pin in self.cells[index].inputs:
+                low = (run.before.get(pin, 0) if run else 0) * self.vdd
+                high = (run.after.get(pin, 0) if run else 0) * self.vdd
+                points = [(0, low), (1, low)] if low == high else [(0, low), (edge, low), (edge + ramp, high)]
+                commands += self.alter(f"@V{slot}_{pin}[pwl]", pwl(points))
+            if run and run.arc is not None and self.cells[index].output:
+                commands += self.alter(f"C{slot}", f"{max(run.load, 1e-6) * 1e-12:.6g}")
+        return commands
+
+    def leakage(self, runs):
+        """Supply current and output level of each leakage state, from one
+        operating point."""
+        commands = self.sources(runs, LEAD, 0.0) + ["op"]
+        names = []
+        for run in runs:
+            cell = self.cells[run.cell]
+            names += [f"k{run.slot}i", f"k{run.slot}v"]
+            commands += [f"let k{run.slot}i = -i(vpwr{run.slot})",
+                         f"let k{run.slot}v = {level_probe(cell, run.slot)}"]
+        commands.append("print " + " ".join(names))
+        commands.append("destroy all")
+        found = self.run(commands, "simulation")
+        self.stats["operating_points"] += 1
+        results = {}
+        for run in runs:
             try:
-                batch, slot, current, level = int(parts[1]), int(parts[2]), float(parts[3]), float(parts[4])
-            except (IndexError, ValueError):
-                raise CharacteriseError(f"{log}: garbled leakage line '{line}'") from None
-            points[(batch, slot)] = (current, level)
-    return points
+                results[run.number] = (found[f"k{run.slot}i"], found[f"k{run.slot}v"])
+            except KeyError:
+                raise CharacteriseError(f"{self.cells[run.cell].name}: ngspice printed no leakage "
+                                        f"for state {run.after}") from None
+        return results
+
+    def run(self, commands, kind):
+        try:
+            return printed(self.session.run(commands, kind))
+        except SessionError as error:
+            raise CharacteriseError(str(error)) from None
+
+    def transient(self, runs):
+        """One simulation of a batch: delay, slew, internal energy and input
+        charge of each run. The window doubles until every output has settled."""
+        edge = runs[0].times(self.vdd)[0]
+        stop = edge + self.steps.settle * max(self.after_edge(run) for run in runs)
+        ramp = runs[0].slew * 1e-9 / SLEW_SPAN
+        count = self.steps.ramp()
+        tick = [(0, 0), (edge, 0)] + [(edge + ramp * k / count, k / count) for k in range(1, count + 1)]
+        commands = self.sources(runs, edge, ramp) + self.alter("@VTICK[pwl]", pwl(tick))
+        commands += self.alter("trtol", f"{self.steps.truncation(runs[0].load):.6g}", "option")
+        for attempt in range(EXTENSIONS + 1):
+            found = self.run(commands + [self.steps.tran(stop, stop - edge), "let emtal_points = length(time)",
+                                         "print emtal_points"], "simulation")
+            self.stats["transients"] += 1
+            self.stats["points"] += int(found.get("emtal_points", 0))
+            found = self.run(self.edges(runs), "measurement")
+            unsettled = [run for run in runs if not self.settled(run, found)]
+            if not unsettled:
+                found.update(self.run(self.settling_times(runs), "measurement"))
+                found.update(self.run(self.charges(runs, found) + ["destroy all"], "measurement"))
+                results = {run.number: self.result(run, found) for run in runs}
+                for run in runs:
+                    self.learn(run, results[run.number])
+                return results
+            self.run(["destroy all"], "measurement")
+            commands = []
+            stop = edge + 2 * (stop - edge)
+            self.stats["extended"] += 1
+        raise CharacteriseError(f"{self.where(unsettled[0])}: the output has not settled within "
+                                f"{SETTLE:g} of VDD after {EXTENSIONS} doublings of the window")
+
+    def edges(self, runs):
+        """Delay, slew and the output level at the start and at the end."""
+        vdd = self.vdd
+        commands = []
+        for run in runs:
+            slot, pin = run.slot, run.arc.pin.lower()
+            out_edge, in_edge = run.arc.out_edge, run.arc.edge
+            first, second = (0.2, 0.8) if out_edge == "rise" else (0.8, 0.2)
+            out = f"v(c{slot}_out)"
+            commands += [
+                f"meas tran m{slot}d trig v(c{slot}_{pin}) val={vdd / 2:g} {in_edge}=1 "
+                f"targ {out} val={vdd / 2:g} {out_edge}=1",
+                f"meas tran m{slot}t trig {out} val={first * vdd:g} {out_edge}=1 "
+                f"targ {out} val={second * vdd:g} {out_edge}=1",
+                f"let m{slot}a = {out}[0]",
+                f"let m{slot}z = {out}[length(time)-1]",
+                f"print m{slot}a m{slot}z",
+            ]
+        return commands
+
+    def settled(self, run, found):
+        """Whether the output starts at one rail and ends within SETTLE of the other."""
+        vdd, slot = self.vdd, run.slot
+        try:
+            start, end = found[f"m{slot}a"], found[f"m{slot}z"]
+        except KeyError as error:
+            raise MeasureError(f"{self.where(run)}: ngspice printed no {error.args[0]}") from None
+        out_edge = run.arc.out_edge
+        if (start > vdd / 2) != (out_edge == "fall") or min(start, vdd - start) > 0.1 * vdd:
+            raise MeasureError(f"{self.where(run)}: the output sits at {start:.3f} V before the edge, "
+                               f"not at the other rail")
+        return abs(end - (vdd if out_edge == "rise" else 0.0)) <= SETTLE * vdd
+
+    def settling_times(self, runs):
+        """The last time each output enters the band of SETTLE about its rail."""
+        commands = []
+        for run in runs:
+            rise = run.arc.out_edge == "rise"
+            level = self.vdd * (1 - SETTLE) if rise else self.vdd * SETTLE
+            commands.append(f"meas tran m{run.slot}s when v(c{run.slot}_out)={level:.9g} "
+                            f"{run.arc.out_edge}=last")
+        return commands
+
+    def charges(self, runs, found):
+        """Supply and input charge up to the settling time. Inner stack nodes
+        of the threshold gates go on relaxing through leakage for
+        microseconds after that, which the leakage tables count."""
+        commands = []
+        for run in runs:
+            slot = run.slot
+            settle = self.figure(run, found, "s")
+            commands += [
+                f"let w{slot}q = integ(i(vpwr{slot})) - i(vpwr{slot})[0] * time",
+                f"let w{slot}p = integ(i(v{slot}_{run.arc.pin.lower()}))",
+                f"meas tran m{slot}q find w{slot}q at={settle:.12g}",
+                f"meas tran m{slot}p find w{slot}p at={settle:.12g}",
+            ]
+        return commands
+
+    def figure(self, run, found, name):
+        try:
+            return found[f"m{run.slot}{name}"]
+        except KeyError:
+            raise MeasureError(f"{self.where(run)}: ngspice measured no m{run.slot}{name}") from None
+
+    def result(self, run, found):
+        """Figures of one run: delay and slew in ns, internal energy in pJ
+        and input capacitance in pF."""
+        vdd = self.vdd
+        delay, slew, charge, pin, settle = (self.figure(run, found, name) for name in "dtqps")
+        energy = -vdd * charge
+        if run.arc.out_edge == "rise":
+            # the charge that the load holds at the settling time
+            energy -= run.load * 1e-12 * vdd * vdd * (1 - SETTLE)
+        edge = run.times(vdd)[0]
+        return {"delay": delay * 1e9, "slew": slew * 1e9, "energy": energy * 1e12,
+                "capacitance": abs(pin) / vdd * 1e12, "settle": (settle - edge) * 1e9}
+
+    @staticmethod
+    def identity(run):
+        return run.cell, run.arc.pin, run.arc.edge, tuple(sorted(run.side.items()))
+
+    def learn(self, run, result):
+        """Keeps the time from the edge to the settling of the output."""
+        self.settling.setdefault(self.identity(run), []).append(
+            (run.slew, run.load, run.slew / SLEW_SPAN, result["settle"]))
+
+    def after_edge(self, run):
+        """Time from the edge to the end of the run: the settling of the same
+        arc at the nearest smaller load, scaled by the load, or the first
+        guess of the run where none has been measured."""
+        known = [entry for entry in self.settling.get(self.identity(run), []) if entry[1] <= run.load]
+        edge, stop = run.times(self.vdd)
+        if not known:
+            return stop - edge
+        nearest = min(abs(math.log(entry[0] / run.slew)) for entry in known)
+        slew, load, ramp, settle = max((entry for entry in known
+                                        if abs(math.log(entry[0] / run.slew)) == nearest), key=lambda e: e[1])
+        scale = (run.load + INTRINSIC) / (load + INTRINSIC)
+        ramp_now = run.slew / SLEW_SPAN
+        return max(ramp_now, ramp_now / 2 + max(settle - ramp / 2, 0.0) * scale) * SETTLE_MARGIN * 1e-9
+
+    def where(self, run):
+        return (f"{self.cells[run.cell].name} {run.arc.pin} {run.arc.edge} side {run.side} "
+                f"at {run.slew} ns, {run.load} pF")
+
+    def simulate(self, runs, steps=None):
+        """Results of arc runs by run number, and leakage runs as (current, level).
+        Other steps hold for these runs only."""
+        if steps is not None and steps != self.steps:
+            kept, self.steps = self.steps, steps
+            self.alters.pop("trtol", None)
+            self.run([steps.options()], "load")
+            try:
+                return self.simulate(runs)
+            finally:
+                self.steps = kept
+                self.alters.pop("trtol", None)
+                self.run([kept.options()], "load")
+        results = {}
+        for runs_of_batch in batch(runs, self.slots, self.cells):
+            if all(run.arc is None for run in runs_of_batch):
+                results.update(self.leakage(runs_of_batch))
+            elif any(run.arc is None for run in runs_of_batch):
+                raise CharacteriseError("a simulation mixes leakage states and arcs")
+            else:
+                results.update(self.transient(runs_of_batch))
+        return results
 
 
 # ------------------------------------------------------------------------------
@@ -521,25 +720,24 @@ class Record:
     arcs: list
     slews: list
     loads: list
-    points: dict = field(default_factory=dict)    # (edge, slew, load) -> [side results]
+    points: dict = field(default_factory=dict)    # (edge, slew, load) -> {side index: result}
 
 
 def arc_runs_for(record, cells, points, start):
     runs = []
     for arc in record.arcs:
-        for side in arc.sides:
+        for index, side in enumerate(arc.sides):
             before = {**side, arc.pin: 0 if arc.edge == "rise" else 1}
             after = {**side, arc.pin: 1 if arc.edge == "rise" else 0}
             held = int(arc.out_edge == "fall")
             for slew, load in points:
                 runs.append(Run(start + len(runs), record.cell, arc, side, slew, load,
-                                before, after, level=held))
+                                before, after, level=held, side_index=index))
     return runs
 
 
-def characterise(cells, corner, netlists, folder, bends=True):
-    vdd = corner["vdd"]
-    folder = Path(folder)
+def timing_groups(cells):
+    """One record for each pin and when of every cell, on the full grid."""
     records = []
     for index, cell in enumerate(cells):
         grouped = {}
@@ -547,51 +745,63 @@ def characterise(cells, corner, netlists, folder, bends=True):
             grouped.setdefault((arc.pin, arc.when), []).append(arc)
         for (pin, when), arcs in grouped.items():
             records.append(Record(index, pin, when, arcs, list(TRANSITIONS), list(LOADS)))
+    return records
 
-    grid = [(slew, load) for slew in TRANSITIONS for load in LOADS]
+
+def leakage_runs(cells, start):
     runs = []
-    for record in records:
-        runs += [(record, run) for run in arc_runs_for(record, cells, grid, len(runs))]
-    leak_runs = []
     for index, cell in enumerate(cells):
         for when, _, state in cell.leakage:
-            number = len(runs) + len(leak_runs)
             if cell.constants:
                 level = 1
             elif cell.function:
                 level = evaluate(cell.function, state)
             else:
                 level = int(when.endswith("&Z"))
-            leak_runs.append((when, Run(number, index, None, {}, 0.01, 0.0, dict(state),
-                                        dict(state), level=level)))
-    slots = slots_for(cells, [run for _, run in runs])
-    simulate(cells, corner, netlists, slots, [run for _, run in runs] + [run for _, run in leak_runs],
-             folder / "pass1")
-    collect(runs, cells, vdd, folder / "pass1")
-    if bends:
-        refine(cells, corner, netlists, slots, records, folder)
+            runs.append((when, Run(start + len(runs), index, None, {}, 0.01, 0.0, dict(state), dict(state),
+                                   level=level)))
+    return runs
+
+
+def characterise(cells, corner, netlists, folder, bends=True, steps=None):
+    """Every table, capacitance and leakage state of the cells at one corner,
+    in one ngspice session."""
+    vdd = corner["vdd"]
+    records = timing_groups(cells)
+    grid = [(slew, load) for slew in TRANSITIONS for load in LOADS]
+    runs = []
+    for record in records:
+        runs += [(record, run) for run in arc_runs_for(record, cells, grid, len(runs))]
+    leak_runs = leakage_runs(cells, len(runs))
+    all_runs = [run for _, run in runs] + [run for _, run in leak_runs]
+    simulator = Simulator(cells, corner, netlists, slots_for(cells, all_runs), folder, steps)
+    try:
+        results = simulator.simulate(all_runs)
+        collect(runs, results)
+        if bends:
+            refine(simulator, cells, records)
+    finally:
+        simulator.close()
 
     leakage = {}
-    points = leak_points(folder / "pass1" / "ngspice.log")
     for when, run in leak_runs:
         cell = cells[run.cell]
-        if (run.batch, run.slot) not in points:
-            raise CharacteriseError(f"{cell.name}: ngspice printed no leakage for state {when}")
-        current, level = points[(run.batch, run.slot)]
+        current, level = results[run.number]
         if (level > vdd / 2) != bool(run.level):
             raise CharacteriseError(f"{cell.name}: the output sits at {level:.3f} V in state {when}")
         leakage.setdefault(run.cell, []).append({"when": when, "value": current * vdd * 1e9})
-    return assemble(cells, corner, records, leakage)
+    out = assemble(cells, corner, records, leakage)
+    out["statistics"] = {**simulator.stats, "seconds": dict(simulator.session.seconds)}
+    return out
 
 
-def collect(runs, cells, vdd, folder):
+def collect(runs, results):
     for record, run in runs:
-        result = measure_run(run, cells[run.cell], vdd, folder)
         key = (run.arc.out_edge, run.slew, run.load)
-        record.points.setdefault(key, []).append(result)
+        record.points.setdefault(key, {})[run.side_index] = results[run.number]
 
 
-def refine(cells, corner, netlists, slots, records, folder):
+def refine(simulator, cells, records):
     """Adds an index point wherever linear interpolation between two points
     of the slowest side state misses a fresh simulation by more than 4 %."""
     probes = []
@@ -602,7 +812,8 @@ def refine(cells, corner, netlists, slots, records, folder):
             for axis, values in (("slew", TRANSITIONS), ("load", LOADS)):
                 for low, high in zip(values, values[1:]):
                     at_low = (edge, low, middle_load) if axis == "slew" else (edge, middle_slew, low)
-                    side = max(range(len(arc.sides)), key=lambda s: record.points[at_low][s]["delay"])
+                    here = record.points[at_low]
+                    side = max(here, key=lambda index: here[index]["delay"])
                     if axis == "slew":
                         slew, load = math.sqrt(low * high), middle_load
                     else:
@@ -611,10 +822,11 @@ def refine(cells, corner, netlists, slots, records, folder):
                     probe = Record(record.cell, arc.pin, arc.when, [one], [], [])
                     for run in arc_runs_for(probe, cells, [(slew, load)], len(probes)):
                         probes.append((record, axis, low, high, side, run))
-    simulate(cells, corner, netlists, slots, [probe[-1] for probe in probes], folder / "bends")
+    # a probe decides on a 4 % error, so it runs at twice the steps
+    results = simulator.simulate([probe[-1] for probe in probes], Steps(fineness=BEND_FINENESS))
     added = {}
     for record, axis, low, high, side, run in probes:
-        got = measure_run(run, cells[run.cell], corner["vdd"], folder / "bends")["delay"]
+        got = results[run.number]["delay"]
         edge = run.arc.out_edge
         if axis == "slew":
             a = record.points[(edge, low, run.load)][side]["delay"]
@@ -636,8 +848,7 @@ def refine(cells, corner, netlists, slots, records, folder):
                    if (record.arcs[0].out_edge, s, l) not in record.points]
         extra += [(record, run) for run in arc_runs_for(record, cells, missing, len(extra))]
     if extra:
-        simulate(cells, corner, netlists, slots, [run for _, run in extra], folder / "extra")
-        collect(extra, cells, corner["vdd"], folder / "extra")
+        collect(extra, simulator.simulate([run for _, run in extra]))
 
 
 def assemble(cells, corner, records, leakage):
@@ -666,7 +877,7 @@ def assemble(cells, corner, records, leakage):
                 item[f"{edge}_transition"] = [[p["slew"] for p in row] for row in picks]
                 item[f"{edge}_power"] = [[p["energy"] for p in row] for row in picks]
                 reference = record.points[(edge, TRANSITIONS[REFERENCE[0]], LOADS[REFERENCE[1]])]
-                capacitance = measure.worst(p["capacitance"] for p in reference)
+                capacitance = measure.worst(p["capacitance"] for p in reference.values())
                 entry["capacitance"].setdefault(record.pin, {})[arc.edge] = capacitance
             entry["arcs"].append(item)
         for pin in cell.inputs:
@@ -677,7 +888,11 @@ def assemble(cells, corner, records, leakage):
 
 
 def pick(results, cell, arc, slew, load):
-    """The slowest side state at one point, with its own slew and energy."""
+    """The slowest side state at one point, with its own energy, and the
+    slowest slew of any side state."""
+    if isinstance(results, dict):
+        complete = set(results) == set(range(len(arc.sides)))
+        results = [results[index] for index in sorted(results)] if complete else []
     if not results or len(results) != len(arc.sides):
         raise CharacteriseError(f"{cell.name} {arc.pin} {arc.edge}: {len(results or [])} results "
                                 f"for {len(arc.sides)} side states at {slew} ns, {load} pF")
@@ -685,63 +900,6 @@ def pick(results, cell, arc, slew, load):
     chosen = next(r for r in results if r["delay"] == slowest)
     return {"delay": slowest, "slew": measure.worst(r["slew"] for r in results),
             "energy": chosen["energy"]}
-
-
-# ------------------------------------------------------------------------------
-# Workers
-# ------------------------------------------------------------------------------
-
-def device_count(netlist):
-    return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in ("X", "M"))
-
-
-def split(cells, weights, count):
-    """Cells in at most count groups of about equal work, the heaviest first
-    into the lightest group, each group in the order of the cell list."""
-    if count < 1:
-        raise CharacteriseError(f"{count} workers a corner")
-    groups = [[] for _ in range(min(count, len(cells)))]
-    loads = [0] * len(groups)
-    for index in sorted(range(len(cells)), key=lambda i: (-weights[i], i)):
-        lightest = loads.index(min(loads))
-        groups[lightest].append(index)
-        loads[lightest] += weights[index]
-    return [[cells[i] for i in sorted(group)] for group in groups if group]
-
-
-def work(cell, netlist):
-    """Arc runs of one table point times the devices that each run simulates."""
-    runs = sum(len(arc.sides) for arc in cell.arcs) + 1
-    return runs * max(1, device_count(netlist))
-
-
-def merge(parts, cells):
-    """One characterisation from the results of the workers, in cell order."""
-    found = {}
-    for part in parts:
-        for entry in part["cells"]:
-            if entry["name"] in found:
-                raise CharacteriseError(f"{entry['name']} came from two workers")
-            found[entry["name"]] = entry
-    missing = [cell.name for cell in cells if cell.name not in found]
-    if missing:
-        raise CharacteriseError(f"no worker characterised {', '.join(missing)}")
-    return {**parts[0], "cells": [found[cell.name] for cell in cells]}
-
-
-def characterise_parallel(cells, corner, netlists, folder, jobs):
-    """Each group of cells in its own process and run folder, one ngspice
-    session of one thread each."""
-    paths = dict(zip((cell.name for cell in cells), netlists))
-    groups = split(cells, [work(cell, paths[cell.name]) for cell in cells], jobs)
-    if len(groups) == 1:
-        return characterise(cells, corner, netlists, folder)
-    with concurrent.futures.ProcessPoolExecutor(len(groups)) as pool:
-        futures = [pool.submit(characterise, group, corner, [paths[cell.name] for cell in group],
-                               Path(folder) / f"part{index}")
-                   for index, group in enumerate(groups)]
-        parts = [future.result() for future in futures]
-    return merge(parts, cells)
 
 
 # ------------------------------------------------------------------------------
@@ -756,7 +914,6 @@ def main(argv=None):
     parser.add_argument("--build", default="build/char")
     parser.add_argument("--out")
     parser.add_argument("--cells", nargs="*")
-    parser.add_argument("--jobs", type=int, default=1, help="workers for this corner")
     args = parser.parse_args(argv)
 
     known = corners(args.limits)
@@ -775,19 +932,34 @@ def main(argv=None):
     folder = Path(args.build) / corner["name"]
     started = time.monotonic()
     try:
-        if folder.exists():
-            shutil.rmtree(folder)
-        data = characterise_parallel(cells, corner, netlists, folder, args.jobs)
+        data = characterise(cells, corner, netlists, folder)
         if not args.cells:
             data["cells"] += [physical(name) for name in PHYSICAL]
     except (CharacteriseError, MeasureError) as error:
         sys.exit(f"characterisation failed: {error}")
+    statistics = data.pop("statistics")
+    statistics["seconds"]["total"] = time.monotonic() - started
+    statistics["cases"] = cases(cells)
     out = Path(args.out or Path(args.build) / f"{corner['name']}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1) + "\n")
-    simulations = sum(len(re.findall(r"^tran ", path.read_text(), re.M)) for path in folder.rglob("char.sp"))
-    print(f"characterised {len(cells)} cells at {corner['name']} into {out}: "
-          f"{simulations} simulations in {time.monotonic() - started:.0f} s")
+    (folder / "statistics.json").write_text(json.dumps(statistics, indent=1) + "\n")
+    print(f"characterised {len(cells)} cells at {corner['name']} into {out}: {summary(statistics)}")
+
+
+def cases(cells):
+    """Edges of a pin in a side state that switch the output."""
+    return sum(len(arc.sides) for cell in cells for arc in cell.arcs)
+
+
+def summary(statistics):
+    seconds = statistics["seconds"]
+    python = seconds["total"] - sum(seconds.get(kind, 0) for kind in ("load", "simulation", "measurement"))
+    return (f"{statistics['cases']} cases in {seconds['total']:.0f} s, {statistics['sessions']} ngspice "
+            f"session, {statistics['transients']} transients ({statistics['extended']} run again for "
+            f"longer), {statistics['points']} time points; models and deck {seconds.get('load', 0):.1f} s, "
+            f"simulation {seconds.get('simulation', 0):.1f} s, measurement {seconds.get('measurement', 0):.1f} s, "
+            f"Python {python:.1f} s")
 
 
 if __name__ == "__main__":

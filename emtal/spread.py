@@ -54,6 +54,7 @@ class YieldRow:
 class Limits:
     corners: tuple
     yields:  tuple
+    waiting: tuple = ()         # rows of gates that the hold bench does not hold yet
 
 
 def read_limits(path=LIMITS):
@@ -71,21 +72,24 @@ def read_limits(path=LIMITS):
         raise SpreadError(f"{path}: no [[corner]]")
     names = {corner.name for corner in corners}
     shorts = {gate.short for gate in HOLD_GATES}
-    yields = []
+    yields, waiting = [], []
     for row in data.get("spec", []):
         if "samples" not in row:
             continue
-        match = re.fullmatch(rf"{BENCH}\.(\w+)_pass", row.get("figure", ""))
-        if not match or match.group(1) not in shorts:
+        match = re.fullmatch(rf"{BENCH}\.(\w+_\d+)_pass", row.get("figure", ""))
+        if not match:
             raise SpreadError(f"{path}: row {row.get('name')} samples {row.get('figure')}, not a pass figure "
                               f"of the {BENCH} bench")
+        if match.group(1) not in shorts:
+            waiting.append(row.get("name"))
+            continue
         corners_of = tuple(row.get("corners", sorted(names)))
         if not set(corners_of) <= names:
             raise SpreadError(f"{path}: row {row['name']} names a corner that is not defined")
         yields.append(YieldRow(row["name"], match.group(1), int(row["samples"]), float(row["min"]), corners_of))
     if not yields:
-        raise SpreadError(f"{path}: no row draws mismatch samples")
-    return Limits(corners, tuple(yields))
+        raise SpreadError(f"{path}: no row draws mismatch samples of a gate that the {BENCH} bench holds")
+    return Limits(corners, tuple(yields), tuple(waiting))
 
 
 # ------------------------------------------------------------------------------
@@ -501,6 +505,10 @@ def report_text(limits, runs, verdict, stamp):
         lines += ["No sample of either cell missed.", ""]
 
     lines += heading("3 Rows of the Specification")
+    if limits.waiting:
+        lines += [f"The hold bench holds {' and '.join(gates)} only. The rows of the {len(limits.waiting)} gates "
+                  "of the next release that it does not hold yet fail for want of a figure and stand in "
+                  "``signoff/pending``.", ""]
     lines += table("The table below gives the verdict of sign-off on each row of ``signoff/spread.limits.toml`` "
                    "in this run.", ["Row", "Status", "Sign-off's account"],
                    [[name, status, text] for name, (status, text) in verdict.rows.items()])

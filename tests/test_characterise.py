@@ -11,6 +11,7 @@ import pytest
 
 from emtal import characterise as ch
 from emtal.characterise import Arc, CharacteriseError, Run
+from emtal.measure import MeasureError
 
 
 def cells():
@@ -190,17 +191,129 @@ def test_held_output_of_each_arc_run():
         ({"B": 1, "A": 0}, {"B": 1, "A": 1}, 0), ({"B": 0, "A": 1}, {"B": 0, "A": 0}, 1)]
 
 
-def test_deck_starts_from_the_held_state(tmp_path):
+def test_copies_keep_held_levels_apart():
+    cell = cells()["emtal_th22_1"]
+    record = ch.Record(0, "A", None, [arc for arc in cell.arcs if arc.pin == "A"], [], [])
+    runs = ch.arc_runs_for(record, [cell], [(0.01, 0.0005)], 0)
+    assert ch.slots_for([cell], runs) == [(0, 0), (0, 1)]
+    batches = ch.batch(runs, [(0, 0), (0, 1)], [cell])
+    assert [(run.slot, run.level) for run in batches[0]] == [(0, 0), (1, 1)]
+
+
+def test_boolean_cell_copies_have_no_level():
+    cell = cells()["emtal_nand2_1"]
+    record = ch.Record(0, "A", None, [arc for arc in cell.arcs if arc.pin == "A"], [], [])
+    runs = ch.arc_runs_for(record, [cell], [(0.01, 0.0005)], 0)
+    assert ch.slots_for([cell], runs) == [(0, None)]
+
+
+def test_run_without_a_copy_is_refused():
+    cell = cells()["emtal_th22_1"]
+    record = ch.Record(0, "A", "B", [arc for arc in cell.arcs if (arc.pin, arc.edge) == ("A", "rise")], [], [])
+    runs = ch.arc_runs_for(record, [cell], [(0.01, 0.0005)], 0)
+    with pytest.raises(CharacteriseError, match="no copy for held level 0"):
+        ch.batch(runs, [(0, 1)], [cell])
+
+
+def test_deck_holds_z_by_nodeset():
     cell = cells()["emtal_th23w2_1"]
     cell.ports = ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    text = ch.deck([cell], {"name": "ss_100C_1v60", "process": "ss", "vdd": 1.6, "temp": 100}, [], [(0, 0), (0, 1)])
+    assert ".nodeset v(c0_out)=0" in text and ".nodeset v(c1_out)=1.6" in text
+    assert "alterparam" not in text and "reset" not in text
+
+
+def test_side_inputs_stand_from_the_start():
+    """Only the pin of the arc moves, at the edge; the side inputs stand at
+    their level from the operating point on."""
+    cell = cells()["emtal_th23w2_1"]
     arc = next(arc for arc in cell.arcs if (arc.pin, arc.edge) == ("C", "fall"))
     run = Run(0, 0, arc, arc.sides[0], 0.01, 0.0005, {"A": 0, "B": 0, "C": 1}, {"A": 0, "B": 0, "C": 0},
-              slot=0, batch=0, level=1)
-    text = ch.deck([cell], {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25},
-                   [], [0], [[run]], tmp_path)
-    # the side inputs stand from time 0 and only C moves, at the edge
-    assert "alterparam p0_C0 = 1" in text and "alterparam z0 = 1" in text
-    assert re.search(r"pwl\(0 \{p0_B0\*vdd\} \{edge\} \{p0_B0\*vdd\} \{edge\+ramp\} \{p0_B1\*vdd\}\)", text)
+              slot=0, level=1)
+    simulator = ch.Simulator.__new__(ch.Simulator)
+    simulator.cells, simulator.slots, simulator.vdd, simulator.alters = [cell], [(0, 1)], 1.6, {}
+    commands = simulator.sources([run], 2e-11, 1e-11)
+    assert "alter @V0_C[pwl] = [ 0 1.6 2e-11 1.6 3e-11 0 ]" in commands
+    assert "alter @V0_A[pwl] = [ 0 0 1 0 ]" in commands and "alter @V0_B[pwl] = [ 0 0 1 0 ]" in commands
+    # an unchanged source is not altered again
+    assert simulator.sources([run], 2e-11, 1e-11) == []
+
+
+# ------------------------------------------------------------------------------
+# Steps, settling and figures of one run
+# ------------------------------------------------------------------------------
+
+def test_halved_steps():
+    normal, halved = ch.Steps(), ch.Steps(fineness=2)
+    assert normal.options().endswith("trtol=0.025") and halved.options().endswith("trtol=0.003125")
+    assert normal.tran(1e-9, 1e-9) == "tran 1e-11 1e-09 0 5e-11"
+    assert halved.tran(1e-9, 1e-9) == "tran 5e-12 1e-09 0 2.5e-11"
+    assert (normal.ramp(), halved.ramp()) == (ch.RAMP_POINTS, 2 * ch.RAMP_POINTS)
+
+
+@pytest.mark.parametrize("load, factor", [(0.0005, 0.025), (0.0024, 0.025), (0.0048, 0.05), (0.0287, 0.29895833),
+                                          (0.0289, 0.3), (0.166636, 0.3)])
+def test_truncation_error_grows_with_the_load(load, factor):
+    assert ch.Steps().truncation(load) == pytest.approx(factor)
+    assert ch.Steps(fineness=2).truncation(load) == pytest.approx(factor / 8)
+
+
+def bare_simulator(cell, vdd=1.6):
+    simulator = ch.Simulator.__new__(ch.Simulator)
+    simulator.cells, simulator.slots, simulator.vdd, simulator.settling = [cell], [(0, None)], vdd, {}
+    return simulator
+
+
+def inverter_run(edge="rise", load=0.01):
+    cell = cells()["emtal_inv_1"]
+    arc = next(arc for arc in cell.arcs if arc.edge == edge)
+    return cell, Run(0, 0, arc, {}, 0.122474, load, {"A": int(edge == "fall")}, {"A": int(edge == "rise")}, slot=0)
+
+
+@pytest.mark.parametrize("end, settled", [(1.6 * ch.SETTLE * 0.99, True), (1.6 * ch.SETTLE * 1.01, False)])
+def test_settling_just_inside_and_past_the_band(end, settled):
+    cell, run = inverter_run()
+    assert bare_simulator(cell).settled(run, {"m0a": 1.6, "m0z": end}) is settled
+
+
+def test_output_not_at_the_other_rail_fails():
+    cell, run = inverter_run()
+    with pytest.raises(MeasureError, match="sits at 0.300 V"):
+        bare_simulator(cell).settled(run, {"m0a": 0.3, "m0z": 0.0})
+
+
+def test_missing_figure_fails():
+    cell, run = inverter_run()
+    with pytest.raises(MeasureError, match="measured no m0q"):
+        bare_simulator(cell).result(run, {"m0d": 1e-10, "m0t": 1e-10, "m0p": 1e-15, "m0s": 1e-9})
+
+
+def test_energy_of_a_rising_output_by_hand():
+    """1.6 V times 20 fC drawn, less the 10 fF load charged to 1.6 V less
+    the settling band: 32 - 25.6 * 0.999 = 6.4256 fJ."""
+    cell, run = inverter_run(edge="fall")
+    found = {"m0d": 1e-10, "m0t": 2e-10, "m0q": -20e-15, "m0p": -3.2e-15, "m0s": 1e-9}
+    result = bare_simulator(cell).result(run, found)
+    assert result["energy"] == pytest.approx(6.4256e-3, rel=1e-9)
+    assert result["capacitance"] == pytest.approx(2e-3) and result["delay"] == pytest.approx(0.1)
+
+
+def test_energy_of_a_falling_output_has_no_load_term():
+    cell, run = inverter_run(edge="rise")
+    found = {"m0d": 1e-10, "m0t": 2e-10, "m0q": -2e-15, "m0p": 3.2e-15, "m0s": 1e-9}
+    assert bare_simulator(cell).result(run, found)["energy"] == pytest.approx(3.2e-3, rel=1e-9)
+
+
+def test_window_scaled_from_a_smaller_load():
+    cell, run = inverter_run(load=0.0240345)
+    simulator = bare_simulator(cell)
+    assert simulator.after_edge(run) == pytest.approx(run.times(1.6)[1] - run.times(1.6)[0])
+    small = Run(1, 0, run.arc, {}, run.slew, 0.00912787, run.before, run.after, slot=0)
+    simulator.learn(small, {"settle": 1.0})
+    ramp = run.slew / ch.SLEW_SPAN
+    scale = (0.0240345 + ch.INTRINSIC) / (0.00912787 + ch.INTRINSIC)
+    expected = (ramp / 2 + (1.0 - ramp / 2) * scale) * ch.SETTLE_MARGIN * 1e-9
+    assert simulator.after_edge(run) == pytest.approx(expected)
 
 
 # th23w2_1 C fall with A and B low at ss, at the point of the repair issue
@@ -219,7 +332,9 @@ class LongerRun(Run):
 
 def old_stimulus_deck(netlist, corner, run):
     vdd = corner["vdd"]
-    edge, stop = run.times(vdd)
+    lead, stop = run.times(vdd)
+    # B falls 0.2 ns before the edge, 1 ns after the operating point
+    edge, stop = lead + 1e-9, stop + 1e-9
     ramp = run.slew * 1e-9 / ch.SLEW_SPAN
     moved = edge - 0.2e-9
     ports = {"A": "0", "B": f"pwl(0 {vdd} {moved} {vdd} {moved + 2e-11} 0)",
@@ -260,9 +375,12 @@ def c_fall(repo_root, tmp_path_factory):
     figures = {}
     for name, kind in (("settled", Run), ("longer", LongerRun)):
         run = kind(0, 0, arc, arc.sides[0], *POINT, before, after, level=1)
-        folder = tmp_path_factory.mktemp(name)
-        ch.simulate([cell], corner, [netlist], [0], [run], folder)
-        figures[name] = ch.measure_run(run, cell, corner["vdd"], folder)
+        simulator = ch.Simulator([cell], corner, [netlist], ch.slots_for([cell], [run]),
+                                 tmp_path_factory.mktemp(name))
+        try:
+            figures[name] = simulator.simulate([run])[run.number]
+        finally:
+            simulator.close()
 
     folder = tmp_path_factory.mktemp("old")
     ch.kit_spiceinit(folder)
@@ -284,44 +402,3 @@ def test_settled_c_fall_is_slower_than_the_old_stimulus(c_fall):
 @pytest.mark.parametrize("figure", ["delay", "slew", "energy"])
 def test_longer_hold_changes_no_figure(c_fall, figure):
     assert c_fall["longer"][figure] == pytest.approx(c_fall["settled"][figure], rel=1e-3)
-
-
-
-# ------------------------------------------------------------------------------
-# Workers of one corner
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("weights", [[5, 1, 1, 3], [1, 5, 3, 1]])
-def test_split_balances_in_both_orders(weights):
-    groups = ch.split(["a", "b", "c", "d"], weights, 2)
-    loads = sorted(sum(weights["abcd".index(name)] for name in group) for group in groups)
-    assert loads == [5, 5]
-    assert sorted(name for group in groups for name in group) == ["a", "b", "c", "d"]
-    assert all(group == sorted(group) for group in groups)
-
-
-@pytest.mark.parametrize("count, sizes", [(1, [3]), (3, [1, 1, 1]), (5, [1, 1, 1])])
-def test_split_counts(count, sizes):
-    assert sorted(len(group) for group in ch.split(["a", "b", "c"], [1, 1, 1], count)) == sizes
-
-
-def test_split_without_a_worker():
-    with pytest.raises(CharacteriseError, match="0 workers"):
-        ch.split(["a"], [1], 0)
-
-
-def part(*names):
-    return {"generator": "emtal/characterise.py", "cells": [{"name": name} for name in names]}
-
-
-def test_merge_keeps_the_cell_order():
-    merged = ch.merge([part("emtal_tie", "emtal_nand2_1"), part("emtal_inv_1")],
-                      [ch.Cell(name, "Y") for name in ("emtal_inv_1", "emtal_nand2_1", "emtal_tie")])
-    assert [cell["name"] for cell in merged["cells"]] == ["emtal_inv_1", "emtal_nand2_1", "emtal_tie"]
-
-
-@pytest.mark.parametrize("parts, message", [([part("emtal_inv_1"), part("emtal_inv_1")], "two workers"),
-                                            ([part("emtal_inv_1")], "no worker characterised emtal_tie")])
-def test_merge_refuses_a_cell_twice_or_none(parts, message):
-    with pytest.raises(CharacteriseError, match=message):
-        ch.merge(parts, [ch.Cell("emtal_inv_1", "Y"), ch.Cell("emtal_tie", None)])

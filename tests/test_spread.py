@@ -280,3 +280,41 @@ def test_command_line_says_so(here, tmp_path):
                             env=os.environ | {"PDK_ROOT": str(tmp_path / "nokit")})
     assert result.returncode == 1
     assert "the installed sky130_fd_pr has no mismatch models" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Rows of gates that the hold bench does not hold yet
+# ------------------------------------------------------------------------------
+
+def test_next_release_rows_wait(here):
+    limits = spread.read_limits(LIMITS)
+    assert [row.gate for row in limits.yields] == ["th22_1", "th23w2_1"]
+    assert len(limits.waiting) == 22 and "th23_hold_yield" in limits.waiting and "th24comp_hold_yield" in limits.waiting
+
+
+YIELD_ROW = '''
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[spec]]
+name = "{name}"
+figure = "{figure}"
+min = 0.99
+samples = 200
+'''
+
+
+@pytest.mark.parametrize("figure, message", [("hold.th22_1_droop_frac", "not a pass figure"),
+                                             ("hold.th33_1_pass", "no row draws mismatch samples of a gate")])
+def test_rows_that_draw_nothing_held_fail(tmp_path, figure, message):
+    path = tmp_path / "spread.limits.toml"
+    path.write_text(YIELD_ROW.format(name="probe", figure=figure))
+    with pytest.raises(SpreadError, match=message):
+        spread.read_limits(path)
+
+
+def test_report_names_the_waiting_rows(here, tmp_path):
+    assert "The rows of the 22 gates of the next release" in report(*write_runs(tmp_path))

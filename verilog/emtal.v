@@ -24,8 +24,8 @@ module emtal_nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1563347458, 0.1302982015);
-    (B => Y) = (0.1643600718, 0.1290442478);
+    (A => Y) = (0.1563528, 0.1303195);
+    (B => Y) = (0.1643957, 0.1290316);
   endspecify
 endmodule
 `endcelldefine
@@ -48,9 +48,9 @@ module emtal_aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 | (A1 & A2));
 
   specify
-    (A1 => Y) = (0.2982647535, 0.1522290754);
-    (A2 => Y) = (0.2796266654, 0.1546361496);
-    (B1 => Y) = (0.286225688, 0.1595137967);
+    (A1 => Y) = (0.2982659, 0.1522309);
+    (A2 => Y) = (0.2796115, 0.1546661);
+    (B1 => Y) = (0.2862651, 0.1594893);
   endspecify
 endmodule
 `endcelldefine
@@ -73,9 +73,9 @@ module emtal_oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 & (A1 | A2));
 
   specify
-    (A1 => Y) = (0.2741845834, 0.1482615295);
-    (A2 => Y) = (0.2600513825, 0.1388874942);
-    (B1 => Y) = (0.1782499787, 0.1504283606);
+    (A1 => Y) = (0.2741818, 0.1482923);
+    (A2 => Y) = (0.2600825, 0.1389088);
+    (B1 => Y) = (0.1782946, 0.150421);
   endspecify
 endmodule
 `endcelldefine
@@ -123,9 +123,9 @@ module emtal_th23w2_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
   emtal_th23w2_1_udp_IQ state_Z (Z, A, B, C);
 
   specify
-    (A => Z) = (0.2347511796, 0.3457156865);
-    (B => Z) = (0.323358578, 0.4228293439);
-    (C => Z) = (0.3183722789, 0.4308442258);
+    (A => Z) = (0.2347437, 0.3457535);
+    (B => Z) = (0.3233513, 0.4228541);
+    (C => Z) = (0.3183263, 0.430848);
   endspecify
 endmodule
 `endcelldefine
@@ -149,10 +149,10 @@ module emtal_th23w2s_1 (A, B, C, S, VGND, VNB, VPB, VPWR, Z);
   assign Z = ~S & (A | (B & C));
 
   specify
-    (A => Z) = (0.3100598262, 0.2777059332);
-    (B => Z) = (0.3150636773, 0.2279570029);
-    (C => Z) = (0.3138011858, 0.2469432599);
-    (S => Z) = (0.2525952548, 0.09904001608);
+    (A => Z) = (0.3099553, 0.2777036);
+    (B => Z) = (0.3149881, 0.227967);
+    (C => Z) = (0.3137411, 0.2469777);
+    (S => Z) = (0.2526295, 0.09910111);
   endspecify
 endmodule
 `endcelldefine
@@ -193,8 +193,8 @@ module emtal_th22_1 (A, B, VGND, VNB, VPB, VPWR, Z);
   emtal_th22_1_udp_IQ state_Z (Z, A, B);
 
   specify
-    (A => Z) = (0.2430787764, 0.2914511385);
-    (B => Z) = (0.2516240011, 0.2883664308);
+    (A => Z) = (0.2430506, 0.2914167);
+    (B => Z) = (0.2515606, 0.2883636);
   endspecify
 endmodule
 `endcelldefine
@@ -215,7 +215,7 @@ module emtal_inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1527498221, 0.09667120249);
+    (A => Y) = (0.1527733, 0.09674824);
   endspecify
 endmodule
 `endcelldefine
@@ -236,7 +236,7 @@ module emtal_buf_2 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.1428135329, 0.1835536848);
+    (A => X) = (0.1427015, 0.1835669);
   endspecify
 endmodule
 `endcelldefine
@@ -258,8 +258,8 @@ module emtal_nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.2512223644, 0.106233765);
-    (B => Y) = (0.2653114595, 0.1119657492);
+    (A => Y) = (0.2512608, 0.106252);
+    (B => Y) = (0.2653094, 0.1119939);
   endspecify
 endmodule
 `endcelldefine

@@ -33,10 +33,15 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 |---|---|
 | `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, builds the mult4 netlist, routes central and mult4, extracts mult4 and runs the sign-off |
 | `make test` | characterises the cells, routes central and mult4, extracts mult4, runs the project tests with pytest, then the sign-off |
+| `make benchmark` | runs the characteriser of commit 852cec0 and this one side by side at ss and prints both times (kept out of CI) |
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
-The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into each run folder as `.spiceinit`), at the two corners of the specification. Each corner is split into four groups of cells of about equal work (`CHAR_JOBS` in the Makefile), and each group runs as one single-thread ngspice session in its own folder under `build/char/CORNER/`. All eight run at once, and the groups' results are joined into one Liberty file a corner.
+The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into the run folder as `.spiceinit`), at the two corners of the specification. Each corner is one single-thread ngspice process in pipe mode under `build/char/CORNER/`, which reads the models and a deck of every cell copy once. Each simulation then alters the input sources and loads in place and runs one transient, and `meas` and vector expressions inside ngspice return the figures, so no waveform is written. `make` runs the two corners side by side, and each writes `statistics.json` beside its deck with its count of sessions, transients and time points and its time spent loading, simulating and measuring.
+
+Time steps follow the edges being measured. ngspice chooses each step by its truncation error (trapezoidal, `trtol` 0.03 at small loads, growing with the load to 0.3 above 24 fF, `reltol` 1e-5), five time points are forced along each input ramp, and the longest step is a twentieth of the window. A run ends once every output lies within 0.1 % of VDD of its rail, and the window of a run is guessed from the settling of the same arc at the next smaller load, doubling where that guess falls short. Internal energy is the supply's charge up to that settling time, less the leakage of the starting state and the charge then on the load. Charge that the inner stack nodes of the threshold gates draw after that time, as they relax through leakage over microseconds, is left to the leakage tables. The probes for sharp bends run at twice these steps, because they decide on a 4 % error.
+
+`tests/test_settling.py` runs every arc and side state of the nine logic cells with arcs at seven table points at ss, as the characteriser batches them, once more with every step halved and once with the time after the edge doubled, and holds every delay and transition within 0.1 % and every internal energy within 0.1 % of the point's supply energy (internal energy plus the load's C VDD^2). `tests/test_energy_cycle.py` compares the rise and fall energies of nor2_1 B and th23w2s_1 A with one full input cycle of each cell at fixed steps of 1 ps. `make benchmark`, kept out of CI, runs the characteriser of commit 852cec0 (main before the one-session characteriser) and this one at ss at the same time, each on its own core, and prints both times, the number of cases, the ratio and where the new one spent its time.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -104,7 +109,7 @@ The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, characteriser, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, ngspice pipe session, characteriser and its benchmark, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
