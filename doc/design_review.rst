@@ -59,7 +59,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - medium
      - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
      - The budget is a measured run of ``taskset -c 0,1 bash .ci/run``.
-     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d). Each corner was then one single-thread worker, and the slow corner took 512 to 553 s of either run. With inv_1, buf_2, nor2_1 and tie added, each corner runs in four workers, and clean clones on 2026-12-21 took 504 s on eight cores and 1155 s pinned to two (both on commit 02a3f25). With mult4 routed, its extraction and the register energy bench added, they took 621 s on eight cores and 1021 s pinned to two (both on commit ed7205a). Pinned, the characterisation took 528 s (tt) and 557 s (ss) side by side, pytest 177 s, and the two sign-off runs about 2 minutes. The final pair ran with nothing else on the machine, while the earlier runs of 2026-12-21 shared it with other work.
+     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d). Each corner was then one single-thread worker, and the slow corner took 512 to 553 s of either run. With inv_1, buf_2, nor2_1 and tie added, each corner runs in four workers, and clean clones on 2026-12-21 took 504 s on eight cores and 1155 s pinned to two (both on commit 02a3f25). With mult4 routed, its extraction and the register energy bench added, they took 621 s on eight cores and 1021 s pinned to two (both on commit ed7205a). Pinned, the characterisation took 528 s (tt) and 557 s (ss) side by side, pytest 177 s, and the two sign-off runs about 2 minutes. The final pair ran with nothing else on the machine, while the earlier runs of 2026-12-21 shared it with other work. With each corner in one ngspice session (row N1), clean clones on 2026-12-21 took 501 s on eight cores and 835 s pinned to two (both on commit 1f7d9ab). The characterisation took 237 s (tt) and 235 s (ss) side by side on eight cores and 318 s and 321 s pinned, and pytest took 176 s on eight cores.
    * - 9
      - medium
      - A pass fraction of at least 0.99 over 200 samples allows two misses and bounds the miss rate only below 1.5 % or 3.1 % at 95 % confidence.
@@ -389,6 +389,6 @@ The steps of the characteriser were measured one at a time on the ten logic cell
 
 Each transient costs its time points times every copy in the circuit, because the 34 copies of one circuit are all evaluated whether or not they switch. At 0.122 ns and 63 fF the 34 runs of a simulation took 749 time points together, against 263 to 411 for any one of them alone, so a run costs about twice the points that it needs. Five other changes were tried and dropped. Running only the slowest side state of an arc after probing five table points kept 3 of the 9 arcs with several side states, because the side state with the slowest delay is not the one with the slowest slew on the others, so it saved 6 of 64 cases. Shifting each copy's input edge so that the outputs switch together took 2.4 to 6 times the points, because every input corner is a breakpoint after which ngspice restarts with small steps. Loads chosen so that the outputs switch alike saved 9 %, and grouping the runs of a simulation by output edge saved under 4 %. ngspice's KLU solver, device bypass, the gear method and trapezoidal damping (``xmu``) saved nothing or took more points.
 
-At tt, which ``tests/test_settling.py`` does not run, the same seven points were run once with the same halved steps on 2026-12-21. Every transition moved by under 0.07 % and every energy by under 0.04 % of the supply energy, but one delay moved by 0.20 %: th23w2s_1 S rise with A low and B and C high, at 1.5 ns and 0.5 fF, is 7.893 ps and 7.904 ps with the step halved, a change of 0.011 ps. A delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, so its share moves with any change of the step.
+At tt, which ``tests/test_settling.py`` does not run, the same seven points were run once with the same halved steps on 2026-12-21. Every transition moved by under 0.07 % and every energy by under 0.04 % of the supply energy, but five delays moved by 0.20 %: th23w2s_1 S rise in each of its five side states at 1.5 ns and 0.5 fF reads 7.886 to 7.930 ps, and 7.903 to 7.946 ps with the step halved, a change of 0.016 ps each. A delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, so its share moves with any change of the step.
 
 Inner stack nodes of the threshold gates that a transition leaves floating go on relaxing through leakage for microseconds after the output has settled (row E1). On th23w2_1 C rise with A low and B high, at 1.5 ns and 0.5 fF at ss, the internal energy reads 9.65 fJ when integrated to 3 ns after the edge and 10.15 fJ when integrated to 400 ns. The characteriser ends each energy at the output's settling time, so that charge is left to the leakage tables.

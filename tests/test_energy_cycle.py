@@ -92,8 +92,8 @@ def energies(repo_root, tmp_path_factory):
             side = next(i for i, side in enumerate(arc.sides) if side == sides)
             before = {**sides, pin: int(arc.edge == "fall")}
             after = {**sides, pin: int(arc.edge == "rise")}
-            runs += [ch.Run(len(runs), 0, arc, sides, slew, load, before, after, side_index=side)
-                     for slew, load in POINTS]
+            for slew, load in POINTS:
+                runs.append(ch.Run(len(runs), 0, arc, sides, slew, load, before, after, side_index=side))
         simulator = ch.Simulator([cell], corner, [netlist], ch.slots_for([cell], runs),
                                  tmp_path_factory.mktemp(f"{name}-arcs"))
         try:
@@ -119,6 +119,8 @@ def energies(repo_root, tmp_path_factory):
 
 def test_every_case_was_compared(energies):
     assert len(energies) == 2 * 2 * len(POINTS)
+    # each point is a run of its own
+    assert len({arc for arc, _ in energies.values()}) == len(energies)
 
 
 @pytest.mark.parametrize("name, pin, _", CASES)
