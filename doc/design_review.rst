@@ -318,7 +318,7 @@ The register group of the whole-block study, with the array's own product rails 
 8 Review of the Next Release
 ----------------------------
 
-The plan of the next release (architecture section 10) was reviewed before any of it was built. The table keeps the review's rows with the test or run that covers each, and a row whose part is not built yet names that part.
+The cases below are those of section 4 of the Design Review of the Library Architecture, found in the plan of the next release (architecture section 10) before any part of it was built. Each row names the test or run that covers it, or the part that will bring it.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +332,7 @@ The plan of the next release (architecture section 10) was reviewed before any o
    * - N1
      - high
      - The CI budget did not add up. The library has about 525 cases (an edge of a pin in a side state that switches the output, at 49 table points) against the core's 64, and the characteriser then took about 16 s a case at ss in one session, so one corner would take about two hours. The hold bench, which held every partial pattern after every order of input changes, grows from 40 windows to 16,750. The characteriser's energies were not settled either: its fixed step moved internal energies by up to 22 fJ when halved, and its window ended before a series pMOS output had charged, so nor2_1 B, aoi21_1 A1, oai21_1 A1 and th23w2s_1 S read 14 to 15 fJ low at 1.5 ns and 0.167 pF.
-     - Each corner is one single-thread ngspice process in pipe mode, which reads the models and a deck of 34 cell copies once and alters sources and loads in place for each of its 122 transients. ngspice chooses every step by its truncation error, with a bound that grows with the load, five time points are forced along each input ramp, and ``meas`` and ``integ`` measure inside the session. A run ends once every output lies within 0.1 % of VDD of its rail, and the internal energy is the supply's charge up to that time less the leakage of the starting state and the charge then on the load. The ratio stays below the plan's five: ``make benchmark`` on 2026-12-21 ran the characteriser of commit 852cec0 in 699 s and this one in 259 s on the 64 cases at ss, each on its own core at the same time, a ratio of 2.70. The new run spent 7 s loading, 231 s simulating, 19 s measuring and 1 s in Python, which projects about 2,080 s a corner for 525 cases. The reduced hold bench is not built yet, and the issue that brings the first next-release gates brings it.
+     - Each corner is one single-thread ngspice process in pipe mode, which reads the models and a deck of 34 cell copies once and alters sources and loads in place for each of its 122 transients. ngspice chooses every step by its truncation error, with a bound that grows with the load, five time points are forced along each input ramp, and ``meas`` and ``integ`` measure inside the session. A run ends once every output lies within 0.1 % of VDD of its rail, and the internal energy is VDD times the supply's charge up to that time, less the leakage of the starting state and, on a rising output, less the charge then on the load times VDD. The ratio stays below the plan's five: ``make benchmark`` on 2026-12-21 ran the characteriser of commit 852cec0 in 699 s and this one in 259 s on the 64 cases at ss, each on its own core at the same time, a ratio of 2.70. The new run spent 7 s loading, 231 s simulating, 19 s measuring and 1 s in Python, which projects about 2,080 s a corner for 525 cases. The reduced hold bench is not built yet, and the issue that brings the first next-release gates brings it.
      - ``tests/test_settling.py`` runs every arc and side state of the nine logic cells with arcs at seven table points at ss with every step halved and with the window doubled. In its run of 2026-12-21 no delay moved by more than 0.011 %, no transition by more than 0.066 % and no internal energy by more than 0.071 % of the point's supply energy, against the limit of 0.1 %. ``tests/test_energy_cycle.py`` holds the rise and fall energies of nor2_1 B and th23w2s_1 A within 0.5 fJ and 2 % of one full input cycle at fixed steps of 1 ps, and ``tests/test_characterise.py`` checks the energy sums and the truncation bound by hand. The arcs check passes in both configurations (197 and 291 items). ``make benchmark`` gives the throughput, and the CI times of each next-release issue the budget.
    * - N2
      - high
@@ -391,4 +391,4 @@ Each transient costs its time points times every copy in the circuit, because th
 
 At tt, which ``tests/test_settling.py`` does not run, the same seven points were run once with the same halved steps on 2026-12-21. Every transition moved by under 0.07 % and every energy by under 0.04 % of the supply energy, but five delays moved by 0.20 %: th23w2s_1 S rise in each of its five side states at 1.5 ns and 0.5 fF reads 7.886 to 7.930 ps, and 7.903 to 7.946 ps with the step halved, a change of 0.016 ps each. A delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, so its share moves with any change of the step.
 
-Inner stack nodes of the threshold gates that a transition leaves floating go on relaxing through leakage for microseconds after the output has settled (row E1). On th23w2_1 C rise with A low and B high, at 1.5 ns and 0.5 fF at ss, the internal energy reads 9.65 fJ when integrated to 3 ns after the edge and 10.15 fJ when integrated to 400 ns. The characteriser ends each energy at the output's settling time, so that charge is left to the leakage tables.
+Inner stack nodes that a transition leaves floating go on relaxing through leakage for microseconds after the output has settled (row E1). On th23w2_1 C rise with A low and B high, at 1.5 ns and 0.5 fF at ss, the internal energy reads 9.65 fJ when integrated to 3 ns after the edge and 10.15 fJ when integrated to 400 ns. The characteriser ends each energy at the output's settling time, so that charge is left to the leakage tables.

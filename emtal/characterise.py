@@ -556,7 +556,7 @@ class Simulator:
         tick = [(0, 0), (edge, 0)] + [(edge + ramp * k / count, k / count) for k in range(1, count + 1)]
         commands = self.sources(runs, edge, ramp) + self.alter("@VTICK[pwl]", pwl(tick))
         commands += self.alter("trtol", f"{self.steps.truncation(runs[0].load):.6g}", "option")
-        for attempt in range(EXTENSIONS + 1):
+        for _ in range(EXTENSIONS + 1):
             found = self.run(commands + [self.steps.tran(stop, stop - edge), "let emtal_points = length(time)",
                                          "print emtal_points"], "simulation")
             self.stats["transients"] += 1

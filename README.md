@@ -39,7 +39,7 @@ Both create a virtual environment in `build/venv` and install `requirements.txt`
 
 The characterisation simulates the netlists that `signoff extract` writes, with the kit's combined models and its ngspice set-up file (`spinit`, copied into the run folder as `.spiceinit`), at the two corners of the specification. Each corner is one single-thread ngspice process in pipe mode under `build/char/CORNER/`, which reads the models and a deck of every cell copy once. Each simulation then alters the input sources and loads in place and runs one transient, and `meas` and vector expressions inside ngspice return the figures, so no waveform is written. `make` runs the two corners side by side, and each writes `statistics.json` beside its deck with its count of sessions, transients and time points and its time spent loading, simulating and measuring.
 
-Time steps follow the edges being measured. ngspice chooses each step by its truncation error (trapezoidal, `trtol` 0.03 at small loads, growing with the load to 0.3 above 24 fF, `reltol` 1e-5), five time points are forced along each input ramp, and the longest step is a twentieth of the window. A run ends once every output lies within 0.1 % of VDD of its rail, and the window of a run is guessed from the settling of the same arc at the next smaller load, doubling where that guess falls short. Internal energy is the supply's charge up to that settling time, less the leakage of the starting state and the charge then on the load. Charge that the inner stack nodes of the threshold gates draw after that time, as they relax through leakage over microseconds, is left to the leakage tables. The probes for sharp bends run at twice these steps, because they decide on a 4 % error.
+Time steps follow the edges being measured. ngspice chooses each step by its truncation error (trapezoidal, `trtol` 0.025 up to 2.4 fF, growing with the load to 0.3 from 28.8 fF, `reltol` 1e-5), five time points are forced along each input ramp, and the longest step is a twentieth of the window. A run ends once every output lies within 0.1 % of VDD of its rail, and the window of a run is guessed from the settling of the same arc at the next smaller load, doubling where that guess falls short. Internal energy is VDD times the supply's charge up to that settling time, less the leakage of the starting state and, on a rising output, less the charge then on the load times VDD. Charge that floating inner stack nodes draw after that time, as they relax through leakage over microseconds (design review row E1), is left to the leakage tables. The probes for sharp bends run at twice these steps, because they decide on a 4 % error.
 
 `tests/test_settling.py` runs every arc and side state of the nine logic cells with arcs at seven table points at ss, as the characteriser batches them, once more with every step halved and once with the time after the edge doubled, and holds every delay and transition within 0.1 % and every internal energy within 0.1 % of the point's supply energy (internal energy plus the load's C VDD^2). `tests/test_energy_cycle.py` compares the rise and fall energies of nor2_1 B and th23w2s_1 A with one full input cycle of each cell at fixed steps of 1 ps. `make benchmark`, kept out of CI, runs the characteriser of commit 852cec0 (main before the one-session characteriser) and this one at ss at the same time, each on its own core, and prints both times, the number of cases, the ratio and where the new one spent its time.
 
