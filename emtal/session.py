@@ -43,13 +43,14 @@ class Session:
     def run(self, commands, kind="other"):
         """Sends commands and returns the lines printed before the marker.
         An error line voids the session."""
+        for command in commands:
+            if "\n" in command:
+                raise SessionError(f"command with a line break: {command!r}")
         self.blocks += 1
         marker = f"EMTAL_BLOCK_{self.blocks}"
         started = time.monotonic()
         try:
             for command in commands:
-                if "\n" in command:
-                    raise SessionError(f"command with a line break: {command!r}")
                 self.process.stdin.write(command + "\n")
             self.process.stdin.write(f"echo {marker} done\n")
             self.process.stdin.flush()

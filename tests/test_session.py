@@ -46,7 +46,9 @@ def test_error_line_voids_the_session(tmp_path):
 def test_command_with_a_line_break_is_refused(tmp_path):
     with Session(tmp_path) as session:
         with pytest.raises(SessionError, match="line break"):
-            session.run(["print 1\nprint 2"])
+            session.run(["let emtal_x = 5", "print 1\nprint 2"])
+        # nothing of the refused block reached ngspice
+        assert "emtal_x" not in printed(session.run(["print emtal_x"]))
 
 
 def test_missing_program(tmp_path):
