@@ -44,8 +44,9 @@ def cores(count=2):
 
 
 def start(command, core, folder, log):
-    return subprocess.Popen(["taskset", "-c", str(core), *command], cwd=folder, stdout=open(log, "w"),
-                            stderr=subprocess.STDOUT)
+    with open(log, "w") as stream:
+        return subprocess.Popen(["taskset", "-c", str(core), *command], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT)
 
 
 def cells_of(path):

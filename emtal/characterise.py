@@ -481,25 +481,38 @@ class Simulator:
         path = self.folder / "char.sp"
         path.write_text(deck(cells, corner, netlists, slots))
         kit_spiceinit(self.folder)
-        self.stats = {"sessions": 1, "transients": 0, "extended": 0, "points": 0, "operating_points": 0}
+        self.stats = {"sessions": 0, "transients": 0, "extended": 0, "points": 0, "operating_points": 0}
         self.alters = {}
         self.settling = {}
         try:
             self.session = Session(self.folder)
-            lines = self.session.run(["set num_threads = 1", f"source {path}"], "load")
-            check_mode("".join(lines), self.folder / "ngspice.log")
-            self.session.run(["set numdgt = 10", self.steps.options(), "save " + " ".join(saved(cells, slots))],
-                             "load")
         except SessionError as error:
             raise CharacteriseError(str(error)) from None
+        self.stats["sessions"] += 1
+        try:
+            lines = self.run(["set num_threads = 1", f"source {path}"], "load", printed_only=False)
+            check_mode("".join(lines), self.folder / "ngspice.log")
+            self.run(["set numdgt = 10", self.steps.options(), "save " + " ".join(saved(cells, slots))], "load")
+        except CharacteriseError:
+            self.session.close()
+            raise
 
     def close(self):
         self.session.close()
 
-    def alter(self, name, value, command="alter"):
+    def alter(self, name, value):
+        """An alter command, where the value differs from the last one sent."""
         if self.alters.get(name) != value:
             self.alters[name] = value
-            return [f"{command} {name} = {value}" if command == "alter" else f"{command} {name}={value}"]
+            return [f"alter {name} = {value}"]
+        return []
+
+    def truncation(self, load):
+        """An option command for the truncation bound of a load, where it changed."""
+        value = f"{self.steps.truncation(load):.6g}"
+        if self.alters.get("trtol") != value:
+            self.alters["trtol"] = value
+            return [f"option trtol={value}"]
         return []
 
     def sources(self, runs, edge, ramp):
@@ -540,11 +553,13 @@ class Simulator:
                                         f"for state {run.after}") from None
         return results
 
-    def run(self, commands, kind):
+    def run(self, commands, kind, printed_only=True):
+        """The values that the commands print, or all their lines."""
         try:
-            return printed(self.session.run(commands, kind))
+            lines = self.session.run(commands, kind)
         except SessionError as error:
             raise CharacteriseError(str(error)) from None
+        return printed(lines) if printed_only else lines
 
     def transient(self, runs):
         """One simulation of a batch: delay, slew, internal energy and input
@@ -555,7 +570,7 @@ class Simulator:
         count = self.steps.ramp()
         tick = [(0, 0), (edge, 0)] + [(edge + ramp * k / count, k / count) for k in range(1, count + 1)]
         commands = self.sources(runs, edge, ramp) + self.alter("@VTICK[pwl]", pwl(tick))
-        commands += self.alter("trtol", f"{self.steps.truncation(runs[0].load):.6g}", "option")
+        commands += self.truncation(runs[0].load)
         for _ in range(EXTENSIONS + 1):
             found = self.run(commands + [self.steps.tran(stop, stop - edge), "let emtal_points = length(time)",
                                          "print emtal_points"], "simulation")
@@ -621,9 +636,9 @@ class Simulator:
         return commands
 
     def charges(self, runs, found):
-        """Supply and input charge up to the settling time. Inner stack nodes
-        of the threshold gates go on relaxing through leakage for
-        microseconds after that, which the leakage tables count."""
+        """Supply and input charge up to the settling time. Floating inner
+        stack nodes go on relaxing through leakage for microseconds after
+        that, which the leakage tables count."""
         commands = []
         for run in runs:
             slot = run.slot

@@ -402,3 +402,38 @@ def test_settled_c_fall_is_slower_than_the_old_stimulus(c_fall):
 @pytest.mark.parametrize("figure", ["delay", "slew", "energy"])
 def test_longer_hold_changes_no_figure(c_fall, figure):
     assert c_fall["longer"][figure] == pytest.approx(c_fall["settled"][figure], rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# The session of a corner
+# ------------------------------------------------------------------------------
+
+def test_failed_deck_ends_its_session(tmp_path, monkeypatch):
+    started = []
+
+    class Recorded(ch.Session):
+        def __init__(self, *args, **kwargs):
+            super().__init__(*args, **kwargs)
+            started.append(self)
+
+    monkeypatch.setattr(ch, "Session", Recorded)
+    cell = cells()["emtal_inv_1"]
+    cell.ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
+    netlist = tmp_path / "nokit_inverter.spice"
+    netlist.write_text(".subckt nokit_inverter A VGND VNB VPB VPWR Y\n.ends\n")
+    with pytest.raises(CharacteriseError, match="ngspice reported"):
+        ch.Simulator([cell], corner, [netlist], [(0, None)], tmp_path / "run")
+    assert len(started) == 1 and started[0].process.poll() is not None
+
+
+def test_one_session_is_counted(repo_root, tmp_path):
+    netlist = repo_root / "build/extracted/emtal_inv_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract first")
+    cell = cells()["emtal_inv_1"]
+    cell.ports = ch.subckt_ports(netlist, cell.name)
+    corner = ch.corners(repo_root / "signoff/emtal.limits.toml")["tt_025C_1v80"]
+    simulator = ch.Simulator([cell], corner, [netlist], [(0, None)], tmp_path / "run")
+    simulator.close()
+    assert simulator.stats["sessions"] == 1
