@@ -2,15 +2,17 @@
 # Makefile : EMTAL build, tests and sign-off
 # ==============================================================================
 
-PYTHON  ?= python3
-BUILD   := build
-VENV    := $(BUILD)/venv
-VPY     := $(VENV)/bin/python
-CONFIGS := central emtal
-CORNERS := tt_025C_1v80 ss_100C_1v60
-LOGIC   := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 emtal_th23w2_1 \
-           emtal_th23w2s_1 emtal_tie
-CENTRAL := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
+PYTHON     ?= python3
+BUILD      := build
+VENV       := $(BUILD)/venv
+VPY        := $(VENV)/bin/python
+CONFIGS    := central emtal library
+CORNERS    := tt_025C_1v80 ss_100C_1v60
+CORE_LOGIC := emtal_inv_1 emtal_buf_2 emtal_nand2_1 emtal_nor2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th22_1 \
+              emtal_th23w2_1 emtal_th23w2s_1 emtal_tie
+LOGIC      := $(CORE_LOGIC) emtal_th12_1 emtal_th13_1
+CORE       := $(CORE_LOGIC) emtal_tap emtal_fill_1
+CENTRAL    := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
 .PHONY: all cells extract characterise benchmark models views benches complex-gates spread energy mult4 blocks signoff \
         test clean
@@ -39,7 +41,7 @@ cells: $(VENV)/stamp
 # ------------------------------------------------------------------------------
 
 extract: cells
-	signoff extract signoff/emtal.toml $(LOGIC)
+	signoff extract signoff/library.toml $(LOGIC)
 
 # One ngspice session for each corner, the corners side by side.
 characterise: extract
@@ -54,13 +56,15 @@ characterise: extract
 benchmark: extract
 	$(VPY) -m emtal.benchmark
 
-# The central configuration judges a Liberty of its own cells only.
+# The central and core configurations judge a Liberty of their own cells only.
 models: characterise
-	mkdir -p $(BUILD)/lib/central $(BUILD)/verilog
+	mkdir -p $(BUILD)/lib/central $(BUILD)/lib/core $(BUILD)/verilog
 	for corner in $(CORNERS); do \
 		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/emtal_$$corner.lib || exit 1; \
 		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/central/emtal_$$corner.lib \
 			--cells $(CENTRAL) || exit 1; \
+		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/core/emtal_$$corner.lib \
+			--cells $(CORE) || exit 1; \
 	done
 	$(VPY) -m emtal.verilog $(BUILD)/lib/emtal_tt_025C_1v80.lib $(BUILD)/verilog/emtal.v
 
@@ -165,7 +169,7 @@ endef
 # energy bench of the sign-off.
 blocks: cells mult4
 	$(call route_block,central,rtl/central.v,45,--least 4)
-	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(LOGIC) --least 1)
+	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(CORE_LOGIC) --least 1)
 	BLOCK=mult4 OUT=$(BUILD)/mult4 RCX_RULES=$(RCX_RULES) openroad -no_init -exit flow/extract.tcl \
 		> $(BUILD)/mult4/extract.log 2>&1 || { tail -20 $(BUILD)/mult4/extract.log; exit 1; }
 	$(VPY) -m emtal.registers $(BUILD)/mult4/routed.v $(BUILD)/mult4/mult4.spef --out $(BUILD)/mult4/register_paths.sp

@@ -332,8 +332,8 @@ The cases below are those of section 4 of the Design Review of the Library Archi
    * - N1
      - high
      - The CI budget did not add up. The library has about 525 cases (an edge of a pin in a side state that switches the output, at 49 table points) against the core's 64, and the characteriser then took about 16 s a case at ss in one session, so one corner would take about two hours. The hold bench, which held every partial pattern after every order of input changes, grows from 40 windows to 16,750. The characteriser's energies were not settled either: its fixed step moved internal energies by up to 22 fJ when halved, and its window ended before a series pMOS output had charged, so nor2_1 B, aoi21_1 A1, oai21_1 A1 and th23w2s_1 S read 14 to 15 fJ low at 1.5 ns and 0.167 pF.
-     - Each corner is one single-thread ngspice process in pipe mode, which reads the models and a deck of 34 cell copies once and alters sources and loads in place for each of its 122 transients. ngspice chooses every step by its truncation error, with a bound that grows with the load, five time points are forced along each input ramp, and ``meas`` and ``integ`` measure inside the session. A run ends once every output lies within 0.1 % of VDD of its rail, and the internal energy is VDD times the supply's charge up to that time, less the leakage of the starting state and, on a rising output, less the charge then on the load times VDD. The ratio stays below the plan's five: ``make benchmark`` on 2026-12-21 ran the characteriser of commit 852cec0 in 699 s and this one in 259 s on the 64 cases at ss, each on its own core at the same time, a ratio of 2.70. The new run spent 7 s loading, 231 s simulating, 19 s measuring and 1 s in Python, which projects about 2,080 s a corner for 525 cases. The reduced hold bench is not built yet, and the issue that brings the first next-release gates brings it.
-     - ``tests/test_settling.py`` runs every arc and side state of the nine logic cells with arcs at seven table points at ss with every step halved and with the window doubled. In its run of 2026-12-21 no delay moved by more than 0.011 %, no transition by more than 0.066 % and no internal energy by more than 0.071 % of the point's supply energy, against the limit of 0.1 %. ``tests/test_energy_cycle.py`` holds the rise and fall energies of nor2_1 B and th23w2s_1 A within 0.5 fJ and 2 % of one full input cycle at fixed steps of 1 ps, and ``tests/test_characterise.py`` checks the energy sums and the truncation bound by hand. The arcs check passes in both configurations (197 and 291 items). ``make benchmark`` gives the throughput, and the CI times of each next-release issue the budget.
+     - Each corner is one single-thread ngspice process in pipe mode, which reads the models and a deck of 34 cell copies once and alters sources and loads in place for each of its 122 transients. ngspice chooses every step by its truncation error, with a bound that grows with the load, five time points are forced along each input ramp, and ``meas`` and ``integ`` measure inside the session. A run ends once every output lies within 0.1 % of VDD of its rail, and the internal energy is VDD times the supply's charge up to that time, less the leakage of the starting state and, on a rising output, less the charge then on the load times VDD. The ratio stays below the plan's five: ``make benchmark`` on 2026-12-21 ran the characteriser of commit 852cec0 in 699 s and this one in 259 s on the 64 cases at ss, each on its own core at the same time, a ratio of 2.70. The new run spent 7 s loading, 231 s simulating, 19 s measuring and 1 s in Python, which projects about 2,080 s a corner for 525 cases. The hold bench holds each partial pattern with each held value of Z once for each input whose change reaches it, a rise from one input fewer with Z low or a fall from one input more with Z high, and reaches the pattern before that change straight from NULL, through DATA where Z must be high. Counted by ``emtal/gates.py``, this takes 4 windows for th22_1 and 6 for th23w2_1, against 4 and 12 for every order of monotonic changes, and 609 windows for the 24 gates of the whole set with held patterns (56 for TH44), against 2,169. These counts of every order differ from the 40 and 16,750 of the plan review, which were not derived here. In the runs of 2026-12-21 on the extracted cells the transient of both gates took 0.66 s (tt) and 0.86 s (ss) for every order and 0.30 s and 0.36 s for the last changes, within 5 to 7 s of ngspice each, most of it reading the models.
+     - ``tests/test_settling.py`` runs every arc and side state of the nine logic cells with arcs at seven table points at ss with every step halved and with the window doubled. In its run of 2026-12-21 no delay moved by more than 0.011 %, no transition by more than 0.066 % and no internal energy by more than 0.071 % of the point's supply energy, against the limit of 0.1 %. ``tests/test_energy_cycle.py`` holds the rise and fall energies of nor2_1 B and th23w2s_1 A within 0.5 fJ and 2 % of one full input cycle at fixed steps of 1 ps, and ``tests/test_characterise.py`` checks the energy sums and the truncation bound by hand. The arcs check passes in both configurations (197 and 291 items). ``make benchmark`` gives the throughput, and the CI times of each next-release issue the budget. ``tests/test_hold_sets.py`` runs both hold sets on the extracted th22_1 and th23w2_1 at tt and ss and holds the worst droops of Z and of X within the bench's resolution of 0.1 % of VDD (ngspice's default relative tolerance, under which the bench runs). In its run of 2026-12-21 they differed by at most 5.6e-5 of VDD (the X droop of th23w2_1 at tt, 2.56e-4 for every order against 2.00e-4). It also checks that the last changes are exactly those of the every-order walks for seven gates of the set, and runs both sets at ss on the schematics of copies with each of the three hold1 faults (``tests/faults``). Both sets fail each fault in the same window, with the same pattern, held value of Z and last input change. Their droops are compared by window and not by value, because a floating X moves with the bench's step: with hold1_b_removed at tt, the X droop of th23w2_1 reads 0.242, 0.255 and 0.279 of VDD at the bench's largest step of 0.5, 0.25 and 0.125 us. On the healthy extracted cells, a run of the last-change set at 0.25 us moved no droop at tt or ss by more than 2e-9 of VDD.
    * - N2
      - high
      - Yosys ``extract_fa`` writes a half adder as ``$fa`` with C tied to 0. Mapped as a full adder, c0 is a false rail tied high, TH23(x0, y0, 1) sets on one input and never resets, and the NULL wave never completes.

@@ -3,19 +3,19 @@
 # ==============================================================================
 
 import argparse
-import itertools
 import os
 import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+import time
 from datetime import date
 from pathlib import Path
 
-from .characterise import (SET_RULES, CharacteriseError, area, central_cells, core_cells, corners, evaluate,
+from .characterise import (CharacteriseError, area, central_cells, core_cells, corners,
                            kit_spiceinit, models, subckt_ports)
 from .files import write_whole
+from .gates import BY_NAME, held_gates
 
 HOLD = 100e-6               # s, each held pattern
 STEP = 10e-9                # s, each pattern that is not held
@@ -36,51 +36,17 @@ class BenchError(ValueError):
 # Threshold gates with hysteresis and their patterns
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class HeldGate:
-    name: str
-    inputs: tuple
-    rule: str                   # set condition, in Liberty's & | ! form
-
-    @property
-    def short(self):
-        return short(self.name)
-
-    def sets(self, pattern):
-        return bool(evaluate(self.rule, {pin: pin in pattern for pin in self.inputs}))
-
-    def held(self, pattern):
-        """Neither NULL nor a set pattern: Z keeps its value."""
-        return bool(pattern) and not self.sets(pattern)
-
-
-TH22 = HeldGate("emtal_th22_1", ("A", "B"), SET_RULES["emtal_th22_1"])
-TH23W2 = HeldGate("emtal_th23w2_1", ("A", "B", "C"), SET_RULES["emtal_th23w2_1"])
-HOLD_GATES = (TH22, TH23W2)
+TH22 = BY_NAME["th22"]
+TH23W2 = BY_NAME["th23w2"]
+HOLD_GATES = tuple(held_gates())
+WALKS = ("last", "every")
 
 
 def sequences(gate):
-    """Every order of monotonic changes: raising each input in turn from NULL,
-    and lowering each input of every DATA pattern in turn. Each step is the
-    pattern after one change."""
-    walks = []
-    for order in itertools.permutations(gate.inputs):
-        steps, pattern = [], ()
-        for name in order:
-            pattern = tuple(sorted(pattern + (name,)))
-            steps.append(pattern)
-        walks.append(("rise", (), steps))
-    for size in range(1, len(gate.inputs) + 1):
-        for data in itertools.combinations(gate.inputs, size):
-            if not gate.sets(data):
-                continue
-            for order in itertools.permutations(data):
-                steps, pattern = [], data
-                for name in order:
-                    pattern = tuple(p for p in pattern if p != name)
-                    steps.append(pattern)
-                walks.append(("fall", data, steps))
-    return walks
+    """Every order of monotonic changes, as the hold bench held them before
+    the reduced set: raising each input in turn from NULL, and lowering each
+    input of every DATA pattern in turn."""
+    return gate.every_order()
 
 
 def walk_label(direction, start, steps):
@@ -95,9 +61,41 @@ def walk_label(direction, start, steps):
     return f"fall:{''.join(start)}:" + ",".join(order)
 
 
-def hold_schedule(gate):
-    """Times of every pattern of every walk, and the held windows with the
-    rail that Z holds in each and the walk that reaches it."""
+def change_label(level, pin, before):
+    """The last change as one word: rise:B:C raises C from B with Z low,
+    rise:NULL:A raises A from NULL, fall:AB:A lowers A from AB with Z high."""
+    return f"{'fall' if level else 'rise'}:{''.join(before) or 'NULL'}:{pin}"
+
+
+def hold_schedule(gate, walks="last"):
+    """Times of every input pattern, and the held windows with the rail that
+    Z holds in each and the change that reaches it. walks = "last" holds
+    every partial pattern with each held Z once for each last input change;
+    "every" holds it after every order of monotonic changes."""
+    if walks == "every":
+        return every_order_schedule(gate)
+    if walks != "last":
+        raise BenchError(f"unknown set of hold walks '{walks}'; the sets are {', '.join(WALKS)}")
+    events, windows = [], []
+    t = STEP
+    for pattern, level, pin, before in gate.last_changes():
+        # from NULL to the pattern before, through DATA where Z must be high
+        events.append((t, ()))
+        t += STEP
+        if level and not gate.sets(before):
+            events.append((t, gate.inputs))
+            t += STEP
+        if before:
+            events.append((t, before))
+            t += STEP
+        events.append((t, pattern))
+        windows.append((t + SETTLE, t + HOLD, level, pattern, change_label(level, pin, before)))
+        t += HOLD
+    events.append((t, ()))
+    return events, windows, t + STEP
+
+
+def every_order_schedule(gate):
     events, windows = [], []
     t = STEP
     for direction, start, steps in sequences(gate):
@@ -183,8 +181,8 @@ def hold_measures(gate, windows):
     return lines
 
 
-def hold_deck(gates=HOLD_GATES, file="hold.sp"):
-    schedules = {gate: hold_schedule(gate) for gate in gates}
+def hold_deck(gates=HOLD_GATES, file="hold.sp", walks="last"):
+    schedules = {gate: hold_schedule(gate, walks) for gate in gates}
     stop = max(schedule[2] for schedule in schedules.values())
     last = max(schedule[1][-1][1] for schedule in schedules.values())
     names = " and ".join(gate.short for gate in gates)
@@ -194,9 +192,22 @@ def hold_deck(gates=HOLD_GATES, file="hold.sp"):
         f"* {file} : held patterns of {names}; generated by emtal/benches.py",
         "* ==============================================================================",
         "",
-        "* Every order of monotonic input changes: rising from NULL with Z held low,",
-        "* falling from each DATA pattern with Z held high. Each partial pattern is",
-        f"* held {HOLD * 1e6:g} us, and the droop is read from {SETTLE * 1e9:g} ns after it starts.",
+    ]
+    if walks == "last":
+        lines += [
+            "* Each partial pattern with each held value of Z, once for each input whose",
+            "* change reaches it: a rise from one input fewer with Z low, a fall from one",
+            "* input more with Z high. The pattern before the change is reached from",
+            "* NULL, through DATA where Z must be high.",
+        ]
+    else:
+        lines += [
+            "* Every order of monotonic input changes: rising from NULL with Z held low,",
+            "* falling from each DATA pattern with Z held high.",
+        ]
+    lines += [
+        f"* Each partial pattern is held {HOLD * 1e6:g} us, and the droop is read from {SETTLE * 1e9:g} ns",
+        "* after it starts.",
     ]
     if len(gates) > 1:
         lines.append("* Each gate has its own inputs, and all run in one transient.")
@@ -218,7 +229,7 @@ def hold_deck(gates=HOLD_GATES, file="hold.sp"):
         ]
         for pin, node in zip(gate.inputs, inputs):
             lines.append(f"V{gate.short}_{pin} {node} 0 pwl({pwl(events, pin)})")
-        lines += [f"X{gate.short} {' '.join(inputs)} vgnd vgnd vpwr vpwr {out} {gate.name}",
+        lines += [f"X{gate.short} {' '.join(inputs)} vgnd vgnd vpwr vpwr {out} {gate.cell}",
                   f"C{gate.short} {out} 0 5f"]
     lines += [
         "",
@@ -242,6 +253,71 @@ def hold_deck(gates=HOLD_GATES, file="hold.sp"):
         lines += hold_measures(gate, windows)
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Both hold sets on the extracted gates, outside sign-off
+# ------------------------------------------------------------------------------
+
+RESOLUTION = 1e-3           # share of VDD, the relative tolerance of the bench's runs
+
+FIGURE = re.compile(r"^(\w+?)_(node_droop_frac|droop_frac|pass) = (\S+)$", re.M)
+WINDOW = re.compile(r"^window (\S+) (\d+) (\S+) (high|low) (\S+) z (\S+) x (\S+)$", re.M)
+
+
+def run_hold(gates, corner, netlists, folder, walks="last"):
+    """The hold deck of the given gates at one corner, in its own folder.
+    Returns the figures of each gate by its short name, with its window
+    count and the seconds the run took."""
+    try:
+        setup = [f".lib {models()} {corner['process']}", f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    title, rest = hold_deck(gates, f"hold_{walks}.sp", walks).split("\n", 1)
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    deck = folder / f"hold_{walks}.sp"
+    deck.write_text("\n".join([title, *setup, *includes, rest]))
+    try:
+        kit_spiceinit(folder)
+    except CharacteriseError as error:
+        raise BenchError(str(error)) from None
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    seconds = time.monotonic() - started
+    log = folder / f"hold_{walks}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
+        raise BenchError(f"ngspice failed on the {walks} hold set (exit {result.returncode}); see {log}")
+    return hold_figures(result.stdout, gates, walks, seconds)
+
+
+def hold_figures(text, gates, walks, seconds=None):
+    """Figures and windows of each gate from the printed lines of a hold run."""
+    figures = {gate.short: {"windows": [], "seconds": seconds} for gate in gates}
+    for name, figure, value in FIGURE.findall(text):
+        if name in figures:
+            figures[name][figure] = float(value)
+    for name, index, pattern, rail, walk, z, x in WINDOW.findall(text):
+        if name in figures:
+            figures[name]["windows"].append((int(index), pattern, rail, walk, float(z), float(x)))
+    for gate in gates:
+        found = figures[gate.short]
+        expected = len(hold_schedule(gate, walks)[1])
+        missing = [key for key in ("droop_frac", "node_droop_frac", "pass") if key not in found]
+        if missing or len(found["windows"]) != expected:
+            raise BenchError(f"the {walks} hold run of {gate.short} printed {len(found['windows'])} of "
+                             f"{expected} windows{' and no ' + ', '.join(missing) if missing else ''}")
+    return figures
+
+
+def worst_window(windows, node=False):
+    """The window of the largest droop of Z, or of X; the first one on a tie."""
+    column = 5 if node else 4
+    return max(windows, key=lambda window: window[column])
 
 
 # ------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measure
+from .gates import BY_NAME, GATES, drawn
 from .measure import MeasureError
 from .session import Session, SessionError, printed
 
@@ -111,69 +112,21 @@ def boolean_cell(name, output, function, inputs):
     return cell
 
 
+def gate_cell(gate):
+    """A threshold gate from its description. A gate with no held pattern is
+    a static OR; the others keep Z in a statetable, and each arc names the
+    side states that let its input move Z from the other rail."""
+    if not gate.hysteresis:
+        return boolean_cell(gate.cell, "Z", gate.function, list(gate.inputs))
+    cell = Cell(gate.cell, "Z", inputs=list(gate.inputs))
+    cell.statetable = gate.statetable()
+    cell.arcs = [Arc(pin, edge, sides, condition, edge) for pin, edge, sides, condition in gate.arcs()]
+    cell.leakage = gate.leakage()
+    return cell
+
+
 # Set conditions of the threshold gates with hysteresis
-SET_RULES = {"emtal_th22_1": "A&B", "emtal_th23w2_1": "A|(B&C)"}
-
-
-def th23w2_cell():
-    """NCL TH23w2 with hysteresis. Each arc names the side states that let its
-    input switch Z, and starts with Z held at the other rail."""
-    cell = Cell("emtal_th23w2_1", "Z", inputs=["A", "B", "C"])
-    cell.statetable = {"inputs": ["A", "B", "C"], "node": "IQ", "rows": [
-        ["H", "-", "-", "-", "H"],
-        ["L", "H", "H", "-", "H"],
-        ["L", "L", "L", "-", "L"],
-        ["L", "H", "L", "-", "N"],
-        ["L", "L", "H", "-", "N"],
-    ]}
-    cell.arcs = [
-        Arc("A", "rise", [{"B": 0, "C": 0}, {"B": 0, "C": 1}, {"B": 1, "C": 0}], "!B | !C", "rise"),
-        Arc("A", "fall", [{"B": 0, "C": 0}], "!B&!C", "fall"),
-        Arc("B", "rise", [{"A": 0, "C": 1}], "!A&C", "rise"),
-        Arc("B", "fall", [{"A": 0, "C": 0}], "!A&!C", "fall"),
-        Arc("C", "rise", [{"A": 0, "B": 1}], "!A&B", "rise"),
-        Arc("C", "fall", [{"A": 0, "B": 0}], "!A&!B", "fall"),
-    ]
-    cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
-    return cell
-
-
-def held_leakage(inputs, rule):
-    """Leakage states of a threshold gate with hysteresis: a set pattern with
-    Z high, NULL with Z low, and every held pattern with each value of Z,
-    reached from NULL or from DATA."""
-    null, data = dict.fromkeys(inputs, 0), dict.fromkeys(inputs, 1)
-    states = []
-    for combo in itertools.product((0, 1), repeat=len(inputs)):
-        state = dict(zip(inputs, combo))
-        text = "&".join(pin if value else f"!{pin}" for pin, value in state.items())
-        if evaluate(rule, state):
-            states.append((f"{text}&Z", state, state))
-        elif state == null:
-            states.append((f"{text}&!Z", state, state))
-        else:
-            states.append((f"{text}&!Z", null, state))
-            states.append((f"{text}&Z", data, state))
-    return states
-
-
-def th22_cell():
-    """The C-element: Z follows A and B when they agree and holds otherwise."""
-    cell = Cell("emtal_th22_1", "Z", inputs=["A", "B"])
-    cell.statetable = {"inputs": ["A", "B"], "node": "IQ", "rows": [
-        ["H", "H", "-", "H"],
-        ["L", "L", "-", "L"],
-        ["H", "L", "-", "N"],
-        ["L", "H", "-", "N"],
-    ]}
-    cell.arcs = [
-        Arc("A", "rise", [{"B": 1}], "B", "rise"),
-        Arc("A", "fall", [{"B": 0}], "!B", "fall"),
-        Arc("B", "rise", [{"A": 1}], "A", "rise"),
-        Arc("B", "fall", [{"A": 0}], "!A", "fall"),
-    ]
-    cell.leakage = held_leakage(cell.inputs, SET_RULES[cell.name])
-    return cell
+SET_RULES = {entry.cell: entry.function for entry in GATES if entry.hysteresis}
 
 
 def central_cells():
@@ -181,9 +134,17 @@ def central_cells():
         boolean_cell("emtal_nand2_1", "Y", "!(A&B)", ["A", "B"]),
         boolean_cell("emtal_aoi21_1", "Y", "!((A1&A2)|B1)", ["A1", "A2", "B1"]),
         boolean_cell("emtal_oai21_1", "Y", "!((A1|A2)&B1)", ["A1", "A2", "B1"]),
-        th23w2_cell(),
+        gate_cell(BY_NAME["th23w2"]),
         boolean_cell("emtal_th23w2s_1", "Z", "!S&(A|(B&C))", ["A", "B", "C", "S"]),
     ]
+
+
+def library_cells():
+    """Every cell of the library drawn so far: the core, then each threshold
+    gate of the next release that has a layout."""
+    cells = core_cells()
+    known = {cell.name for cell in cells}
+    return cells + [gate_cell(entry) for entry in drawn() if entry.cell not in known]
 
 
 def tie_cell():
@@ -196,7 +157,7 @@ def tie_cell():
 def core_cells():
     """The cells of the core library drawn so far."""
     return central_cells() + [
-        th22_cell(),
+        gate_cell(BY_NAME["th22"]),
         boolean_cell("emtal_inv_1", "Y", "!A", ["A"]),
         boolean_cell("emtal_buf_2", "X", "A", ["A"]),
         boolean_cell("emtal_nor2_1", "Y", "!(A|B)", ["A", "B"]),
@@ -935,7 +896,7 @@ def main(argv=None):
     if args.corner not in known:
         sys.exit(f"unknown corner {args.corner}; {args.limits} has {', '.join(known)}")
     corner = known[args.corner]
-    cells = core_cells()
+    cells = library_cells()
     if args.cells:
         cells = [cell for cell in cells if cell.name in args.cells]
     netlists = []

@@ -387,13 +387,14 @@ def agree(summary, verdict):
 # ------------------------------------------------------------------------------
 
 def walk_words(walk):
-    """rise:B,C,A as 'B, C, A rising from NULL'; fall:ABC:A,B,C as 'A, B, C
-    falling from ABC'."""
+    """rise:B:C as 'C rising from B', rise:NULL:A as 'A rising from NULL' and
+    fall:AB:A as 'A falling from AB'; the every-order walks rise:B,C,A and
+    fall:ABC:A,B,C as 'B, C, A rising from NULL' and 'A, B, C falling from ABC'."""
     parts = walk.split(":")
     if parts[0] == "rise" and len(parts) == 2:
         return f"{parts[1].replace(',', ', ')} rising from NULL"
-    if parts[0] == "fall" and len(parts) == 3:
-        return f"{parts[2].replace(',', ', ')} falling from {parts[1]}"
+    if parts[0] in ("rise", "fall") and len(parts) == 3 and all(parts):
+        return f"{parts[2].replace(',', ', ')} {'rising' if parts[0] == 'rise' else 'falling'} from {parts[1]}"
     raise SpreadError(f"unknown walk '{walk}'")
 
 
@@ -434,8 +435,9 @@ def report_text(limits, runs, verdict, stamp):
         "",
         *heading("Hold of the Threshold Gates Under Spread", "="),
         "th22_1 and th23w2_1 keep Z through their hold0 and hold1 networks while the inputs form neither NULL nor a "
-        "set pattern. The hold bench (``benches/hold.sp``) holds every such partial pattern for 100 us, reached by "
-        "every order of monotonic input changes, and reads the worst droop of Z and of the internal node X from "
+        "set pattern. The hold bench (``benches/hold.sp``) holds every such partial pattern for 100 us with each held "
+        "value of Z, once for each input whose change reaches it (a rise with Z low, a fall with Z high), and "
+        "reads the worst droop of Z and of the internal node X from "
         f"the held rail as a share of VDD. The specification's limit is {HOLD_LIMIT:.2f} of VDD for both nodes. "
         "Each gate has its own inputs, and both run in one transient on their extracted netlists.",
         "",
@@ -457,10 +459,10 @@ def report_text(limits, runs, verdict, stamp):
             rows.append([short, f"{name} ({corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C)",
                          share(run.droop), z_pattern, z_order, share(run.node), x_pattern, x_order])
     lines += table("The table below gives the worst droop of Z and of X of each cell at each corner, with the "
-                   "held pattern and the order of input changes that gave it. These runs use the kit's corner "
+                   "held pattern and the input change that reached it. These runs use the kit's corner "
                    "models without mismatch.",
-                   ["Cell", "Corner", "Droop of Z (share of VDD)", "Pattern", "Order",
-                    "Droop of X (share of VDD)", "Pattern", "Order"], rows)
+                   ["Cell", "Corner", "Droop of Z (share of VDD)", "Pattern", "Change",
+                    "Droop of X (share of VDD)", "Pattern", "Change"], rows)
 
     lines += heading("2 Mismatch")
     first = summaries[0]
@@ -489,7 +491,7 @@ def report_text(limits, runs, verdict, stamp):
             pattern, order = where(windows)
             rows.append([s.row.gate, part.upper(), share(droop), str(seed), pattern, order])
     lines += table("The table below gives the worst droop of each node over the samples, with its seed, "
-                   "pattern and order.", ["Cell", "Node", "Droop (share of VDD)", "Seed", "Pattern", "Order"], rows)
+                   "pattern and change.", ["Cell", "Node", "Droop (share of VDD)", "Seed", "Pattern", "Change"], rows)
     rows = []
     for s in summaries:
         for seed, run in s.misses:
@@ -499,8 +501,8 @@ def report_text(limits, runs, verdict, stamp):
                     rows.append([s.row.gate, str(seed), part.upper(), share(droop), pattern, order])
     if rows:
         lines += table("Every miss is listed below with its seed, the node over the limit, and the pattern and "
-                       "order of its worst droop.",
-                       ["Cell", "Seed", "Node", "Droop (share of VDD)", "Pattern", "Order"], rows)
+                       "input change of its worst droop.",
+                       ["Cell", "Seed", "Node", "Droop (share of VDD)", "Pattern", "Change"], rows)
     else:
         lines += ["No sample of either cell missed.", ""]
 

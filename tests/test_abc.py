@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-THRESHOLD_GATES = ["emtal_th22_1", "emtal_th23w2_1", "emtal_th23w2s_1"]
+THRESHOLD_GATES = ["emtal_th12_1", "emtal_th13_1", "emtal_th22_1", "emtal_th23w2_1", "emtal_th23w2s_1"]
 
 
 class MappingError(RuntimeError):

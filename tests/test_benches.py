@@ -13,6 +13,7 @@ import pytest
 from emtal import benches
 from emtal.benches import BenchError
 from emtal.characterise import corners, subckt_ports
+from emtal.gates import BY_NAME
 
 VDD = 1.8
 
@@ -39,8 +40,8 @@ def test_walks_of_th22():
                                                               ("fall", ("A", "B"), [("A",), ()])]
 
 
-def test_held_windows_of_th23w2():
-    _, windows, _ = benches.hold_schedule(benches.TH23W2)
+def test_every_order_windows_of_th23w2():
+    _, windows, _ = benches.hold_schedule(benches.TH23W2, "every")
     assert {window[3] for window in windows} == {("B",), ("C",)}
     assert sum(1 for window in windows if window[2] == 0) == 4
     assert sum(1 for window in windows if window[2] == 1) == 8
@@ -48,26 +49,75 @@ def test_held_windows_of_th23w2():
         assert end - start == pytest.approx(benches.HOLD - benches.SETTLE)
 
 
-def test_held_windows_of_th22():
-    _, windows, _ = benches.hold_schedule(benches.TH22)
-    assert sorted((window[3], window[2]) for window in windows) == [
-        (("A",), 0), (("A",), 1), (("B",), 0), (("B",), 1)]
-
-
-def test_walks_of_th22_windows():
-    _, windows, _ = benches.hold_schedule(benches.TH22)
+def test_every_order_windows_of_th22():
+    _, windows, _ = benches.hold_schedule(benches.TH22, "every")
     assert [(window[3], window[4]) for window in windows] == [
         (("A",), "rise:A,B"), (("B",), "rise:B,A"), (("B",), "fall:AB:A,B"), (("A",), "fall:AB:B,A")]
 
 
-def test_walks_of_th23w2_windows():
-    _, windows, _ = benches.hold_schedule(benches.TH23W2)
+def test_every_order_walks_of_th23w2_windows():
+    _, windows, _ = benches.hold_schedule(benches.TH23W2, "every")
     walks = [window[4] for window in windows]
     # every rising order holds its first input alone only where that input is B or C
     assert sorted(walk for walk in walks if walk.startswith("rise")) == [
         "rise:B,A,C", "rise:B,C,A", "rise:C,A,B", "rise:C,B,A"]
     assert "fall:ABC:A,B,C" in walks and "fall:BC:B,C" in walks
     assert len(set(zip(walks, (window[3] for window in windows)))) == len(windows)
+
+
+def test_last_change_windows_of_th22():
+    _, windows, _ = benches.hold_schedule(benches.TH22)
+    assert [(window[3], window[2], window[4]) for window in windows] == [
+        (("A",), 0, "rise:NULL:A"), (("A",), 1, "fall:AB:B"), (("B",), 0, "rise:NULL:B"), (("B",), 1, "fall:AB:A")]
+
+
+def test_last_change_windows_of_th23w2():
+    _, windows, _ = benches.hold_schedule(benches.TH23W2)
+    assert [(window[3], window[2], window[4]) for window in windows] == [
+        (("B",), 0, "rise:NULL:B"), (("B",), 1, "fall:AB:A"), (("B",), 1, "fall:BC:C"),
+        (("C",), 0, "rise:NULL:C"), (("C",), 1, "fall:AC:A"), (("C",), 1, "fall:BC:B")]
+    for start, end, _, _, _ in windows:
+        assert end - start == pytest.approx(benches.HOLD - benches.SETTLE)
+
+
+def pattern_at(events, t):
+    pattern = ()
+    for time, now in events:
+        if time <= t:
+            pattern = now
+    return pattern
+
+
+@pytest.mark.parametrize("gate", benches.HOLD_GATES, ids=lambda gate: gate.short)
+def test_last_change_reaches_its_window_with_z_on_its_rail(gate):
+    """Walks the events with the gate's own rule: Z rises on a set pattern and
+    falls on NULL, and each window sees its pattern, its rail and, just
+    before, the pattern that its label names."""
+    events, windows, _ = benches.hold_schedule(gate)
+    z, levels = 0, []
+    for time, pattern in events:
+        if gate.sets(pattern):
+            z = 1
+        elif not pattern:
+            z = 0
+        levels.append((time, z))
+    for start, end, level, pattern, label in windows:
+        change = start - benches.SETTLE
+        assert pattern_at(events, change) == pattern
+        assert [z for time, z in levels if time <= change][-1] == level
+        direction, before, pin = label.split(":")
+        assert pattern_at(events, change - benches.STEP / 2) == (() if before == "NULL" else tuple(before))
+        assert set(before.replace("NULL", "")) ^ set(pattern) == {pin}
+        assert direction == ("fall" if level else "rise")
+
+
+def test_th44_takes_56_windows():
+    assert len(benches.hold_schedule(BY_NAME["th44"])[1]) == 56
+
+
+def test_unknown_walk_set():
+    with pytest.raises(BenchError, match="unknown set of hold walks 'some'"):
+        benches.hold_schedule(benches.TH22, "some")
 
 
 @pytest.mark.parametrize("direction, start, steps, label", [
@@ -105,7 +155,7 @@ def stand_in(gate, offsets, node_offsets):
             points.append(f"{(end + 1e-9) * 1e9:.3f}n {value:.6g}")
     ports = " ".join(pin.lower() for pin in gate.inputs)
     return "\n".join([
-        f".subckt {gate.name} {ports} vgnd vnb vpb vpwr z",
+        f".subckt {gate.cell} {ports} vgnd vnb vpb vpwr z",
         f"vz z 0 pwl({' '.join(z_points)})",
         f"vx x 0 pwl({' '.join(x_points)})",
         ".ends",

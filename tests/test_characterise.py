@@ -12,6 +12,7 @@ import pytest
 from emtal import characterise as ch
 from emtal.characterise import Arc, CharacteriseError, Run
 from emtal.measure import MeasureError
+from emtal.gates import BY_NAME
 
 
 def cells():
@@ -81,6 +82,24 @@ def test_c_element_statetable_holds():
 def test_core_cells_add_the_c_element_and_the_small_cells():
     assert [cell.name for cell in ch.core_cells()] == [cell.name for cell in ch.central_cells()] + [
         "emtal_th22_1", "emtal_inv_1", "emtal_buf_2", "emtal_nor2_1", "emtal_tie"]
+
+
+def test_library_cells_add_the_drawn_gates_after_the_core(monkeypatch):
+    from emtal import cells
+    monkeypatch.setitem(cells.GENERATORS, "emtal_th33_1", object())
+    names = [cell.name for cell in ch.library_cells()]
+    assert names[:len(ch.core_cells())] == [cell.name for cell in ch.core_cells()]
+    assert names[-1] == "emtal_th33_1"
+    assert len(names) == len(set(names))
+
+
+def test_static_gate_is_a_plain_function():
+    cell = ch.gate_cell(BY_NAME["th13"])
+    assert cell.function == "A|B|C" and cell.statetable is None and cell.output == "Z"
+    assert {(arc.pin, arc.edge, arc.out_edge) for arc in cell.arcs} == {
+        (pin, edge, edge) for pin in "ABC" for edge in ("rise", "fall")}
+    assert all(arc.sides == [dict.fromkeys(set("ABC") - {arc.pin}, 0)] for arc in cell.arcs)
+    assert len(cell.leakage) == 8
 
 
 @pytest.mark.parametrize("name, output, senses", [("emtal_inv_1", "Y", {("rise", "fall"), ("fall", "rise")}),
@@ -366,7 +385,7 @@ def c_fall(repo_root, tmp_path_factory):
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make extract first")
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    cell = ch.th23w2_cell()
+    cell = ch.gate_cell(BY_NAME["th23w2"])
     cell.ports = ch.subckt_ports(netlist, cell.name)
     corner = ch.corners(repo_root / "signoff/emtal.limits.toml")["ss_100C_1v60"]
     arc = next(arc for arc in cell.arcs if (arc.pin, arc.edge) == ("C", "fall"))

@@ -79,8 +79,8 @@ def test_real_log_reads(repo_root):
     runs = spread.read_log(text, 1.8, "case")
     assert runs["th22_1"].droop == pytest.approx(8e-05)
     assert runs["th22_1"].passed
-    assert [(w.pattern, w.rail, w.walk) for w in runs["th22_1"].worst("z")] == [("A", "high", "fall:AB:B,A")]
-    assert len(runs["th23w2_1"].windows) == 12
+    assert [(w.pattern, w.rail, w.walk) for w in runs["th22_1"].worst("z")] == [("A", "high", "fall:AB:B")]
+    assert len(runs["th23w2_1"].windows) == 6
 
 
 @pytest.mark.parametrize("first, last", [(0.05, 0.03), (0.03, 0.05)])
@@ -110,8 +110,8 @@ def test_droop_past_the_limit_is_a_miss():
     lambda text: text.replace("th23w2_1_droop_frac = 0.0001", "th23w2_1_droop_frac = 0.0002"),
     lambda text: text + "th22_1_pass = 1\n",
     lambda text: text.replace("window th22_1 2 ", "window th22_1 2 B\n"),
-    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("window th23w2_1 11 ")),
-    lambda text: text.replace("rise:A,B", "rise:B,A", 1),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("window th23w2_1 5 ")),
+    lambda text: text.replace("rise:NULL:A", "rise:NULL:B", 1),
     lambda text: "",
 ], ids=["no pass", "garbled pass", "pass against droops", "pass not 0 or 1", "nan", "figure against windows",
         "printed twice", "garbled window", "missing window", "other walk", "empty"])
@@ -318,3 +318,21 @@ def test_rows_that_draw_nothing_held_fail(tmp_path, figure, message):
 
 def test_report_names_the_waiting_rows(here, tmp_path):
     assert "The rows of the 22 gates of the next release" in report(*write_runs(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Walks in words
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("walk, words", [("rise:NULL:A", "A rising from NULL"), ("rise:B:C", "C rising from B"),
+                                         ("fall:AB:A", "A falling from AB"),
+                                         ("rise:B,C,A", "B, C, A rising from NULL"),
+                                         ("fall:ABC:A,B,C", "A, B, C falling from ABC")])
+def test_walk_words(walk, words):
+    assert spread.walk_words(walk) == words
+
+
+@pytest.mark.parametrize("walk", ["rise", "fall:AB", "rise::A", "hold:AB:A", "fall:AB:A:B"])
+def test_garbled_walk(walk):
+    with pytest.raises(SpreadError, match="unknown walk"):
+        spread.walk_words(walk)

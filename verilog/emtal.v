@@ -24,8 +24,8 @@ module emtal_nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1563528, 0.1303195);
-    (B => Y) = (0.1643957, 0.1290316);
+    (A => Y) = (0.1563517, 0.130319);
+    (B => Y) = (0.1643957, 0.1290306);
   endspecify
 endmodule
 `endcelldefine
@@ -49,8 +49,8 @@ module emtal_aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
 
   specify
     (A1 => Y) = (0.2982659, 0.1522309);
-    (A2 => Y) = (0.2796115, 0.1546661);
-    (B1 => Y) = (0.2862651, 0.1594893);
+    (A2 => Y) = (0.2796112, 0.1546664);
+    (B1 => Y) = (0.2862646, 0.1594897);
   endspecify
 endmodule
 `endcelldefine
@@ -73,9 +73,9 @@ module emtal_oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 & (A1 | A2));
 
   specify
-    (A1 => Y) = (0.2741818, 0.1482923);
-    (A2 => Y) = (0.2600825, 0.1389088);
-    (B1 => Y) = (0.1782946, 0.150421);
+    (A1 => Y) = (0.2741814, 0.1482924);
+    (A2 => Y) = (0.2600827, 0.138909);
+    (B1 => Y) = (0.178295, 0.1504202);
   endspecify
 endmodule
 `endcelldefine
@@ -123,9 +123,9 @@ module emtal_th23w2_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
   emtal_th23w2_1_udp_IQ state_Z (Z, A, B, C);
 
   specify
-    (A => Z) = (0.2347437, 0.3457535);
-    (B => Z) = (0.3233513, 0.4228541);
-    (C => Z) = (0.3183263, 0.430848);
+    (A => Z) = (0.2347428, 0.3457542);
+    (B => Z) = (0.3233503, 0.4228529);
+    (C => Z) = (0.3183245, 0.4308454);
   endspecify
 endmodule
 `endcelldefine
@@ -149,10 +149,10 @@ module emtal_th23w2s_1 (A, B, C, S, VGND, VNB, VPB, VPWR, Z);
   assign Z = ~S & (A | (B & C));
 
   specify
-    (A => Z) = (0.3099553, 0.2777036);
-    (B => Z) = (0.3149881, 0.227967);
-    (C => Z) = (0.3137411, 0.2469777);
-    (S => Z) = (0.2526295, 0.09910111);
+    (A => Z) = (0.3099558, 0.2777051);
+    (B => Z) = (0.3149887, 0.2279663);
+    (C => Z) = (0.3137411, 0.246976);
+    (S => Z) = (0.2526294, 0.0991002);
   endspecify
 endmodule
 `endcelldefine
@@ -193,8 +193,8 @@ module emtal_th22_1 (A, B, VGND, VNB, VPB, VPWR, Z);
   emtal_th22_1_udp_IQ state_Z (Z, A, B);
 
   specify
-    (A => Z) = (0.2430506, 0.2914167);
-    (B => Z) = (0.2515606, 0.2883636);
+    (A => Z) = (0.2430493, 0.2914168);
+    (B => Z) = (0.2515602, 0.2883622);
   endspecify
 endmodule
 `endcelldefine
@@ -215,7 +215,7 @@ module emtal_inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1527733, 0.09674824);
+    (A => Y) = (0.1527736, 0.09674839);
   endspecify
 endmodule
 `endcelldefine
@@ -236,7 +236,7 @@ module emtal_buf_2 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.1427015, 0.1835669);
+    (A => X) = (0.1427033, 0.1835654);
   endspecify
 endmodule
 `endcelldefine
@@ -258,8 +258,8 @@ module emtal_nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.2512608, 0.106252);
-    (B => Y) = (0.2653094, 0.1119939);
+    (A => Y) = (0.2512602, 0.1062522);
+    (B => Y) = (0.265308, 0.111994);
   endspecify
 endmodule
 `endcelldefine
@@ -279,6 +279,54 @@ module emtal_tie (HI, LO, VGND, VNB, VPB, VPWR);
 
   assign HI = 1'b1;
   assign LO = 1'b0;
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_th12_1
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_th12_1 (A, B, VGND, VNB, VPB, VPWR, Z);
+  input  A;
+  input  B;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output Z;
+
+  assign Z = A | B;
+
+  specify
+    (A => Z) = (0.1799311, 0.2322821);
+    (B => Z) = (0.1697216, 0.2139317);
+  endspecify
+endmodule
+`endcelldefine
+
+// ------------------------------------------------------------------------------
+// emtal_th13_1
+// ------------------------------------------------------------------------------
+
+`celldefine
+module emtal_th13_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
+  input  A;
+  input  B;
+  input  C;
+  input  VGND;
+  input  VNB;
+  input  VPB;
+  input  VPWR;
+  output Z;
+
+  assign Z = A | B | C;
+
+  specify
+    (A => Z) = (0.1930897, 0.3418502);
+    (B => Z) = (0.1871309, 0.3225896);
+    (C => Z) = (0.1783571, 0.2861295);
+  endspecify
 endmodule
 `endcelldefine
 

@@ -4,7 +4,7 @@ EMTAL is a standard-cell library for SKY130 (sky130A, devices from sky130_fd_pr)
 
 ## 1 Cells
 
-The cells drawn so far are listed below with the kit's cell of the same function. Widths and areas are those that `signoff run signoff/emtal.toml` measured on the drawn layouts.
+The cells drawn so far are listed below with the kit's cell of the same function. Widths and areas are those that `signoff run signoff/library.toml` measured on the drawn layouts.
 
 | Cell | Function | Sites | Width (um) | Area (um2) | Kit cell | Kit area (um2) |
 |---|---|---|---|---|---|---|
@@ -14,6 +14,8 @@ The cells drawn so far are listed below with the kit's cell of the same function
 | emtal_nor2_1 | Y = !(A \| B) | 3 | 1.38 | 3.2844 | nor2_1 | 3.7536 |
 | emtal_aoi21_1 | Y = !((A1 & A2) \| B1) | 5 | 2.30 | 5.474 | a21oi_1 | 5.0048 |
 | emtal_oai21_1 | Y = !((A1 \| A2) & B1) | 4 | 1.84 | 4.3792 | o21ai_1 | 5.0048 |
+| emtal_th12_1 | NCL TH12: Z = A \| B | 5 | 2.30 | 5.474 | or2_1 | 6.256 |
+| emtal_th13_1 | NCL TH13: Z = A \| B \| C | 6 | 2.76 | 6.5688 | or3_1 | 6.256 |
 | emtal_th22_1 | NCL C-element: Z sets on A & B, resets when A and B are low, else holds | 7 | 3.22 | 7.6636 | maj3_1 with Z fed back | 10.0096 |
 | emtal_th23w2_1 | NCL TH23w2: Z sets on A \| (B & C), resets when A, B and C are low, else holds | 11 | 5.06 | 12.043 | or2_1 and maj3_1 | 16.2656 |
 | emtal_th23w2s_1 | Z = !S & (A \| (B & C)) | 7 | 3.22 | 7.6636 | a21oi_1 and nor2_1 | 8.7584 |
@@ -22,6 +24,8 @@ The cells drawn so far are listed below with the kit's cell of the same function
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
 aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 7 sites, with its X node routed on li1 and met1 inside the cell on tracks 1, 3, 4 and 5 (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
+
+The NCL threshold gates are described once, in `emtal/gates.py`, by name, inputs and set function (for example th23w2 on A, B and C with A + BC), for all 27 gates of the set. Their Liberty statetables, characterisation arcs with their `when` conditions, leakage states and hold patterns are derived from that table, and the Verilog models from the Liberty, so a gate that gains a layout generator joins the characterisation and the hold bench without another list. TH12 and TH13 have no held pattern, because every input pattern either sets them or is NULL, so th12_1 and th13_1 are static ORs: a NOR of the inputs and an output inverter, with a plain Liberty function and a Verilog assign. th12_1 is 12 % smaller than the kit's or2_1. th13_1 takes 6 sites and is 5 % larger than or3_1. Every gate pad sits in the one gate-contact band, so pads of different nets need a pitch of 0.48 um against the 0.42 um of contacted gates, and the NOR devices share their supply column with the inverter, which leaves the inverter's gate beside Z at the row end. The output pin then misses its track crossing by 0.10 to 0.12 um in 5 sites (4 sites for th12_1), by the rule table's widths.
 
 inv_1 takes 3 sites, because one gate between two contact columns needs 0.94 um and 2 sites give 0.92 um (design review finding T14). buf_2 joins its inner node to the gates of its output stage on a met1 strap along track 3, which its LEF lists as an obstruction, so its A pin is reached on track 2 (finding T15). nor2_1 draws its nMOS at the least width of 0.42 um, because 0.48 um sped the fall by 8 % and left the rise unchanged. The tie drives HI from a pMOS gated by LO and LO from an nMOS gated by HI, so no gate connects to a rail.
 
@@ -48,11 +52,11 @@ Time steps follow the edges being measured. ngspice chooses each step by its tru
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
 
-The same characterisation also gives `build/lib/central/`, a Liberty file of the central cells alone at each corner, because `signoff/central.toml` judges every cell of the Liberty that it names. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. A delay is the output's 50 % crossing less the input's, so it is negative where a slow input switches a gate before it reaches 50 % itself (inv_1 fall at 1.5 ns input transition and the least load, as in the kit's own tables). The tie has one leakage state and no arcs, and its HI and LO pins carry the functions 1 and 0. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown.
+The same characterisation also gives `build/lib/central/` and `build/lib/core/`, Liberty files of the central cells and of the twelve core cells alone at each corner, because `signoff/central.toml` and `signoff/emtal.toml` judge every cell of the Liberty that they name. Tables have the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %. The characteriser adds an index point wherever linear interpolation misses a fresh simulation by more than 4 %. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. A delay is the output's 50 % crossing less the input's, so it is negative where a slow input switches a gate before it reaches 50 % itself (inv_1 fall at 1.5 ns input transition and the least load, as in the kit's own tables). The tie has one leakage state and no arcs, and its HI and LO pins carry the functions 1 and 0. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown, and th12_1 and th13_1 as assigns.
 
-The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds th22_1 and th23w2_1 in every partial input pattern, reached by every order of monotonic input changes, for 100 us each, and reports the droop of Z and of the internal node X of each gate. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on nand2_1, aoi21_1, oai21_1, inv_1 and nor2_1 and on the kit's nand2_1, a21oi_1, o21ai_1, inv_1 and nor2_1 into `doc/complex_gates.rst`, with the kit's netlists from `signoff extract` on the installed models.
+The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds every partial input pattern of th22_1 and th23w2_1 for 100 us with each held value of Z, once for each input whose change reaches it: a rise from the pattern with one input fewer while Z is low, and a fall from the pattern with one input more while Z is high. It reports the droop of Z and of the internal node X of each gate. The charge left on the stack nodes depends on the last input that moved, so the earlier order of changes is not held again (design review row N1). The gates take 4 and 6 windows, against 4 and 12 when every order of monotonic changes was held, and the 24 gates with held patterns of the whole set take 609 windows against 2,169. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on nand2_1, aoi21_1, oai21_1, inv_1 and nor2_1 and on the kit's nand2_1, a21oi_1, o21ai_1, inv_1 and nor2_1 into `doc/complex_gates.rst`, with the kit's netlists from `signoff extract` on the installed models.
 
-`tests/test_abc.py` maps a 4-bit ripple-carry adder (`tests/cases/adder4.v`) with Yosys and `abc -liberty` onto each committed Liberty file and simulates the result in Icarus Verilog against the RTL on all 512 inputs. ABC may use inv_1, buf_2, nand2_1, nor2_1, aoi21_1 and oai21_1, and on the adder it picks nor2_1, nand2_1, inv_1, aoi21_1 and oai21_1. The threshold gates must be kept out of its mapping with `-dont_use`, as in `abc -liberty lib/emtal_tt_025C_1v80.lib -dont_use emtal_th22_1 -dont_use emtal_th23w2_1 -dont_use emtal_th23w2s_1`, because th23w2s_1 carries a plain function that ABC would otherwise take as a complex gate with a sleep input. Constants are tied with `hilomap -hicell emtal_tie HI -locell emtal_tie LO`.
+`tests/test_abc.py` maps a 4-bit ripple-carry adder (`tests/cases/adder4.v`) with Yosys and `abc -liberty` onto each committed Liberty file and simulates the result in Icarus Verilog against the RTL on all 512 inputs. ABC may use inv_1, buf_2, nand2_1, nor2_1, aoi21_1 and oai21_1, and on the adder it picks nor2_1, nand2_1, inv_1, aoi21_1 and oai21_1. The threshold gates are kept out of its mapping with `-dont_use`, as in `abc -liberty lib/emtal_tt_025C_1v80.lib -dont_use emtal_th12_1 -dont_use emtal_th13_1 -dont_use emtal_th22_1 -dont_use emtal_th23w2_1 -dont_use emtal_th23w2s_1`. th12_1, th13_1 and th23w2s_1 carry plain functions, which ABC would otherwise take as an OR or as a complex gate with a sleep input, and the threshold gates are meant for the dual-rail pass. Constants are tied with `hilomap -hicell emtal_tie HI -locell emtal_tie LO`.
 
 ## 3 Central Block
 
@@ -92,14 +96,17 @@ The bench `energy` of `signoff/emtal.toml` is a command bench, `python -m emtal.
 
 ## 5 Sign-off
 
-The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. Two configurations are run, in the following order, by `make signoff` and `make test`, which stop at the first that fails.
+The project needs the sign-off command `signoff`, which judges the layouts, netlists and views and builds nothing. Three configurations are run, in the following order, by `make signoff` and `make test`, which stop at the first that fails.
 
-| Configuration | Cells | Routed block |
-|---|---|---|
-| `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | central |
-| `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | mult4 |
+| Configuration | Cells | Liberty | Routed block |
+|---|---|---|---|
+| `signoff/central.toml` | nand2_1, aoi21_1, oai21_1, th23w2_1, th23w2s_1, tap, fill_1 | `build/lib/central/` | central |
+| `signoff/emtal.toml` | the cells above, inv_1, buf_2, nor2_1, th22_1 and tie | `build/lib/core/` | mult4 |
+| `signoff/library.toml` | the cells above, th12_1 and th13_1 | `lib/` | mult8, not built yet |
 
-A third configuration, `signoff/spread.toml`, runs the hold bench on th22_1 and th23w2_1 at ff, ss, sf and fs and in 200 mismatch samples at tt. `make spread` runs it with `--only spec`, outside CI, so it holds no faults, because `--only spec` leaves the faults check out. `make spread` stops first if the kit's library has no `tt_mm` section, and writes `doc/hold_spread.rst` with the worst droop of each cell at each corner, every miss and the 95 % upper bound on the miss rate.
+`signoff/library.toml` includes the locked `library.limits.toml`, which holds the rows of the whole next release: hold rows for every gate with held patterns, skew rows and area goals of aoi22 and oai22 at three drives, and the recorded area of every threshold gate. Its routed block, mult8, is not built yet, so its routed check and the rows and goals of the cells not drawn yet stand in `signoff/pending`, and its verdict is SIGNOFF OPEN.
+
+A fourth configuration, `signoff/spread.toml`, runs the hold bench on th22_1 and th23w2_1 at ff, ss, sf and fs and in 200 mismatch samples at tt. `make spread` runs it with `--only spec`, outside CI, so it holds no faults, because `--only spec` leaves the faults check out. `make spread` stops first if the kit's library has no `tt_mm` section, and writes `doc/hold_spread.rst` with the worst droop of each cell at each corner, every miss and the 95 % upper bound on the miss rate.
 
 The planted faults of the central cells are tried in `central.toml` and those of the later core cells in `emtal.toml`. The last line of every run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in `signoff/pending` with its reason. The files `signoff/*.limits.toml` are copies of the specification's locked limits and are never edited here.
 
@@ -109,7 +116,7 @@ The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, ngspice pipe session, characteriser and its benchmark, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, threshold gate descriptions, ngspice pipe session, characteriser and its benchmark, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
