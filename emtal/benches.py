@@ -265,34 +265,48 @@ FIGURE = re.compile(r"^(\w+?)_(node_droop_frac|droop_frac|pass) = (\S+)$", re.M)
 WINDOW = re.compile(r"^window (\S+) (\d+) (\S+) (high|low) (\S+) z (\S+) x (\S+)$", re.M)
 
 
-def run_hold(gates, corner, netlists, folder, walks="last"):
-    """The hold deck of the given gates at one corner, in its own folder.
-    Returns the figures of each gate by its short name, with its window
-    count and the seconds the run took."""
+def corner_setup(corner):
+    """Model, temperature and supply lines of a deck at one corner."""
     try:
-        setup = [f".lib {models()} {corner['process']}", f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
+        return [f".lib {models()} {corner['process']}", f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
+
+
+def run_batch(deck, text):
+    """Writes a deck beside the kit's ngspice set-up, runs it in batch and
+    returns what it printed and the seconds it took; its log lies beside it."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    title, rest = hold_deck(gates, f"hold_{walks}.sp", walks).split("\n", 1)
-    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    deck = folder / f"hold_{walks}.sp"
-    deck.write_text("\n".join([title, *setup, *includes, rest]))
+    deck = Path(deck)
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(text)
     try:
-        kit_spiceinit(folder)
+        kit_spiceinit(deck.parent)
     except CharacteriseError as error:
         raise BenchError(str(error)) from None
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True, text=True)
     seconds = time.monotonic() - started
-    log = folder / f"hold_{walks}.log"
+    log = deck.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
-        raise BenchError(f"ngspice failed on the {walks} hold set (exit {result.returncode}); see {log}")
-    return hold_figures(result.stdout, gates, walks, seconds)
+        raise BenchError(f"ngspice failed (exit {result.returncode}); see {log}")
+    if "Compatibility modes selected: hs a" not in result.stdout + result.stderr:
+        raise BenchError(f"ngspice did not take the kit's hsa mode; see {log}")
+    return result.stdout, seconds
+
+
+def run_hold(gates, corner, netlists, folder, walks="last"):
+    """The hold deck of the given gates at one corner, in its own folder.
+    Returns the figures of each gate by its short name, with its windows and
+    the seconds the run took."""
+    setup = corner_setup(corner)
+    title, rest = hold_deck(gates, f"hold_{walks}.sp", walks).split("\n", 1)
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    deck = Path(folder).resolve() / f"hold_{walks}.sp"
+    text, seconds = run_batch(deck, "\n".join([title, *setup, *includes, rest]))
+    return hold_figures(text, gates, walks, seconds)
 
 
 def hold_figures(text, gates, walks, seconds=None):
@@ -502,31 +516,14 @@ def ratio(cases, cell):
 
 def run_skew(cells, names, netlists, corner, folder, slew=SKEW_SLEW, load=SKEW_LOAD):
     """The skew deck of the given cells at one corner, run in its own folder."""
-    try:
-        setup = [f".lib {models()} {corner['process']}", f".temp {corner['temp']}", f".param vdd = {corner['vdd']}"]
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "skew.sp"
-    deck.write_text(skew_deck(cells, names, [Path(n).resolve() for n in netlists], setup, slew, load,
-                              title=f"EMTAL skew study at {corner['name']}"))
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    try:
-        kit_spiceinit(folder)
-    except CharacteriseError as error:
-        raise BenchError(str(error)) from None
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed (exit {result.returncode}); see {folder / 'ngspice.log'}")
-    if "Compatibility modes selected: hs a" not in result.stdout + result.stderr:
-        raise BenchError(f"ngspice did not take the kit's hsa mode; see {folder / 'ngspice.log'}")
-    cases, _ = parse_cases(result.stdout)
+    setup = corner_setup(corner)
+    deck = Path(folder).resolve() / "skew.sp"
+    text, _ = run_batch(deck, skew_deck(cells, names, [Path(n).resolve() for n in netlists], setup, slew, load,
+                                        title=f"EMTAL skew study at {corner['name']}"))
+    cases, _ = parse_cases(text)
     expected = len(skew_cases(cells, names))
     if len(cases) != expected:
-        raise BenchError(f"ngspice printed {len(cases)} of {expected} cases; see {folder / 'ngspice.log'}")
+        raise BenchError(f"ngspice printed {len(cases)} of {expected} cases; see {deck.with_suffix('.log')}")
     return cases
 
 

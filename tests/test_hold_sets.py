@@ -163,3 +163,20 @@ def test_worst_window_in_both_orders(order):
     windows = [(0, "A", "low", "rise:NULL:A", 0.002, 0.001), (1, "B", "high", "fall:AB:A", 0.001, 0.003)][::order]
     assert benches.worst_window(windows)[0] == 0
     assert benches.worst_window(windows, node=True)[0] == 1
+
+
+# ------------------------------------------------------------------------------
+# Batch runs
+# ------------------------------------------------------------------------------
+
+def test_a_deck_that_ngspice_refuses_fails(tmp_path):
+    with pytest.raises(BenchError, match="ngspice failed"):
+        benches.run_batch(tmp_path / "bad.sp", "EMTAL bad deck\nR1 a 0 1k\n.tran 1n 10n\n.control\nrun\n"
+                          "meas tran nothing find v(b) at=5n\n.endc\n.end\n")
+    assert (tmp_path / "bad.log").is_file()
+
+
+def test_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError, match="ngspice is not on PATH"):
+        benches.run_batch(tmp_path / "deck.sp", "EMTAL deck\n.end\n")
