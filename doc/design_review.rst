@@ -59,7 +59,7 @@ The plan review found the nine cases below before any layout was drawn. The tabl
      - medium
      - Sign-off and routing spread over all cores, so a 2-core machine takes about four times as long as eight cores, not twice.
      - The budget is a measured run of ``taskset -c 0,1 bash .ci/run``.
-     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d). Each corner was then one single-thread worker, and the slow corner took 512 to 553 s of either run. With inv_1, buf_2, nor2_1 and tie added, each corner runs in four workers, and clean clones on 2026-12-21 took 504 s on eight cores and 1155 s pinned to two (both on commit 02a3f25). With mult4 routed, its extraction and the register energy bench added, they took 621 s on eight cores and 1021 s pinned to two (both on commit ed7205a). Pinned, the characterisation took 528 s (tt) and 557 s (ss) side by side, pytest 177 s, and the two sign-off runs about 2 minutes. The final pair ran with nothing else on the machine, while the earlier runs of 2026-12-21 shared it with other work. With each corner in one ngspice session (row N1), clean clones on 2026-12-21 took 501 s on eight cores and 835 s pinned to two (both on commit 1f7d9ab). The characterisation took 237 s (tt) and 235 s (ss) side by side on eight cores and 318 s and 321 s pinned, and pytest took 176 s on eight cores.
+     - The closing note of each issue that adds a flow step gives a timed run of ``.ci/run`` on this machine and of ``taskset -c 0,1 bash .ci/run``. With the central block added, clean clones on 2026-12-20 took 642 s on eight cores (commit f3b3a50) and 625 s pinned to two (commit e764e8b). With th22_1 and ``signoff/emtal.toml`` added, they took 639 s on eight cores and 704 s pinned to two (both on commit c7b0f7d). Each corner was then one single-thread worker, and the slow corner took 512 to 553 s of either run. With inv_1, buf_2, nor2_1 and tie added, each corner runs in four workers, and clean clones on 2026-12-21 took 504 s on eight cores and 1155 s pinned to two (both on commit 02a3f25). With mult4 routed, its extraction and the register energy bench added, they took 621 s on eight cores and 1021 s pinned to two (both on commit ed7205a). Pinned, the characterisation took 528 s (tt) and 557 s (ss) side by side, pytest 177 s, and the two sign-off runs about 2 minutes. The final pair ran with nothing else on the machine, while the earlier runs of 2026-12-21 shared it with other work. With each corner in one ngspice session (row N1), clean clones on 2026-12-21 took 501 s on eight cores and 835 s pinned to two (both on commit 1f7d9ab). The characterisation took 237 s (tt) and 235 s (ss) side by side on eight cores and 318 s and 321 s pinned, and pytest took 176 s on eight cores. With th12_1, th13_1, the last-change hold bench and ``signoff/library.toml`` added (74 cases), clean clones on 2026-12-21 took 950 s on eight cores and 1014 s pinned to two (both on commit 5d59dea). The characterisation took 455 s (tt) and 417 s (ss) on eight cores and 377 s and 374 s pinned, pytest 352 s and 392 s, and the three sign-off runs about 2 minutes. The characterisation ran slower in the eight-core run than pinned, by about as much as this machine's times vary from run to run.
    * - 9
      - medium
      - A pass fraction of at least 0.99 over 200 samples allows two misses and bounds the miss rate only below 1.5 % or 3.1 % at 95 % confidence.
