@@ -256,14 +256,8 @@ def hold_deck(gates=HOLD_GATES, file="hold.sp", walks="last"):
 
 
 # ------------------------------------------------------------------------------
-# Both hold sets on the extracted gates, outside sign-off
+# Batch runs outside sign-off
 # ------------------------------------------------------------------------------
-
-RESOLUTION = 1e-3           # share of VDD, the relative tolerance of the bench's runs
-
-FIGURE = re.compile(r"^(\w+?)_(node_droop_frac|droop_frac|pass) = (\S+)$", re.M)
-WINDOW = re.compile(r"^window (\S+) (\d+) (\S+) (high|low) (\S+) z (\S+) x (\S+)$", re.M)
-
 
 def corner_setup(corner):
     """Model, temperature and supply lines of a deck at one corner."""
@@ -295,43 +289,6 @@ def run_batch(deck, text):
     if "Compatibility modes selected: hs a" not in result.stdout + result.stderr:
         raise BenchError(f"ngspice did not take the kit's hsa mode; see {log}")
     return result.stdout, seconds
-
-
-def run_hold(gates, corner, netlists, folder, walks="last"):
-    """The hold deck of the given gates at one corner, in its own folder.
-    Returns the figures of each gate by its short name, with its windows and
-    the seconds the run took."""
-    setup = corner_setup(corner)
-    title, rest = hold_deck(gates, f"hold_{walks}.sp", walks).split("\n", 1)
-    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
-    deck = Path(folder).resolve() / f"hold_{walks}.sp"
-    text, seconds = run_batch(deck, "\n".join([title, *setup, *includes, rest]))
-    return hold_figures(text, gates, walks, seconds)
-
-
-def hold_figures(text, gates, walks, seconds=None):
-    """Figures and windows of each gate from the printed lines of a hold run."""
-    figures = {gate.short: {"windows": [], "seconds": seconds} for gate in gates}
-    for name, figure, value in FIGURE.findall(text):
-        if name in figures:
-            figures[name][figure] = float(value)
-    for name, index, pattern, rail, walk, z, x in WINDOW.findall(text):
-        if name in figures:
-            figures[name]["windows"].append((int(index), pattern, rail, walk, float(z), float(x)))
-    for gate in gates:
-        found = figures[gate.short]
-        expected = len(hold_schedule(gate, walks)[1])
-        missing = [key for key in ("droop_frac", "node_droop_frac", "pass") if key not in found]
-        if missing or len(found["windows"]) != expected:
-            raise BenchError(f"the {walks} hold run of {gate.short} printed {len(found['windows'])} of "
-                             f"{expected} windows{' and no ' + ', '.join(missing) if missing else ''}")
-    return figures
-
-
-def worst_window(windows, node=False):
-    """The window of the largest droop of Z, or of X; the first one on a tie."""
-    column = 5 if node else 4
-    return max(windows, key=lambda window: window[column])
 
 
 # ------------------------------------------------------------------------------

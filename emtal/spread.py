@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
 
-from .benches import HOLD_GATES, HOLD_LIMIT, hold_schedule
+from .benches import HOLD_GATES, HOLD_LIMIT, BenchError, corner_setup, hold_deck, hold_schedule, run_batch
 from .characterise import CharacteriseError, models
 from .files import write_whole
 
@@ -207,13 +207,13 @@ def number(text, where):
     return value
 
 
-def expected_windows(gate):
-    _, windows, _ = hold_schedule(gate)
+def expected_windows(gate, walks="last"):
+    _, windows, _ = hold_schedule(gate, walks)
     return [(index, "".join(pattern), "high" if level else "low", walk)
             for index, (_, _, level, pattern, walk) in enumerate(windows)]
 
 
-def read_log(text, vdd, where):
+def read_log(text, vdd, where, walks="last"):
     """The figures and held windows of every gate in one run's log."""
     shorts = [gate.short for gate in HOLD_GATES]
     figure = re.compile(rf"({'|'.join(map(re.escape, shorts))})_({'|'.join(KINDS)}) = (\S+)")
@@ -240,7 +240,7 @@ def read_log(text, vdd, where):
             if (short, kind) not in figures:
                 raise SpreadError(f"{where}: no line '{short}_{kind} = number'")
         found = [(w.index, w.pattern, w.rail, w.walk) for w in windows[short]]
-        if found != expected_windows(gate):
+        if found != expected_windows(gate, walks):
             raise SpreadError(f"{where}: the window lines of {short} are not those of the hold deck")
         droop, node, passed = (figures[(short, kind)] for kind in KINDS)
         if passed not in (0.0, 1.0):
@@ -255,6 +255,20 @@ def read_log(text, vdd, where):
             raise SpreadError(f"{where}: {short}_pass is {passed:g} with droops {droop:.6g} and {node:.6g}")
         runs[short] = run
     return runs
+
+
+def run_hold(corner, netlists, folder, walks="last"):
+    """The hold deck at one corner outside sign-off, on the given netlists and
+    with either set of windows; returns the runs of every gate, read as a
+    sign-off log is, and the seconds that ngspice took."""
+    title, rest = hold_deck(HOLD_GATES, f"hold_{walks}.sp", walks).split("\n", 1)
+    includes = [f".include {Path(netlist).resolve()}" for netlist in netlists]
+    deck = Path(folder).resolve() / f"hold_{walks}.sp"
+    try:
+        text, seconds = run_batch(deck, "\n".join([title, *corner_setup(corner), *includes, rest]))
+    except BenchError as error:
+        raise SpreadError(str(error)) from None
+    return read_log(text, corner["vdd"], deck.with_suffix(".log"), walks), seconds
 
 
 def read_run(folder, vdd):

@@ -9,13 +9,15 @@ from pathlib import Path
 
 import pytest
 
-from emtal import benches
-from emtal.benches import HOLD_GATES, HOLD_LIMIT, RESOLUTION, BenchError
+from emtal import benches, spread
+from emtal.benches import HOLD_GATES, HOLD_LIMIT, BenchError
 from emtal.characterise import corners
 from emtal.gates import BY_NAME
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 FAULTS = ["hold1_z_removed", "hold1_b_removed", "th22_hold1_z_removed"]
+# share of VDD: ngspice's default relative tolerance, under which the bench runs
+RESOLUTION = 1e-3
 
 
 def last_changes_of_every_order(gate):
@@ -57,9 +59,9 @@ def run_sets(root, netlists, corner_names, folder):
     known = corners(root / "signoff/library.limits.toml")
     jobs = [(name, walks) for name in corner_names for walks in benches.WALKS]
     with ThreadPoolExecutor(max_workers=4) as pool:
-        futures = {job: pool.submit(benches.run_hold, HOLD_GATES, known[job[0]], netlists,
-                                    folder / job[0], job[1]) for job in jobs}
-        return {job: future.result() for job, future in futures.items()}
+        futures = {job: pool.submit(spread.run_hold, known[job[0]], netlists, folder / job[0], job[1])
+                   for job in jobs}
+        return {job: future.result()[0] for job, future in futures.items()}
 
 
 @pytest.fixture(scope="module")
@@ -73,11 +75,12 @@ def extracted(repo_root, tmp_path_factory):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("gate", HOLD_GATES, ids=lambda gate: gate.short)
-@pytest.mark.parametrize("figure", ["droop_frac", "node_droop_frac"])
+@pytest.mark.parametrize("figure", ["droop", "node"])
 def test_same_worst_droop(extracted, corner, gate, figure):
-    every = extracted[(corner, "every")][gate.short][figure]
-    last = extracted[(corner, "last")][gate.short][figure]
-    assert abs(every - last) <= RESOLUTION, f"{gate.short} {figure} at {corner}: every order {every:.6g}, last change {last:.6g}"
+    every = getattr(extracted[(corner, "every")][gate.short], figure)
+    last = getattr(extracted[(corner, "last")][gate.short], figure)
+    assert abs(every - last) <= RESOLUTION, \
+        f"{gate.short} {figure} at {corner}: every order {every:.6g}, last change {last:.6g}"
 
 
 @pytest.fixture(scope="module")
@@ -105,11 +108,11 @@ def test_both_sets_catch_a_hold1_fault_in_the_same_window(faulted, fault, gate):
     runs = faulted[fault]
     every = runs[("ss_100C_1v60", "every")][gate]
     last = runs[("ss_100C_1v60", "last")][gate]
-    assert every["node_droop_frac"] > HOLD_LIMIT and last["node_droop_frac"] > HOLD_LIMIT
-    worst_every = benches.worst_window(every["windows"], node=True)
-    worst_last = benches.worst_window(last["windows"], node=True)
-    assert worst_every[1:3] == worst_last[1:3]
-    assert last_input(worst_every[3], worst_every[1]) == worst_last[3].split(":")[-1]
+    assert every.node > HOLD_LIMIT and last.node > HOLD_LIMIT
+    worst_every, = every.worst("x")
+    worst_last, = last.worst("x")
+    assert (worst_every.pattern, worst_every.rail) == (worst_last.pattern, worst_last.rail)
+    assert last_input(worst_every.walk, worst_every.pattern) == worst_last.walk.split(":")[-1]
 
 
 def last_input(walk, pattern):
@@ -129,40 +132,30 @@ def test_last_input_of_a_walk(walk, pattern, pin):
 
 
 # ------------------------------------------------------------------------------
-# Printed lines
+# Logs of either set
 # ------------------------------------------------------------------------------
 
-def printed(gate, windows, droop=0.001, node=0.002):
-    lines = [f"window {gate.short} {index} {''.join(pattern)} {'high' if level else 'low'} {label} z 0.001 x 0.002"
-             for index, (_, _, level, pattern, label) in enumerate(windows)]
-    return lines + [f"{gate.short}_droop_frac = {droop}", f"{gate.short}_node_droop_frac = {node}",
-                    f"{gate.short}_pass = 1"]
+def printed(walks):
+    """A log of the hold deck with every window 1 and 2 mV off its rails."""
+    lines = []
+    for gate in HOLD_GATES:
+        _, windows, _ = benches.hold_schedule(gate, walks)
+        lines += [f"window {gate.short} {index} {''.join(pattern)} {'high' if level else 'low'} {label} "
+                  "z 0.0018 x 0.0036" for index, (_, _, level, pattern, label) in enumerate(windows)]
+        lines += [f"{gate.short}_droop_frac = 0.001", f"{gate.short}_node_droop_frac = 0.002", f"{gate.short}_pass = 1"]
+    return "\n".join(lines) + "\n"
 
 
-def test_figures_read_back():
-    gate = benches.TH22
-    _, windows, _ = benches.hold_schedule(gate)
-    figures = benches.hold_figures("\n".join(printed(gate, windows)), [gate], "last")
-    assert figures[gate.short]["droop_frac"] == 0.001
-    assert figures[gate.short]["node_droop_frac"] == 0.002
-    assert len(figures[gate.short]["windows"]) == len(windows)
+@pytest.mark.parametrize("walks", benches.WALKS)
+def test_log_of_either_set_reads(walks):
+    runs = spread.read_log(printed(walks), 1.8, "case", walks)
+    assert len(runs["th23w2_1"].windows) == len(benches.hold_schedule(benches.TH23W2, walks)[1])
+    assert runs["th22_1"].node == pytest.approx(0.002)
 
 
-@pytest.mark.parametrize("cut", ["window", "figure"])
-def test_missing_lines_fail(cut):
-    gate = benches.TH23W2
-    _, windows, _ = benches.hold_schedule(gate)
-    lines = printed(gate, windows)
-    lines.remove(lines[0] if cut == "window" else lines[-2])
-    with pytest.raises(BenchError, match="printed"):
-        benches.hold_figures("\n".join(lines), [gate], "last")
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_window_in_both_orders(order):
-    windows = [(0, "A", "low", "rise:NULL:A", 0.002, 0.001), (1, "B", "high", "fall:AB:A", 0.001, 0.003)][::order]
-    assert benches.worst_window(windows)[0] == 0
-    assert benches.worst_window(windows, node=True)[0] == 1
+def test_log_of_the_other_set_fails():
+    with pytest.raises(spread.SpreadError, match="not those of the hold deck"):
+        spread.read_log(printed("every"), 1.8, "case", "last")
 
 
 # ------------------------------------------------------------------------------
