@@ -14,10 +14,14 @@ LOGIC      := $(CORE_LOGIC) emtal_th12_1 emtal_th13_1
 CORE       := $(CORE_LOGIC) emtal_tap emtal_fill_1
 CENTRAL    := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise benchmark models views benches complex-gates spread energy mult4 blocks signoff \
-        test clean
+.PHONY: all cells extract characterise sides benchmark budget scale models views benches complex-gates spread energy mult4 \
+        blocks signoff settling pytest-cells pytest-blocks pytest test ci clean
 
-all: models mult4 blocks signoff
+all: models mult4 blocks signoff sides
+
+# Start and end of a step in build/times, which .ci/run prints
+started = mkdir -p $(BUILD)/times && date +%s > $(BUILD)/times/$(1).start
+ended   = date +%s > $(BUILD)/times/$(1).end
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -34,30 +38,64 @@ $(VENV)/stamp: requirements.txt
 # ------------------------------------------------------------------------------
 
 cells: $(VENV)/stamp
+	@$(call started,cells)
 	$(VPY) -m emtal.build --build $(BUILD)
+	@$(call ended,cells)
 
 # ------------------------------------------------------------------------------
 # Characterisation, Liberty and Verilog
 # ------------------------------------------------------------------------------
 
 extract: cells
+	@$(call started,extract)
 	signoff extract signoff/library.toml $(LOGIC)
+	@$(call ended,extract)
 
 # One ngspice session for each corner, the corners side by side.
 characterise: extract
+	@$(call started,characterise)
 	@pids=""; for corner in $(CORNERS); do \
 		$(VPY) -m emtal.characterise $$corner --build $(BUILD)/char > $(BUILD)/char-$$corner.out 2>&1 & \
 		pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
+	@$(call ended,characterise)
+
+# Every side state in full at both corners, on the index points of the probed
+# tables, held against the committed Liberty; kept out of CI.
+sides: characterise
+	@pids=""; for corner in $(CORNERS); do \
+		$(VPY) -m emtal.characterise $$corner --sides all --indexes $(BUILD)/char/$$corner.json \
+			--build $(BUILD)/sides --out $(BUILD)/sides/$$corner.json > $(BUILD)/sides-$$corner.out 2>&1 & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(CORNERS),$(BUILD)/sides-$(corner).out); test $$status = 0
+	@status=0; for corner in $(CORNERS); do \
+		$(VPY) -m emtal.sides --liberty lib/emtal_$$corner.lib --full $(BUILD)/sides/$$corner.json \
+			--kept $(BUILD)/char/$$corner/statistics.json || status=1; \
+	done; exit $$status
 
 # The characteriser of main before the one-session repair against this one,
-# each on its own core at ss, kept out of CI.
+# each on its own core at ss, on the baseline's cells, kept out of CI.
 benchmark: extract
 	$(VPY) -m emtal.benchmark
 
+# The projected time of a corner and of CI with the next release's cells.
+budget: extract
+	$(VPY) -m emtal.budget
+
+# The rate a device-case of one copy of the cells and of four, side by side
+# at ss, for the growth of doc/budget.toml; kept out of CI.
+scale: extract
+	@pids=""; for copies in 1 4; do \
+		$(VPY) -m emtal.scale ss_100C_1v60 --replicas $$copies > $(BUILD)/scale-$$copies.out 2>&1 & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(BUILD)/scale-1.out $(BUILD)/scale-4.out; exit $$status
+
 # The central and core configurations judge a Liberty of their own cells only.
 models: characterise
+	@$(call started,models)
 	mkdir -p $(BUILD)/lib/central $(BUILD)/lib/core $(BUILD)/verilog
 	for corner in $(CORNERS); do \
 		$(VPY) -m emtal.liberty $(BUILD)/char/$$corner.json $(BUILD)/lib/emtal_$$corner.lib || exit 1; \
@@ -67,6 +105,7 @@ models: characterise
 			--cells $(CORE) || exit 1; \
 	done
 	$(VPY) -m emtal.verilog $(BUILD)/lib/emtal_tt_025C_1v80.lib $(BUILD)/verilog/emtal.v
+	@$(call ended,models)
 
 # ------------------------------------------------------------------------------
 # Benches and the study beside the kit's complex gates
@@ -133,6 +172,7 @@ energy: extract blocks
 # flow/mult4.ys writes build/mult4/mult4_array.json. The four-minterm array is
 # built beside the weighted one for its cell count; mult4.v is the block.
 mult4: $(VENV)/stamp
+	@$(call started,mult4)
 	mkdir -p build/mult4 $(BUILD)/mult4
 	yosys -q -l $(BUILD)/mult4/yosys.log -s flow/mult4.ys
 	for mode in weighted minterm; do \
@@ -140,6 +180,7 @@ mult4: $(VENV)/stamp
 		$(VPY) -m emtal.netlist rtl/mult4_top.v $(BUILD)/mult4/array_$$mode.v || exit 1; \
 	done
 	cat rtl/mult4_top.v $(BUILD)/mult4/array_weighted.v > $(BUILD)/mult4/mult4.v
+	@$(call ended,mult4)
 
 # ------------------------------------------------------------------------------
 # Blocks: place, route and stream
@@ -168,11 +209,13 @@ endef
 # The register paths of mult4 take their net capacitance from OpenRCX, for the
 # energy bench of the sign-off.
 blocks: cells mult4
+	@$(call started,blocks)
 	$(call route_block,central,rtl/central.v,45,--least 4)
 	$(call route_block,mult4,$(BUILD)/mult4/mult4.v,85,--uses $(CORE_LOGIC) --least 1)
 	BLOCK=mult4 OUT=$(BUILD)/mult4 RCX_RULES=$(RCX_RULES) openroad -no_init -exit flow/extract.tcl \
 		> $(BUILD)/mult4/extract.log 2>&1 || { tail -20 $(BUILD)/mult4/extract.log; exit 1; }
 	$(VPY) -m emtal.registers $(BUILD)/mult4/routed.v $(BUILD)/mult4/mult4.spef --out $(BUILD)/mult4/register_paths.sp
+	@$(call ended,blocks)
 
 # ------------------------------------------------------------------------------
 # Sign-off, one configuration after another
@@ -181,11 +224,43 @@ blocks: cells mult4
 RUN_SIGNOFF = for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 
 signoff: cells models blocks
+	@$(call started,signoff)
 	@$(RUN_SIGNOFF)
+	@$(call ended,signoff)
 
-test: models blocks
-	$(VPY) -m pytest -q tests
-	@$(RUN_SIGNOFF)
+# ------------------------------------------------------------------------------
+# Tests. The settling runs and the tests of cells, benches and flows need no
+# Liberty, so they run beside the characterisation; the block tests wait for
+# the routing. Each pytest run has its own folder.
+# ------------------------------------------------------------------------------
+
+PYTEST      := $(VPY) -m pytest -q -p no:cacheprovider
+BLOCK_TESTS := tests/test_central_sim.py tests/test_mult4_sim.py tests/test_registers.py tests/test_energy.py
+
+settling: extract
+	@$(call started,settling)
+	$(PYTEST) --basetemp=$(BUILD)/pytest/settling tests/test_settling.py
+	@$(call ended,settling)
+
+pytest-cells: extract
+	@$(call started,pytest-cells)
+	$(PYTEST) --basetemp=$(BUILD)/pytest/cells tests $(addprefix --ignore=,tests/test_settling.py $(BLOCK_TESTS))
+	@$(call ended,pytest-cells)
+
+pytest-blocks: extract blocks
+	@$(call started,pytest-blocks)
+	$(PYTEST) --basetemp=$(BUILD)/pytest/blocks $(BLOCK_TESTS)
+	@$(call ended,pytest-blocks)
+
+pytest: settling pytest-cells pytest-blocks
+
+# CI: the two sessions, the routing and the tests side by side, each step once,
+# with the output of each step printed when it ends. The sign-off waits for the
+# Liberty and the blocks.
+test: $(VENV)/stamp
+	@$(MAKE) --no-print-directory --jobs=6 --output-sync=target ci
+
+ci: signoff pytest
 
 clean:
 	rm -rf $(BUILD)

@@ -15,7 +15,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure
+from . import fingers, measure
 from .gates import BY_NAME, GATES, drawn
 from .measure import MeasureError
 from .session import Session, SessionError, printed
@@ -28,6 +28,16 @@ SLEW_SPAN = 0.6             # 20 to 80 % of a straight ramp
 BEND_LIMIT = 0.04           # midpoint error of linear interpolation that adds a point
 BEND_FLOOR = 2e-12          # s, smaller errors never add a point
 BEND_FINENESS = 0.5         # steps of the probes against those of the tables
+
+# Side states. Every side state of an arc runs at the probe points, and only
+# those that stand for the slowest there run at the other points. The slowest
+# side state changes along the input transition at the least load, where the
+# inner stack nodes weigh most, so that row is probed whole.
+PROBES = sorted({(slew, LOADS[0]) for slew in TRANSITIONS}
+                | {(TRANSITIONS[0], LOADS[-1]), (TRANSITIONS[-1], LOADS[-1]),
+                   (TRANSITIONS[REFERENCE[0]], LOADS[REFERENCE[1]])})
+PROBE_MATCH = 2e-4          # share of a figure within which kept side states stand for all
+KEPT_GUESS = 0.5            # share of the further side states that the copies are planned for
 
 # Transients
 LEAD = 20e-12               # s, operating point to input edge
@@ -420,6 +430,40 @@ def level_probe(cell, slot):
 
 
 # ------------------------------------------------------------------------------
+# Netlists as simulated
+# ------------------------------------------------------------------------------
+
+def merged_netlists(netlists, folder):
+    """Copies of the netlists with parallel fingers as one device of m
+    fingers, which ngspice evaluates once."""
+    merged = []
+    for path in netlists:
+        target = Path(folder) / Path(path).name
+        try:
+            fingers.merge_file(path, target)
+        except (OSError, fingers.FingerError) as error:
+            raise CharacteriseError(f"{path}: {error}") from None
+        merged.append(target)
+    return merged
+
+
+def simulated_devices(cells, netlists, merge=False):
+    """Devices of each cell in the netlists, with parallel fingers as one
+    device where they are merged."""
+    counts = {}
+    for path in netlists:
+        try:
+            text = Path(path).read_text()
+            counts.update(fingers.devices_by_cell(fingers.merge(text) if merge else text))
+        except (OSError, fingers.FingerError) as error:
+            raise CharacteriseError(f"{path}: {error}") from None
+    missing = [cell.name for cell in cells if cell.name not in counts]
+    if missing:
+        raise CharacteriseError(f"no netlist holds {', '.join(missing)}")
+    return {cell.name: counts[cell.name] for cell in cells}
+
+
+# ------------------------------------------------------------------------------
 # Simulation in one ngspice session
 # ------------------------------------------------------------------------------
 
@@ -431,7 +475,7 @@ class Simulator:
     """One ngspice process for a corner: the deck and the models are read
     once, and every simulation alters sources and loads in place."""
 
-    def __init__(self, cells, corner, netlists, slots, folder, steps=None):
+    def __init__(self, cells, corner, netlists, slots, folder, steps=None, merge=True):
         self.cells, self.corner, self.slots = cells, corner, slots
         self.vdd = corner["vdd"]
         self.steps = steps or Steps()
@@ -439,6 +483,9 @@ class Simulator:
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
+        if merge:
+            netlists = merged_netlists(netlists, self.folder / "merged")
+        self.devices = simulated_devices(cells, netlists)
         path = self.folder / "char.sp"
         path.write_text(deck(cells, corner, netlists, slots))
         kit_spiceinit(self.folder)
@@ -687,6 +734,28 @@ class Simulator:
 # Tables
 # ------------------------------------------------------------------------------
 
+def plan_slots(cells, records, leak_runs=(), guess=KEPT_GUESS):
+    """Copies of each cell and held level in proportion to the runs that it
+    takes at a point off the probes, as slots_for gives them for every side
+    state, with a guessed share of the further side states kept (1.0 keeps
+    every one). The guess sets how many simulations a point takes, never
+    which side states run. Fewer runs a simulation took fewer time points,
+    but then steps moved an energy by more than the settling rule allows."""
+    tasks = {}
+    for record in records:
+        cell = cells[record.cell]
+        for arc in record.arcs:
+            key = (record.cell, slot_key(cell, int(arc.out_edge == "fall")))
+            tasks[key] = tasks.get(key, 0) + 1 + guess * (len(arc.sides) - 1)
+    for run in leak_runs:
+        tasks.setdefault((run.cell, slot_key(cells[run.cell], run.level)), 0)
+    least = min((math.ceil(count) for count in tasks.values() if count), default=1)
+    slots = []
+    for key in sorted(tasks, key=lambda key: (key[0], -1 if key[1] is None else key[1])):
+        slots += [key] * max(1, math.ceil(math.ceil(tasks[key]) / least))
+    return slots
+
+
 @dataclass
 class Record:
     """One Liberty timing group: a pin, its when, and one table per output edge."""
@@ -697,12 +766,17 @@ class Record:
     slews: list
     loads: list
     points: dict = field(default_factory=dict)    # (edge, slew, load) -> {side index: result}
+    kept: dict = field(default_factory=dict)      # output edge -> side indices run off the probes
 
 
 def arc_runs_for(record, cells, points, start):
+    """Runs of every kept side state of the record's arcs at the points."""
     runs = []
     for arc in record.arcs:
+        kept = record.kept.get(arc.out_edge, range(len(arc.sides)))
         for index, side in enumerate(arc.sides):
+            if index not in kept:
+                continue
             before = {**side, arc.pin: 0 if arc.edge == "rise" else 1}
             after = {**side, arc.pin: 1 if arc.edge == "rise" else 0}
             held = int(arc.out_edge == "fall")
@@ -712,16 +786,33 @@ def arc_runs_for(record, cells, points, start):
     return runs
 
 
-def timing_groups(cells):
-    """One record for each pin and when of every cell, on the full grid."""
+def timing_groups(cells, indexes=None):
+    """One record for each pin and when of every cell, on the full grid or on
+    the index points of an earlier characterisation."""
     records = []
     for index, cell in enumerate(cells):
         grouped = {}
         for arc in cell.arcs:
             grouped.setdefault((arc.pin, arc.when), []).append(arc)
         for (pin, when), arcs in grouped.items():
-            records.append(Record(index, pin, when, arcs, list(TRANSITIONS), list(LOADS)))
+            slews, loads = list(TRANSITIONS), list(LOADS)
+            if indexes is not None:
+                try:
+                    slews, loads = indexes[(cell.name, pin, when)]
+                except KeyError:
+                    raise CharacteriseError(f"{cell.name} {pin} when {when}: no index points given") from None
+            records.append(Record(index, pin, when, arcs, list(slews), list(loads)))
     return records
+
+
+def indexes_of(path):
+    """Index points of every timing group of a characterisation."""
+    try:
+        data = json.loads(Path(path).read_text())
+        return {(cell["name"], arc["pin"], arc["when"]): (arc["index_1"], arc["index_2"])
+                for cell in data["cells"] for arc in cell.get("arcs", [])}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path}: no index points to read ({error})") from None
 
 
 def leakage_runs(cells, start):
@@ -739,22 +830,45 @@ def leakage_runs(cells, start):
     return runs
 
 
-def characterise(cells, corner, netlists, folder, bends=True, steps=None):
+def characterise(cells, corner, netlists, folder, bends=True, steps=None, sides="probed", indexes=None,
+                 merge=True):
     """Every table, capacitance and leakage state of the cells at one corner,
-    in one ngspice session."""
+    in one ngspice session. With sides = "probed" only the side states that
+    stand for the slowest at the probe points run off them; "all" runs every
+    side state at every point, on the given index points where there are any."""
     vdd = corner["vdd"]
-    records = timing_groups(cells)
+    if sides not in ("probed", "all"):
+        raise CharacteriseError(f"side states '{sides}' are neither probed nor all")
+    records = timing_groups(cells, indexes)
+    leak_runs = leakage_runs(cells, 0)
     grid = [(slew, load) for slew in TRANSITIONS for load in LOADS]
-    runs = []
-    for record in records:
-        runs += [(record, run) for run in arc_runs_for(record, cells, grid, len(runs))]
-    leak_runs = leakage_runs(cells, len(runs))
-    all_runs = [run for _, run in runs] + [run for _, run in leak_runs]
-    simulator = Simulator(cells, corner, netlists, slots_for(cells, all_runs), folder, steps)
+    if sides == "probed":
+        first = [(record, run) for record in records
+                 for run in arc_runs_for(record, cells, PROBES, len(leak_runs))]
+        first = renumber(first, len(leak_runs))
+        slots = plan_slots(cells, records, [run for _, run in leak_runs])
+    else:
+        first = []
+        for record in records:
+            points = [(slew, load) for slew in record.slews for load in record.loads]
+            first += [(record, run) for run in arc_runs_for(record, cells, points, 0)]
+        first = renumber(first, len(leak_runs))
+        slots = plan_slots(cells, records, [run for _, run in leak_runs], guess=1.0)
+    simulator = Simulator(cells, corner, netlists, slots, folder, steps, merge)
+    table_runs = [run for _, run in first]
     try:
-        results = simulator.simulate(all_runs)
-        collect(runs, results)
-        if bends:
+        results = simulator.simulate(table_runs + [run for _, run in leak_runs])
+        collect(first, results)
+        if sides == "probed":
+            for record in records:
+                for arc in record.arcs:
+                    record.kept[arc.out_edge] = keep(record, arc, vdd)
+            rest = [point for point in grid if point not in PROBES]
+            second = [(record, run) for record in records for run in arc_runs_for(record, cells, rest, 0)]
+            second = renumber(second, 0)
+            collect(second, simulator.simulate([run for _, run in second]))
+            table_runs += [run for _, run in second]
+        if bends and indexes is None:
             refine(simulator, cells, records)
     finally:
         simulator.close()
@@ -766,9 +880,57 @@ def characterise(cells, corner, netlists, folder, bends=True, steps=None):
         if (level > vdd / 2) != bool(run.level):
             raise CharacteriseError(f"{cell.name}: the output sits at {level:.3f} V in state {when}")
         leakage.setdefault(run.cell, []).append({"when": when, "value": current * vdd * 1e9})
-    out = assemble(cells, corner, records, leakage)
-    out["statistics"] = {**simulator.stats, "seconds": dict(simulator.session.seconds)}
+    out = assemble(cells, corner, records, leakage, per_side=sides == "all")
+    on_grid = [run for run in table_runs if (run.slew, run.load) in grid]
+    out["statistics"] = {**simulator.stats, "seconds": dict(simulator.session.seconds),
+                         "sides": sides, "merged": merge, "devices": simulator.devices,
+                         "device_cases": sum(simulator.devices[cells[run.cell].name] for run in on_grid) / len(grid),
+                         "arcs": [{"cell": cells[record.cell].name, "pin": arc.pin, "edge": arc.edge,
+                                   "sides": len(arc.sides),
+                                   "when": arc.when, "out_edge": arc.out_edge,
+                                   "kept": len(record.kept.get(arc.out_edge, arc.sides)),
+                                   "kept_sides": list(record.kept.get(arc.out_edge, range(len(arc.sides))))}
+                                  for record in records for arc in record.arcs]}
     return out
+
+
+def renumber(runs, start):
+    """Run numbers unique within one call of simulate."""
+    for offset, (_, run) in enumerate(runs):
+        run.number = start + offset
+    return runs
+
+
+def keep(record, arc, vdd):
+    """The fewest side states, first in order among as few, whose slowest
+    delay and transition and whose energy at the slowest delay lie within
+    PROBE_MATCH of those of every side state at each probe point. The energy
+    is held against the supply energy of the point, as the settling rule
+    holds it."""
+    count = len(arc.sides)
+    if count == 1:
+        return [0]
+    probed = []
+    for slew, load in PROBES:
+        results = record.points.get((arc.out_edge, slew, load), {})
+        if set(results) != set(range(count)):
+            raise CharacteriseError(f"{arc.pin} {arc.edge}: {len(results)} of {count} side states "
+                                    f"probed at {slew} ns, {load} pF")
+        probed.append((load, results))
+    for size in range(1, count + 1):
+        for chosen in itertools.combinations(range(count), size):
+            if all(stands_for(results, chosen, load, vdd) for load, results in probed):
+                return list(chosen)
+    raise CharacteriseError(f"{arc.pin} {arc.edge}: no set of side states stands for all")
+
+
+def stands_for(results, chosen, load, vdd):
+    every = slowest(list(results.values()))
+    part = slowest([results[index] for index in chosen])
+    supply = abs(every["energy"]) + load * vdd * vdd
+    return (abs(part["delay"] - every["delay"]) <= PROBE_MATCH * abs(every["delay"])
+            and abs(part["slew"] - every["slew"]) <= PROBE_MATCH * abs(every["slew"])
+            and abs(part["energy"] - every["energy"]) <= PROBE_MATCH * supply)
 
 
 def collect(runs, results):
@@ -789,7 +951,8 @@ def refine(simulator, cells, records):
                 for low, high in zip(values, values[1:]):
                     at_low = (edge, low, middle_load) if axis == "slew" else (edge, middle_slew, low)
                     here = record.points[at_low]
-                    side = max(here, key=lambda index: here[index]["delay"])
+                    kept = record.kept.get(edge, range(len(arc.sides)))
+                    side = max((index for index in here if index in kept), key=lambda index: here[index]["delay"])
                     if axis == "slew":
                         slew, load = math.sqrt(low * high), middle_load
                     else:
@@ -827,7 +990,7 @@ def refine(simulator, cells, records):
         collect(extra, simulator.simulate([run for _, run in extra]))
 
 
-def assemble(cells, corner, records, leakage):
+def assemble(cells, corner, records, leakage, per_side=False):
     out = {"generator": "emtal/characterise.py", "corner": corner,
            "thresholds": {"input": 50.0, "output": 50.0, "slew_lower": 20.0, "slew_upper": 80.0},
            "cells": []}
@@ -847,11 +1010,17 @@ def assemble(cells, corner, records, leakage):
                     "index_1": record.slews, "index_2": record.loads}
             for arc in record.arcs:
                 edge = arc.out_edge
-                picks = [[pick(record.points.get((edge, s, l)), cell, arc, s, l) for l in record.loads]
+                kept = record.kept.get(edge)
+                picks = [[pick(record.points.get((edge, s, l)), cell, arc, s, l, kept) for l in record.loads]
                          for s in record.slews]
                 item[f"cell_{edge}"] = [[p["delay"] for p in row] for row in picks]
                 item[f"{edge}_transition"] = [[p["slew"] for p in row] for row in picks]
                 item[f"{edge}_power"] = [[p["energy"] for p in row] for row in picks]
+                if per_side:
+                    item.setdefault("sides", {})[edge] = [
+                        {figure: [[record.points[(edge, s, l)][index][figure] for l in record.loads]
+                                  for s in record.slews] for figure in ("delay", "slew", "energy")}
+                        for index in range(len(arc.sides))]
                 reference = record.points[(edge, TRANSITIONS[REFERENCE[0]], LOADS[REFERENCE[1]])]
                 capacitance = measure.worst(p["capacitance"] for p in reference.values())
                 entry["capacitance"].setdefault(record.pin, {})[arc.edge] = capacitance
@@ -863,18 +1032,25 @@ def assemble(cells, corner, records, leakage):
     return out
 
 
-def pick(results, cell, arc, slew, load):
+def pick(results, cell, arc, slew, load, kept=None):
     """The slowest side state at one point, with its own energy, and the
-    slowest slew of any side state."""
+    slowest slew of any side state. Every kept side state must be there;
+    at a probe point every other one is there as well and counts."""
+    needed = set(range(len(arc.sides)) if kept is None else kept)
     if isinstance(results, dict):
-        complete = set(results) == set(range(len(arc.sides)))
-        results = [results[index] for index in sorted(results)] if complete else []
-    if not results or len(results) != len(arc.sides):
+        results = [results[index] for index in sorted(results)] if needed <= set(results) else []
+    elif results is not None and len(results) != len(needed):
+        results = []
+    if not results:
         raise CharacteriseError(f"{cell.name} {arc.pin} {arc.edge}: {len(results or [])} results "
-                                f"for {len(arc.sides)} side states at {slew} ns, {load} pF")
-    slowest = measure.worst(r["delay"] for r in results)
-    chosen = next(r for r in results if r["delay"] == slowest)
-    return {"delay": slowest, "slew": measure.worst(r["slew"] for r in results),
+                                f"for {len(needed)} side states at {slew} ns, {load} pF")
+    return slowest(results)
+
+
+def slowest(results):
+    worst_delay = measure.worst(r["delay"] for r in results)
+    chosen = next(r for r in results if r["delay"] == worst_delay)
+    return {"delay": worst_delay, "slew": measure.worst(r["slew"] for r in results),
             "energy": chosen["energy"]}
 
 
@@ -890,6 +1066,9 @@ def main(argv=None):
     parser.add_argument("--build", default="build/char")
     parser.add_argument("--out")
     parser.add_argument("--cells", nargs="*")
+    parser.add_argument("--sides", choices=["probed", "all"], default="probed",
+                        help="run only the side states that probes find slowest, or every one")
+    parser.add_argument("--indexes", help="characterisation whose index points every table takes")
     args = parser.parse_args(argv)
 
     known = corners(args.limits)
@@ -898,6 +1077,9 @@ def main(argv=None):
     corner = known[args.corner]
     cells = library_cells()
     if args.cells:
+        unknown = sorted(set(args.cells) - {cell.name for cell in cells})
+        if unknown:
+            sys.exit(f"characterisation failed: no cell {', '.join(unknown)} in the library")
         cells = [cell for cell in cells if cell.name in args.cells]
     netlists = []
     for cell in cells:
@@ -908,7 +1090,8 @@ def main(argv=None):
     folder = Path(args.build) / corner["name"]
     started = time.monotonic()
     try:
-        data = characterise(cells, corner, netlists, folder)
+        indexes = indexes_of(args.indexes) if args.indexes else None
+        data = characterise(cells, corner, netlists, folder, sides=args.sides, indexes=indexes)
         if not args.cells:
             data["cells"] += [physical(name) for name in PHYSICAL]
     except (CharacteriseError, MeasureError) as error:
@@ -931,7 +1114,11 @@ def cases(cells):
 def summary(statistics):
     seconds = statistics["seconds"]
     python = seconds["total"] - sum(seconds.get(kind, 0) for kind in ("load", "simulation", "measurement"))
-    return (f"{statistics['cases']} cases in {seconds['total']:.0f} s, {statistics['sessions']} ngspice "
+    arcs = [arc for arc in statistics.get("arcs", []) if arc["sides"] > 1]
+    kept = (f", {sum(arc['kept'] for arc in arcs)} of {sum(arc['sides'] for arc in arcs)} side states of "
+            f"{len(arcs)} arcs kept off the probes" if statistics.get("sides") == "probed" else "")
+    return (f"{statistics['cases']} cases{kept}, {statistics['device_cases']:.0f} device-cases in "
+            f"{seconds['total']:.0f} s, {statistics['sessions']} ngspice "
             f"session, {statistics['transients']} transients ({statistics['extended']} run again for "
             f"longer), {statistics['points']} time points; models and deck {seconds.get('load', 0):.1f} s, "
             f"simulation {seconds.get('simulation', 0):.1f} s, measurement {seconds.get('measurement', 0):.1f} s, "

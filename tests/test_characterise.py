@@ -146,6 +146,125 @@ def test_pick_with_a_missing_side_state(results):
         ch.pick(results, cells()["emtal_aoi21_1"], ARC, 0.01, 0.0005)
 
 
+def test_pick_off_the_probes_needs_the_kept_side_states_only():
+    assert ch.pick({1: SLOW}, cells()["emtal_aoi21_1"], ARC, 0.3, 0.05, kept=[1]) == SLOW
+    with pytest.raises(CharacteriseError, match="side states"):
+        ch.pick({0: FAST}, cells()["emtal_aoi21_1"], ARC, 0.3, 0.05, kept=[1])
+
+
+def test_pick_at_a_probe_point_counts_every_side_state():
+    picked = ch.pick({0: FAST, 1: SLOW}, cells()["emtal_aoi21_1"], ARC, 0.01, 0.0005, kept=[0])
+    assert picked == {"delay": 0.20, "slew": 0.30, "energy": 0.004}
+
+
+# ------------------------------------------------------------------------------
+# Side states kept off the probe points
+# ------------------------------------------------------------------------------
+
+def probed_record(first, second):
+    """An arc of two side states with the same figures at every probe point."""
+    record = ch.Record(0, "B1", None, [ARC], [], [])
+    for slew, load in ch.PROBES:
+        record.points[("fall", slew, load)] = {0: dict(first), 1: dict(second)}
+    return record
+
+
+def test_probes_cover_the_least_load_row_and_the_reference():
+    assert len(ch.PROBES) == 10
+    assert {(slew, ch.LOADS[0]) for slew in ch.TRANSITIONS} < set(ch.PROBES)
+    assert (ch.TRANSITIONS[ch.REFERENCE[0]], ch.LOADS[ch.REFERENCE[1]]) in ch.PROBES
+
+
+@pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
+def test_slower_side_state_is_kept_in_either_order(order):
+    # SLOW has the slower delay and FAST the slower slew, so both stand
+    assert ch.keep(probed_record(*order), ARC, 1.6) == [0, 1]
+    slowest = {"delay": 0.20, "slew": 0.30, "energy": 0.004}
+    record = probed_record(FAST, slowest) if order[0] is FAST else probed_record(slowest, FAST)
+    assert ch.keep(record, ARC, 1.6) == ([1] if order[0] is FAST else [0])
+
+
+@pytest.mark.parametrize("share, kept", [(0.9, [0]), (1.1, [1])])
+def test_near_tie_just_inside_and_past_the_match(share, kept):
+    # the first side state stands for a second one slower by under PROBE_MATCH
+    first = {"delay": 0.2, "slew": 0.3, "energy": 0.004}
+    second = {"delay": 0.2 * (1 + share * ch.PROBE_MATCH), "slew": 0.3, "energy": 0.004}
+    assert ch.keep(probed_record(first, second), ARC, 1.6) == kept
+
+
+def test_energy_of_the_slowest_delay_is_held_against_the_supply_energy():
+    # at 0.5 fF and 1.6 V the supply energy is 0.004 + 0.00128 pJ, and PROBE_MATCH of it 1.06e-6 pJ
+    first = {"delay": 0.2, "slew": 0.3, "energy": 0.004}
+    close = {"delay": 0.2 * (1 + 0.5 * ch.PROBE_MATCH), "slew": 0.3, "energy": 0.004 + 5e-6}
+    assert ch.keep(probed_record(first, close), ARC, 1.6) == [1]
+    close["energy"] = 0.004 + 0.5e-6
+    assert ch.keep(probed_record(first, close), ARC, 1.6) == [0]
+
+
+def test_missing_probe_fails():
+    record = probed_record(FAST, SLOW)
+    del record.points[("fall",) + ch.PROBES[-1]][1]
+    with pytest.raises(CharacteriseError, match="1 of 2 side states probed"):
+        ch.keep(record, ARC, 1.6)
+
+
+def test_runs_off_the_probes_take_the_kept_side_states():
+    cell = cells()["emtal_aoi21_1"]
+    arcs = [arc for arc in cell.arcs if arc.pin == "B1"]
+    record = ch.Record(0, "B1", None, arcs, [], [], kept={"fall": [1], "rise": [0, 2]})
+    runs = ch.arc_runs_for(record, [cell], [(0.3, 0.05)], 0)
+    assert sorted((run.arc.out_edge, run.side_index) for run in runs) == [("fall", 1), ("rise", 0), ("rise", 2)]
+
+
+def test_copies_planned_for_every_side_state_are_those_of_slots_for():
+    every = list(cells().values())
+    records = ch.timing_groups(every)
+    runs = [run for record in records for run in ch.arc_runs_for(record, every, [ch.PROBES[0]], 0)]
+    leakage = [run for _, run in ch.leakage_runs(every, 0)]
+    assert ch.plan_slots(every, records, leakage, guess=1.0) == ch.slots_for(every, runs + leakage)
+
+
+def test_copies_planned_for_half_the_further_side_states():
+    cell = cells()["emtal_aoi21_1"]
+    # A1 and A2 take one side state each edge, B1 three: 2 + 2 + 2 x (1 + 0.5 x 2) = 8 runs
+    assert ch.plan_slots([cell], ch.timing_groups([cell])) == [(0, None)]
+    inverter = cells()["emtal_inv_1"]
+    slots = ch.plan_slots([inverter, cell], ch.timing_groups([inverter, cell]))
+    assert slots.count((0, None)) == 1 and slots.count((1, None)) == 4
+
+
+# ------------------------------------------------------------------------------
+# Index points of an earlier characterisation
+# ------------------------------------------------------------------------------
+
+def test_index_points_are_read_by_timing_group(tmp_path):
+    path = tmp_path / "char.json"
+    path.write_text('{"cells": [{"name": "emtal_inv_1", "arcs": [{"pin": "A", "when": null, '
+                    '"index_1": [0.01, 0.2], "index_2": [0.0005]}]}]}')
+    indexes = ch.indexes_of(path)
+    records = ch.timing_groups([cells()["emtal_inv_1"]], indexes)
+    assert (records[0].slews, records[0].loads) == ([0.01, 0.2], [0.0005])
+
+
+@pytest.mark.parametrize("text", [None, "{garbled", '{"cells": [{"name": "emtal_inv_1", "arcs": [{"pin": "A"}]}]}'])
+def test_missing_or_garbled_index_points_fail(tmp_path, text):
+    path = tmp_path / "char.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharacteriseError, match="no index points"):
+        ch.indexes_of(path)
+
+
+def test_timing_group_without_index_points_fails():
+    with pytest.raises(CharacteriseError, match="no index points given"):
+        ch.timing_groups([cells()["emtal_inv_1"]], {})
+
+
+def test_unknown_side_state_mode_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="neither probed nor all"):
+        ch.characterise([], {"vdd": 1.8}, [], tmp_path, sides="nokit")
+
+
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
@@ -439,8 +558,9 @@ def test_failed_deck_ends_its_session(tmp_path, monkeypatch):
     cell = cells()["emtal_inv_1"]
     cell.ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     corner = {"name": "tt_025C_1v80", "process": "tt", "vdd": 1.8, "temp": 25}
-    netlist = tmp_path / "nokit_inverter.spice"
-    netlist.write_text(".subckt nokit_inverter A VGND VNB VPB VPWR Y\n.ends\n")
+    # a device of no model that ngspice knows
+    netlist = tmp_path / "emtal_inv_1.spice"
+    netlist.write_text(".subckt emtal_inv_1 A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB nokit_nfet w=0.42 l=0.15\n.ends\n")
     with pytest.raises(CharacteriseError, match="ngspice reported"):
         ch.Simulator([cell], corner, [netlist], [(0, None)], tmp_path / "run")
     assert len(started) == 1 and started[0].process.poll() is not None

@@ -8,9 +8,6 @@ import pytest
 
 from emtal import characterise as ch
 
-# every logic cell with arcs; the repair issue named th23w2s_1, th23w2_1 and nor2_1
-CELLS = ["emtal_inv_1", "emtal_buf_2", "emtal_nand2_1", "emtal_nor2_1", "emtal_aoi21_1", "emtal_oai21_1",
-         "emtal_th22_1", "emtal_th23w2_1", "emtal_th23w2s_1"]
 # the five points of the repair issue, and two where the truncation error grows with the load
 POINTS = [(ch.TRANSITIONS[0], ch.LOADS[0]), (ch.TRANSITIONS[0], ch.LOADS[-1]),
           (ch.TRANSITIONS[-1], ch.LOADS[0]), (ch.TRANSITIONS[-1], ch.LOADS[-1]),
@@ -28,7 +25,8 @@ def table_runs(cells):
 @pytest.fixture(scope="module")
 def passes(repo_root, tmp_path_factory):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
-    cells = [cell for cell in ch.core_cells() if cell.name in CELLS]
+    # every characterised cell with arcs, as the characteriser merges and batches them
+    cells = [cell for cell in ch.library_cells() if cell.arcs]
     netlists = []
     for cell in cells:
         netlist = repo_root / "build/extracted" / f"{cell.name}.spice"
@@ -38,7 +36,9 @@ def passes(repo_root, tmp_path_factory):
         netlists.append(netlist)
     corner = ch.corners(repo_root / "signoff/emtal.limits.toml")["ss_100C_1v60"]
     runs = table_runs(cells)
-    simulator = ch.Simulator(cells, corner, netlists, ch.slots_for(cells, runs), tmp_path_factory.mktemp("settling"))
+    # the deck of the probed characterisation, with every side state run at each point
+    slots = ch.plan_slots(cells, ch.timing_groups(cells))
+    simulator = ch.Simulator(cells, corner, netlists, slots, tmp_path_factory.mktemp("settling"))
     results = {}
     try:
         for name, steps in (("base", ch.Steps()), ("halved", ch.Steps(fineness=2)), ("longer", ch.Steps(settle=2))):
@@ -67,7 +67,8 @@ def worst(passes, other, figure):
 
 def test_every_arc_and_side_state_is_run(passes):
     cells, _, runs, results = passes
-    assert len(runs) == len(POINTS) * sum(len(arc.sides) for cell in cells for arc in cell.arcs) == 7 * 64
+    assert {cell.name for cell in cells} == {cell.name for cell in ch.library_cells() if cell.name != "emtal_tie"}
+    assert len(runs) == len(POINTS) * sum(len(arc.sides) for cell in cells for arc in cell.arcs) == 7 * 74
     assert all(set(results[name]) == {run.number for run in runs} for name in ("base", "halved", "longer"))
 
 
@@ -81,4 +82,5 @@ def test_halved_steps_take_about_twice_the_points(passes):
 @pytest.mark.parametrize("figure", ["delay", "slew", "energy"])
 def test_figure_is_settled(passes, other, figure):
     change, where = worst(passes, other, figure)
+    print(f"{figure} moves by at most {change:.4%} with the {other} run, at {where}")
     assert change <= LIMIT, f"{figure} moves by {change:.3%} with the {other} run, at {where}"

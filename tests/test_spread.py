@@ -289,7 +289,9 @@ def test_command_line_says_so(here, tmp_path):
 def test_next_release_rows_wait(here):
     limits = spread.read_limits(LIMITS)
     assert [row.gate for row in limits.yields] == ["th22_1", "th23w2_1"]
-    assert len(limits.waiting) == 22 and "th23_hold_yield" in limits.waiting and "th24comp_hold_yield" in limits.waiting
+    # the 22 gates with held patterns not drawn yet and th22n_1
+    assert len(limits.waiting) == 23 and "th23_hold_yield" in limits.waiting and "th24comp_hold_yield" in limits.waiting
+    assert "th22n_hold_yield" in limits.waiting
 
 
 YIELD_ROW = '''
@@ -317,7 +319,7 @@ def test_rows_that_draw_nothing_held_fail(tmp_path, figure, message):
 
 
 def test_report_names_the_waiting_rows(here, tmp_path):
-    assert "The rows of the 22 gates of the next release" in report(*write_runs(tmp_path))
+    assert "The rows of the 23 gates of the next release" in report(*write_runs(tmp_path))
 
 
 # ------------------------------------------------------------------------------

@@ -24,8 +24,8 @@ module emtal_nand2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A & B);
 
   specify
-    (A => Y) = (0.1563517, 0.130319);
-    (B => Y) = (0.1643957, 0.1290306);
+    (A => Y) = (0.1563516, 0.1303194);
+    (B => Y) = (0.1643953, 0.1290311);
   endspecify
 endmodule
 `endcelldefine
@@ -48,9 +48,9 @@ module emtal_aoi21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(B1 | (A1 & A2));
 
   specify
-    (A1 => Y) = (0.2982659, 0.1522309);
-    (A2 => Y) = (0.2796112, 0.1546664);
-    (B1 => Y) = (0.2862646, 0.1594897);
+    (A1 => Y) = (0.2982658, 0.1522312);
+    (A2 => Y) = (0.2796111, 0.1546667);
+    (B1 => Y) = (0.2862646, 0.1594892);
   endspecify
 endmodule
 `endcelldefine
@@ -74,8 +74,8 @@ module emtal_oai21_1 (A1, A2, B1, VGND, VNB, VPB, VPWR, Y);
 
   specify
     (A1 => Y) = (0.2741814, 0.1482924);
-    (A2 => Y) = (0.2600827, 0.138909);
-    (B1 => Y) = (0.178295, 0.1504202);
+    (A2 => Y) = (0.2600824, 0.1389093);
+    (B1 => Y) = (0.1782925, 0.1504202);
   endspecify
 endmodule
 `endcelldefine
@@ -123,9 +123,9 @@ module emtal_th23w2_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
   emtal_th23w2_1_udp_IQ state_Z (Z, A, B, C);
 
   specify
-    (A => Z) = (0.2347428, 0.3457542);
-    (B => Z) = (0.3233503, 0.4228529);
-    (C => Z) = (0.3183245, 0.4308454);
+    (A => Z) = (0.234742, 0.3457535);
+    (B => Z) = (0.3233497, 0.4228529);
+    (C => Z) = (0.3183424, 0.4308454);
   endspecify
 endmodule
 `endcelldefine
@@ -149,10 +149,10 @@ module emtal_th23w2s_1 (A, B, C, S, VGND, VNB, VPB, VPWR, Z);
   assign Z = ~S & (A | (B & C));
 
   specify
-    (A => Z) = (0.3099558, 0.2777051);
-    (B => Z) = (0.3149887, 0.2279663);
-    (C => Z) = (0.3137411, 0.246976);
-    (S => Z) = (0.2526294, 0.0991002);
+    (A => Z) = (0.3099555, 0.2777046);
+    (B => Z) = (0.314989, 0.2279672);
+    (C => Z) = (0.3137411, 0.2469773);
+    (S => Z) = (0.2526304, 0.09909946);
   endspecify
 endmodule
 `endcelldefine
@@ -193,8 +193,8 @@ module emtal_th22_1 (A, B, VGND, VNB, VPB, VPWR, Z);
   emtal_th22_1_udp_IQ state_Z (Z, A, B);
 
   specify
-    (A => Z) = (0.2430493, 0.2914168);
-    (B => Z) = (0.2515602, 0.2883622);
+    (A => Z) = (0.2430502, 0.2914163);
+    (B => Z) = (0.2515606, 0.2883621);
   endspecify
 endmodule
 `endcelldefine
@@ -215,7 +215,7 @@ module emtal_inv_1 (A, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1527736, 0.09674839);
+    (A => Y) = (0.1527732, 0.09674897);
   endspecify
 endmodule
 `endcelldefine
@@ -236,7 +236,7 @@ module emtal_buf_2 (A, VGND, VNB, VPB, VPWR, X);
   assign X = A;
 
   specify
-    (A => X) = (0.1427033, 0.1835654);
+    (A => X) = (0.1427036, 0.1835646);
   endspecify
 endmodule
 `endcelldefine
@@ -258,8 +258,8 @@ module emtal_nor2_1 (A, B, VGND, VNB, VPB, VPWR, Y);
   assign Y = ~(A | B);
 
   specify
-    (A => Y) = (0.2512602, 0.1062522);
-    (B => Y) = (0.265308, 0.111994);
+    (A => Y) = (0.2512604, 0.1062524);
+    (B => Y) = (0.2653078, 0.111994);
   endspecify
 endmodule
 `endcelldefine
@@ -299,8 +299,8 @@ module emtal_th12_1 (A, B, VGND, VNB, VPB, VPWR, Z);
   assign Z = A | B;
 
   specify
-    (A => Z) = (0.1799311, 0.2322821);
-    (B => Z) = (0.1697216, 0.2139317);
+    (A => Z) = (0.1799313, 0.2322822);
+    (B => Z) = (0.1697216, 0.2139314);
   endspecify
 endmodule
 `endcelldefine
@@ -324,8 +324,8 @@ module emtal_th13_1 (A, B, C, VGND, VNB, VPB, VPWR, Z);
 
   specify
     (A => Z) = (0.1930897, 0.3418502);
-    (B => Z) = (0.1871309, 0.3225896);
-    (C => Z) = (0.1783571, 0.2861295);
+    (B => Z) = (0.1871316, 0.322588);
+    (C => Z) = (0.1783564, 0.2861287);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,220 @@
+# ==============================================================================
+# sides.py : probed tables against every side state run in full
+# ==============================================================================
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .characterise import PROBES
+
+LIMIT = 1e-3                # share of a delay, transition or capacitance; of the supply energy for energy
+FIGURES = ("delay", "slew", "energy")
+TABLES = {"delay": "cell_{edge}", "slew": "{edge}_transition", "energy": "{edge}_power"}
+
+
+class SidesError(RuntimeError):
+    pass
+
+
+@dataclass
+class Worst:
+    share: float = 0.0
+    where: str = None
+
+    def take(self, share, where):
+        if self.where is None or share > self.share:
+            self.share, self.where = share, where
+
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError:
+        raise SidesError(f"{path}: no {what}") from None
+    except ValueError as error:
+        raise SidesError(f"{path}: {what} not read ({error})") from None
+
+
+def full_arcs(data, path):
+    """Every timing group of a run of every side state, with its side tables."""
+    found = {}
+    try:
+        vdd = float(data["corner"]["vdd"])
+        for cell in data["cells"]:
+            for arc in cell.get("arcs", []):
+                if "sides" not in arc:
+                    raise SidesError(f"{path}: {cell['name']} {arc['pin']} has no side tables; "
+                                     f"run the characteriser with --sides all")
+                found[(cell["name"], arc["pin"], arc["when"])] = arc
+    except (KeyError, TypeError, ValueError) as error:
+        raise SidesError(f"{path}: garbled characterisation ({error!r})") from None
+    if not found:
+        raise SidesError(f"{path}: no timing group")
+    return vdd, found
+
+
+def kept_sides(statistics, path):
+    """Side states that the probed run kept, by cell, pin, when and output edge."""
+    try:
+        return {(arc["cell"], arc["pin"], arc["when"], arc["out_edge"]): list(arc["kept_sides"])
+                for arc in statistics["arcs"]}
+    except (KeyError, TypeError) as error:
+        raise SidesError(f"{path}: no kept side states to read ({error!r})") from None
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def liberty_tables(path):
+    """Tables of every timing and power group and the rise and fall
+    capacitance of every input, from a Liberty file."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError:
+        raise SidesError(f"{path}: no Liberty file") from None
+    except Exception as error:
+        raise SidesError(f"{path}: not read as Liberty ({str(error).splitlines()[0][:80]})") from None
+    tables, capacitance = {}, {}
+    for cell in library.get_groups("cell"):
+        name = text(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = text(pin.args[0])
+            for edge in ("rise", "fall"):
+                value = pin.get(f"{edge}_capacitance")
+                if value is not None:
+                    capacitance[(name, pin_name, edge)] = float(value)
+            for kind in ("timing", "internal_power"):
+                for group in pin.get_groups(kind):
+                    related = text(group["related_pin"])
+                    when = text(group["when"]) if group.get("when") is not None else None
+                    for edge in ("rise", "fall"):
+                        for figure, pattern in TABLES.items():
+                            if (figure == "energy") != (kind == "internal_power"):
+                                continue
+                            for table in group.get_groups(pattern.format(edge=edge)):
+                                tables[(name, related, when, edge, figure)] = read_table(table, path)
+    if not tables:
+        raise SidesError(f"{path}: no table")
+    return tables, capacitance
+
+
+def read_table(group, path):
+    try:
+        slews = [float(value) for row in group.get_array("index_1") for value in row]
+        loads = [float(value) for row in group.get_array("index_2") for value in row]
+        rows = [[float(value) for value in row] for row in group.get_array("values")]
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
+        raise SidesError(f"{path}: garbled table ({error!r})") from None
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise SidesError(f"{path}: a table does not match its indices")
+    return slews, loads, rows
+
+
+# ------------------------------------------------------------------------------
+# Picks and comparisons
+# ------------------------------------------------------------------------------
+
+def slowest(sides, chosen, i, j):
+    """The slowest delay of the chosen side states at one point, with the
+    energy of that side state, and their slowest transition."""
+    delay = max(sides[index]["delay"][i][j] for index in chosen)
+    first = next(index for index in chosen if sides[index]["delay"][i][j] == delay)
+    return {"delay": delay, "slew": max(sides[index]["slew"][i][j] for index in chosen),
+            "energy": sides[first]["energy"][i][j]}
+
+
+def change(figure, got, expected, load, vdd):
+    if figure == "energy":
+        return abs(got - expected) / (abs(expected) + load * vdd * vdd)
+    if expected == 0:
+        raise SidesError("a figure of zero has no share to compare against")
+    return abs(got - expected) / abs(expected)
+
+
+def compare(full, kept, liberty, vdd):
+    """The worst share of each figure by which the kept side states stand
+    off every side state in the full run (selection), and by which the
+    committed tables stand off the full run (committed)."""
+    worst = {(kind, figure): Worst() for kind in ("selection", "committed") for figure in FIGURES}
+    worst[("committed", "capacitance")] = Worst()
+    probes = set(PROBES)
+    for (cell, pin, when), arc in full.items():
+        slews, loads = arc["index_1"], arc["index_2"]
+        for edge, sides in arc["sides"].items():
+            chosen = kept.get((cell, pin, when, edge))
+            if not chosen:
+                raise SidesError(f"{cell} {pin} when {when} {edge}: the probed run kept no side state")
+            if not set(chosen) <= set(range(len(sides))):
+                raise SidesError(f"{cell} {pin} when {when} {edge}: kept side states {chosen} of {len(sides)}")
+            every = list(range(len(sides)))
+            for figure in FIGURES:
+                committed = liberty.get((cell, pin, when, edge, figure))
+                if committed is None:
+                    raise SidesError(f"{cell} {pin} when {when}: the Liberty file has no {edge} {figure} table")
+                if committed[0] != slews or committed[1] != loads:
+                    raise SidesError(f"{cell} {pin} when {when} {edge} {figure}: index points differ from the full run")
+            for i, slew in enumerate(slews):
+                for j, load in enumerate(loads):
+                    where = f"{cell} {pin} when {when} {edge} at {slew} ns, {load} pF"
+                    all_sides = slowest(sides, every, i, j)
+                    probed = all_sides if (slew, load) in probes else slowest(sides, chosen, i, j)
+                    for figure in FIGURES:
+                        worst[("selection", figure)].take(change(figure, probed[figure], all_sides[figure], load, vdd),
+                                                          where)
+                        value = liberty[(cell, pin, when, edge, figure)][2][i][j]
+                        worst[("committed", figure)].take(change(figure, value, all_sides[figure], load, vdd), where)
+    return worst
+
+
+def compare_capacitance(data, capacitance, worst):
+    for cell in data["cells"]:
+        for pin, edges in (cell.get("capacitance") or {}).items():
+            for edge, value in edges.items():
+                committed = capacitance.get((cell["name"], pin, edge))
+                if committed is None:
+                    raise SidesError(f"{cell['name']} {pin}: the Liberty file has no {edge}_capacitance")
+                worst.take(change("capacitance", committed, value, 0.0, 0.0), f"{cell['name']} {pin} {edge}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m emtal.sides")
+    parser.add_argument("--liberty", required=True, help="committed Liberty of the corner")
+    parser.add_argument("--full", required=True, help="characterisation of every side state")
+    parser.add_argument("--kept", required=True, help="statistics.json of the probed characterisation")
+    args = parser.parse_args(argv)
+    try:
+        data = read_json(args.full, "characterisation of every side state")
+        vdd, full = full_arcs(data, args.full)
+        kept = kept_sides(read_json(args.kept, "statistics"), args.kept)
+        tables, capacitance = liberty_tables(args.liberty)
+        worst = compare(full, kept, tables, vdd)
+        compare_capacitance(data, capacitance, worst[("committed", "capacitance")])
+    except SidesError as error:
+        print(f"side states not compared: {error}", file=sys.stderr)
+        return 1
+    failed = False
+    for (kind, figure), found in worst.items():
+        over = found.share > LIMIT
+        failed |= over
+        print(f"{kind:10} {figure:12} {found.share:9.4%}  {'over' if over else 'within'} {LIMIT:.1%}  {found.where}")
+    print(f"{len(full)} timing groups of {args.liberty} against every side state of {args.full}: "
+          f"{'over the limit' if failed else 'within the limit'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,8 +36,13 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 | Command | Does |
 |---|---|
 | `make` | builds the cells (`.mag`, GDS, LEF), characterises them, writes the Liberty and Verilog views, builds the mult4 netlist, routes central and mult4, extracts mult4 and runs the sign-off |
-| `make test` | characterises the cells, routes central and mult4, extracts mult4, runs the project tests with pytest, then the sign-off |
-| `make benchmark` | runs the characteriser of commit 852cec0 and this one side by side at ss and prints both times (kept out of CI) |
+| `make test` | characterises the cells, routes central and mult4 and runs the project tests side by side, then runs the sign-off once the Liberty is written |
+| `make sides` | characterises every side state in full at both corners and holds the committed tables against it (part of `make`, kept out of CI) |
+| `make benchmark` | runs the characteriser of commit 852cec0 and this one side by side at ss on the baseline's cells and prints both times (kept out of CI) |
+| `make budget` | projects the characterisation time of a corner and of CI with every cell of the next release |
+| `make scale` | characterises one copy and four copies of the cells side by side at ss, for the growth of the rate with the deck (kept out of CI) |
+
+`make test`, which `.ci/run` calls, starts the two characterisation sessions, the routing and extraction of the blocks, the settling runs and the other tests that need no block side by side, each in its own folders and once (`make --jobs=6 --output-sync=target`, so that each step's output is printed whole when it ends). The tests of the routed blocks wait for the routing, and the sign-off waits for the Liberty and the blocks. `.ci/run` then prints `signoff/pending` and the start, end and length of each step.
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
@@ -45,7 +50,11 @@ The characterisation simulates the netlists that `signoff extract` writes, with 
 
 Time steps follow the edges being measured. ngspice chooses each step by its truncation error (trapezoidal, `trtol` 0.025 up to 2.4 fF, growing with the load to 0.3 from 28.8 fF, `reltol` 1e-5), five time points are forced along each input ramp, and the longest step is a twentieth of the window. A run ends once every output lies within 0.1 % of VDD of its rail, and the window of a run is guessed from the settling of the same arc at the next smaller load, doubling where that guess falls short. Internal energy is VDD times the supply's charge up to that settling time, less the leakage of the starting state and, on a rising output, less the charge then on the load times VDD. Charge that floating inner stack nodes draw after that time, as they relax through leakage over microseconds (design review row E1), is left to the leakage tables. The probes for sharp bends run at twice these steps, because they decide on a 4 % error.
 
-`tests/test_settling.py` runs every arc and side state of the nine logic cells with arcs at seven table points at ss, as the characteriser batches them, once more with every step halved and once with the time after the edge doubled, and holds every delay and transition within 0.1 % and every internal energy within 0.1 % of the point's supply energy (internal energy plus the load's C VDD^2). `tests/test_energy_cycle.py` compares the rise and fall energies of nor2_1 B and th23w2s_1 A with one full input cycle of each cell at fixed steps of 1 ps. `make benchmark`, kept out of CI, runs the characteriser of commit 852cec0 (main before the one-session characteriser) and this one at ss at the same time, each on its own core, and prints both times, the number of cases, the ratio and where the new one spent its time.
+Parallel fingers with the same terminals, device kind, W and L are simulated as one device of m fingers, ngspice's multiplier on the subcircuit line, and each merged line carries the mean area and perimeter of its side, so that the device sees their sums. W stays that of one finger, because the kit's models shift the threshold voltage with W, and a line of two fingers at twice the width and `nf` = 2 moved buf_2's delays by 1.2 % at ss and 100 C with a 20 fF load, in a deck run on 2026-12-21. Of today's cells only buf_2 has such fingers, and its output stage is simulated as 2 devices instead of 4. `tests/test_fingers.py` holds every delay, transition and energy of buf_2 within 0.1 % of the netlist as extracted, at the seven points of the settling test at ss. The sign-off check `arcs` simulates the netlists as extracted.
+
+An arc whose pin switches the output in several side states runs every side state at ten probe points: every input transition at the least load, where the slowest side state changes with the input ramp, and the two transitions at the ends and the middle point at the largest loads. At the other 39 points it runs only the fewest side states that stand for all of them at every probe point, with the slowest delay and the slowest transition within 0.02 % and the energy of the slowest delay within 0.02 % of the supply energy. The copies of the deck are planned for half of the further side states kept. CI characterises in this probed form. `make sides`, part of `make`, runs every side state at every index point of the probed tables at both corners (`--sides all`) and `python -m emtal.sides` holds each committed table against the slowest side state within 0.1 % at every point, with the energy against the point's supply energy. `python -m emtal.budget` projects the time of a corner from the gate description and the drawn cells, and each issue that adds cells reports the measured time beside it. It counts each cell's cases, the devices of its extracted netlist (or of its networks in Library Architecture section 10.1 where it is not drawn, and k times drive 1 at drive k) and the device-cases after merging and probing, and takes the seconds a device-case of the last measured run of each corner from `doc/budget.toml` (or `--statistics build/char`). Every device of the deck is evaluated at every time point and the runs of one simulation share their time points, so the rate grows with the deck. `make scale` measures that growth on four renamed copies of every cell against one, and the budget applies it as a power of the device-cases.
+
+`tests/test_settling.py` runs every arc and side state of every characterised cell with arcs at seven table points at ss, on the deck of the probed characterisation, once more with every step halved and once with the time after the edge doubled, and holds every delay and transition within 0.1 % and every internal energy within 0.1 % of the point's supply energy (internal energy plus the load's C VDD^2). `tests/test_energy_cycle.py` compares the rise and fall energies of nor2_1 B and th23w2s_1 A with one full input cycle of each cell at fixed steps of 1 ps. `make benchmark`, kept out of CI, reads the logic cells of commit 852cec0 (main before the one-session characteriser) from its own code, refuses before any run when a netlist is missing, the commit does not exist or this tree lacks one of those cells, and then runs that characteriser and this one at ss on those cells at the same time, each on its own core. It prints both times, the cases, the ratio, the seconds a case and a device-case of each side and the largest delay change.
 
 | Corner | Process | VDD | Temperature | Liberty |
 |---|---|---|---|---|
@@ -116,7 +125,7 @@ The folders hold the following.
 
 | Path | Holds |
 |---|---|
-| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, threshold gate descriptions, ngspice pipe session, characteriser and its benchmark, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
+| `emtal/` | rule table, `.mag` writer, Magic driver, cell generators, threshold gate descriptions, ngspice pipe session, characteriser with its finger merge, side-state check, benchmark, budget and scale run, Liberty and Verilog writers, bench decks, block figures, netlist counts, register paths, energy bench and study |
 | `cells/` | schematics, written by hand |
 | `lef/` | site and cell LEF, generated and committed |
 | `lib/` | Liberty at each corner, generated and committed |
