@@ -239,16 +239,19 @@ BLOCK_TESTS := tests/test_central_sim.py tests/test_mult4_sim.py tests/test_regi
 
 settling: extract
 	@$(call started,settling)
+	mkdir -p $(BUILD)/pytest
 	$(PYTEST) --basetemp=$(BUILD)/pytest/settling tests/test_settling.py
 	@$(call ended,settling)
 
 pytest-cells: extract
 	@$(call started,pytest-cells)
+	mkdir -p $(BUILD)/pytest
 	$(PYTEST) --basetemp=$(BUILD)/pytest/cells tests $(addprefix --ignore=,tests/test_settling.py $(BLOCK_TESTS))
 	@$(call ended,pytest-cells)
 
 pytest-blocks: extract blocks
 	@$(call started,pytest-blocks)
+	mkdir -p $(BUILD)/pytest
 	$(PYTEST) --basetemp=$(BUILD)/pytest/blocks $(BLOCK_TESTS)
 	@$(call ended,pytest-blocks)
 

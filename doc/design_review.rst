@@ -392,3 +392,43 @@ Each transient costs its time points times every copy in the circuit, because th
 At tt, which ``tests/test_settling.py`` does not run, the same seven points were run once with the same halved steps on 2026-12-21. Every transition moved by under 0.07 % and every energy by under 0.04 % of the supply energy, but five delays moved by 0.20 %: th23w2s_1 S rise in each of its five side states at 1.5 ns and 0.5 fF reads 7.886 to 7.930 ps, and 7.903 to 7.946 ps with the step halved, a change of 0.016 ps each. A delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, so its share moves with any change of the step.
 
 Inner stack nodes that a transition leaves floating go on relaxing through leakage for microseconds after the output has settled (row E1). On th23w2_1 C rise with A low and B high, at 1.5 ns and 0.5 fF at ss, the internal energy reads 9.65 fJ when integrated to 3 ns after the edge and 10.15 fJ when integrated to 400 ns. The characteriser ends each energy at the output's settling time, so that charge is left to the leakage tables.
+
+9 Review of the Next Release's Issues
+-------------------------------------
+
+Section 5 of the Design Review of the Library Architecture found the cases below between the parts of the next release, after the characterisation repair and the gate description had landed. Each row names the test or run that covers it, or the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The budget counted cases, but ngspice evaluates every device of the deck at every time point. On 07ed67c the ss deck of 321 devices ran 74 cases in 289 s, and the library's cells come to about 11,000 device-cases against about 640, about 80 minutes a corner against the 20 planned.
+     - ``python -m emtal.budget`` projects each corner in device-cases from the gate description and the drawn cells. Parallel fingers are simulated as one device of m fingers, and full tables run only for the side states that stand for the slowest at ten probe points, which ``make sides`` checks against every side state. The deck also takes ngspice's KLU solver.
+     - ``tests/test_budget.py`` (a count one past each limit, a missing netlist, a garbled gate entry, counts by hand), ``tests/test_fingers.py`` (buf_2 merged against the netlist as extracted at the seven settling points), ``tests/test_characterise.py`` and ``tests/test_sides.py`` (side states kept and their check), ``tests/test_settling.py`` on the probed deck, and the runs of ``make sides``, ``make scale`` and ``make budget`` below. FILL_P1
+   * - P2
+     - high
+     - ``make test`` ran the routing, pytest and the sign-off after the characterisation, so pinned to two cores the library would take 110 to 140 minutes, and CI stops at 120.
+     - ``make test`` starts the two sessions, the routing, the settling runs and the other tests that need no block side by side (``make --jobs=6``), the block tests after the routing and the sign-off after the Liberty. ``.ci/run`` prints each step's start and end.
+     - The CI times of this landing, FILL_P2
+   * - P3
+     - high
+     - A committed ff Liberty in ``lib/`` has no built twin in CI, so the ``[[rebuilt]]`` entries of ``central.toml`` would fail.
+     - The ff file lies in ``lib/ff/``, and ``signoff/corners.toml`` compares it.
+     - Not built yet. The issue of the ff corner brings it.
+   * - P4
+     - medium
+     - ``corners.toml`` needs a routed block with every row cell, which does not exist before mult8 is routed.
+     - ``corners:routed`` stands pending until mult8 is routed.
+     - Not built yet. The issues of the ff corner and of mult8 bring it. ``signoff/pending`` holds the open figures of this landing with their reasons, the throughput row among them.
+   * - P5
+     - medium
+     - The mult8 register fault had no ``[[fault]]`` entry, so nothing would run it.
+     - A ``[[fault]]`` of ``library.toml`` cuts one th22n_1 reset in the built netlists of the copy and runs the 1,024-pair test.
+     - Not built yet. The issue of mult8 brings it. th22n_1's hold, yield and area rows are copied from the lock and stand pending with a ``brief:`` row.
