@@ -257,13 +257,17 @@ pytest-blocks: extract blocks
 
 pytest: settling pytest-cells pytest-blocks
 
-# CI: the two sessions, the routing and the tests side by side, each step once,
-# with the output of each step printed when it ends. The sign-off waits for the
-# Liberty and the blocks.
-test: $(VENV)/stamp
-	@$(MAKE) --no-print-directory --jobs=6 --output-sync=target ci
+# CI: the two sessions from the start, then the settling runs, the routing and
+# the other tests beside them, each step once and printed whole when it ends.
+# The sign-off waits for the Liberty and the blocks. On two cores one step at a
+# time runs beside the sessions, because more left both sessions slower than
+# the steps that they ran beside.
+CI_JOBS := $(shell cores=$$(nproc); if [ $$cores -gt 2 ]; then echo 6; else echo $$cores; fi)
 
-ci: signoff pytest
+test: $(VENV)/stamp
+	@$(MAKE) --no-print-directory --jobs=$(CI_JOBS) --output-sync=target ci
+
+ci: characterise settling blocks pytest-cells pytest-blocks signoff
 
 clean:
 	rm -rf $(BUILD)
