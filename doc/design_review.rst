@@ -411,12 +411,12 @@ Section 5 of the Design Review of the Library Architecture found the cases below
      - high
      - The budget counted cases, but ngspice evaluates every device of the deck at every time point. On 07ed67c the ss deck of 321 devices ran 74 cases in 289 s, and the library's cells come to about 11,000 device-cases against about 640, about 80 minutes a corner against the 20 planned.
      - ``python -m emtal.budget`` projects each corner in device-cases from the gate description and the drawn cells. Parallel fingers are simulated as one device of m fingers, and full tables run only for the side states that stand for the slowest at ten probe points, which ``make sides`` checks against every side state. The deck also takes ngspice's KLU solver.
-     - ``tests/test_budget.py`` (a count one past each limit, a missing netlist, a garbled gate entry, counts by hand), ``tests/test_fingers.py`` (buf_2 merged against the netlist as extracted at the seven settling points), ``tests/test_characterise.py`` and ``tests/test_sides.py`` (side states kept and their check), ``tests/test_settling.py`` on the probed deck, and the runs of ``make sides``, ``make scale`` and ``make budget`` below. FILL_P1
+     - ``tests/test_budget.py`` (a count one past each limit, a missing netlist, a garbled gate entry, counts by hand), ``tests/test_fingers.py`` (buf_2 merged against the netlist as extracted at the seven settling points), ``tests/test_characterise.py`` and ``tests/test_sides.py`` (side states kept and their check), ``tests/test_settling.py`` on the probed deck, and the runs of ``make sides``, ``make scale``, ``make benchmark`` and ``python -m emtal.budget`` below. The budget of 2026-12-21 projects the next release at 68.1 minutes a corner at ss at the measured rate and at 112 minutes with the rate's measured growth, both over the target of 45, and ``signoff/pending`` holds the budget and throughput rows.
    * - P2
      - high
      - ``make test`` ran the routing, pytest and the sign-off after the characterisation, so pinned to two cores the library would take 110 to 140 minutes, and CI stops at 120.
      - ``make test`` starts the two sessions, the routing, the settling runs and the other tests that need no block side by side (``make --jobs=6``), the block tests after the routing and the sign-off after the Liberty. ``.ci/run`` prints each step's start and end.
-     - The CI times of this landing, FILL_P2
+     - The step table that ``.ci/run`` prints. Clean clones on 2026-12-21 took 400 s on eight cores (commit 7a8f081, the characterisation 294 s, the settling runs 189 s and the other tests 180 s beside it, the sign-off 73 s after it) and 762 s pinned to two (commit 5498aac), against 976 s and 742 s on 07ed67c. With every step beside the two sessions on two cores, a clean clone of commit 7a8f081 took 985 s pinned, because the sessions stretched to 803 s, so two cores now run one step at a time beside the sessions.
    * - P3
      - high
      - A committed ff Liberty in ``lib/`` has no built twin in CI, so the ``[[rebuilt]]`` entries of ``central.toml`` would fail.
@@ -432,3 +432,101 @@ Section 5 of the Design Review of the Library Architecture found the cases below
      - The mult8 register fault had no ``[[fault]]`` entry, so nothing would run it.
      - A ``[[fault]]`` of ``library.toml`` cuts one th22n_1 reset in the built netlists of the copy and runs the 1,024-pair test.
      - Not built yet. The issue of mult8 brings it. th22n_1's hold, yield and area rows are copied from the lock and stand pending with a ``brief:`` row.
+
+The reductions were measured on the twelve logic cells at ss, on this machine, on 2026-12-21. Its times varied by up to a quarter between runs of the same deck (253 to 312 s for the same 132 simulations and 54,393 time points), so the table also gives the deck's devices times its time points, which does not move with the machine's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 10 10 10 18
+
+   * - Characterisation at ss
+     - Deck devices
+     - Simulations
+     - Time points
+     - Devices times points
+     - Time (s)
+     - Finding
+   * - 07ed67c, every side state, netlists as extracted
+     - 321
+     - 122
+     - 51,501
+     - 16.5 M
+     - 266
+     - the baseline on this machine
+   * - Fingers merged, side states probed at ten points, copies planned for half of the further side states
+     - 262
+     - 132
+     - 54,393
+     - 14.2 M
+     - 253 to 312 in five runs
+     - 17 of the 31 side states of the 9 arcs with several kept (16 at tt); the settling runs on this deck moved no delay by more than 0.039 %, no transition by more than 0.066 % and no energy by more than 0.055 % of the supply energy
+   * - Fewer runs a simulation (20 copies)
+     - 156
+     - 254
+     - 86,088
+     - 13.4 M
+     - 214, 227
+     - dropped: the energy of aoi21_1 B1 rise (A1 high, A2 low) at 1.5 ns and 0.5 fF moved by 0.138 % of the supply energy with the step halved
+   * - One copy of each cell and held level
+     - 116
+     - 484
+     - 135,032
+     - 15.7 M
+     - 272, 278
+     - dropped
+   * - One simulation a table point
+     - 606
+     - 61
+     - 30,287
+     - 18.4 M
+     - 633
+     - dropped
+   * - Runs of a simulation sorted by their expected settling
+     - 262
+     - 132
+     - 53,840
+     - 14.1 M
+     - 283, beside 310 unsorted
+     - dropped: 1 % fewer time points
+   * - ngspice's KLU solver on the probed deck
+     - 262
+     - 132
+     - 54,384
+     - 14.2 M
+     - 228, beside 259 without it
+     - dropped: tables within 0.05 % of the default solver at ss, but at tt one operating point needed gmin stepping and started a th23w2_1 copy in its other held state, so a measurement failed
+
+Merging fingers changes only buf_2 today, whose output stage drops from 4 devices to 2, 2 of the deck's 321. A line of two fingers at twice the width and ``nf`` = 2 was tried first and moved buf_2's delays by 1.2 % at ss, because the kit's models shift the threshold voltage with W, so each merged line keeps the width of one finger and takes ngspice's multiplier m. Five probe points (the corners and the middle) were tried on a run of every side state at all 49 points: th23w2s_1 A fall then kept side states whose slowest transition lay 0.72 % under that of all at 0.65 ns and 0.5 fF at ss, so the whole row of transitions at the least load is probed. With the ten points, ``make sides`` on the same tables found the kept side states within 0.007 % of every side state at both corners. The committed tables stood within 0.062 % of the full run at ss, but at tt two delays stood further off: inv_1 A fall at 1.5 ns and 0.5 fF (-2.241 ps against -2.227 ps, 0.63 %) and th23w2s_1 S fall at the same point (7.938 ps against 7.952 ps, 0.18 %). Both arcs have one side state each, so the probing chose nothing there. The two runs batch their simulations differently, and a delay of a few picoseconds is the small difference of two crossings about 1.25 ns after the edge, which moves with the time points of its simulation, as the halved steps at tt in section 8 showed. That check stands open in ``signoff/pending``.
+
+``make benchmark`` on a fresh clone of commit 5498aac read the ten logic cells of commit 852cec0 from its own code and ran both characterisers on their 64 cases at ss, each on its own core at the same time: 636 s against 196 s, a ratio of 3.24 (2.70 before this change), 1.19 s against 0.369 s a device-case, with no delay more than 0.71 ps apart.
+
+A deck of four renamed copies of the eleven cells with arcs took 1,597 s at ss beside 248 s for one copy in ``make scale`` on a fresh clone of commit 5498aac, 0.788 s against 0.479 s an effective device-case, with the same time points in each of its 132 simulations. An earlier pair on the same code, beside more runs on the machine, gave 2,642 s and 290 s (1.307 s against 0.563 s). The time that a device takes to evaluate grows with the deck, and more so on a loaded machine. In a deck of th23w2_1 copies switching together, a bench run on 2026-12-21 that the project does not keep, the transient's device evaluation took 25 ms a copy at 8 and 32 copies and 74 ms and 70 ms a copy at 128 and 256 copies, at the same 1,010 iterations, and ngspice held 2.65 GB at 256 copies. ``python -m emtal.budget`` holds the measured growth past four copies, so its 112 minutes at ss are a floor wherever the rate grows further. Carried on as the same power, the growth gives 179 minutes.
+
+The budget's projection of the next release, from the record of ``doc/budget.toml`` on 2026-12-21, is given below. The 23 threshold gates not drawn, aoi22 and oai22 at three drives and th22n_1 add 459 cases to today's 74. Merging fingers takes the next release from 11,188 device-cases to 9,648, and probing side states to 7,250 at tt and 7,410 at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Projection of the next release
+     - At the measured rate
+     - With the growth held past four copies
+     - With the growth carried on
+   * - tt_025C_1v80 (0.579 s a device-case)
+     - 70.0 min
+     - 115.1 min
+     - 183.3 min
+   * - ss_100C_1v60 (0.551 s a device-case)
+     - 68.1 min
+     - 112.0 min
+     - 178.7 min
+   * - CI on eight cores
+     -
+     - 116.9 min
+     -
+   * - CI pinned to two cores
+     -
+     - 160.8 min
+     -
+
+The CI rows take the step times of the clean clones above and grow the settling runs, which repeat every side state of every arc at seven points, with the device-cases and the rate, to about 83 minutes. The routing of mult8 and the growth of the sign-off are not projected. Each corner would exceed the target of 45 minutes, and CI pinned to two cores its stop at 120 minutes.

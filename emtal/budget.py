@@ -428,11 +428,14 @@ def report(rows, corners, ci, growth, source, extracted):
                      f"{corner.rate:7.4f} {corner.share:10.3f}  {corner.run}")
     lines.append("")
 
+    lines.append("Each cell's seconds are its effective device-cases at its corner's measured rate, before the "
+                 "rate's growth.")
     lines.append(f"{'cell':<18} {'status':<10} {'cases':>5} {'netlist':>7} {'simulated':>9} "
-                 f"{'nominal':>8} {'effective':>9} {'ss s':>7}")
+                 f"{'nominal':>8} {'effective':>9} " + " ".join(f"{name[:2] + ' s':>7}" for name in corners))
     for row in rows:
         lines.append(f"{row.name:<18} {row.status:<10} {row.cases:5d} {row.netlist:7d} {row.simulated:9d} "
-                     f"{row.nominal:8d} {row.effective[SLOW]:9.1f} {slow.rate * row.effective[SLOW]:7.1f}")
+                     f"{row.nominal:8d} {row.effective[SLOW]:9.1f} "
+                     + " ".join(f"{corner.rate * row.effective[name]:7.1f}" for name, corner in corners.items()))
     lines.append("")
 
     lines.append("Device-cases: netlist is cases times devices before merging fingers, nominal after it, "
@@ -471,7 +474,9 @@ def report(rows, corners, ci, growth, source, extracted):
     times = {}
     for machine, pick in (("eight", eight_cores), ("two", pinned_two)):
         steps = ci[machine]
-        beside = steps.beside + steps.settling * scale * growth.factor(scale)
+        settling = steps.settling * scale * growth.factor(scale)
+        # on eight cores the settling runs and the other steps run side by side
+        beside = max(settling, steps.beside) if machine == "eight" else settling + steps.beside
         times[machine] = pick(steps.setup, tt, ss, beside, steps.after)
         lines.append(f"CI {'on eight cores' if machine == 'eight' else 'pinned to two':<15} "
                      f"setup {steps.setup:.0f} s, tt {tt:.0f} s, ss {ss:.0f} s, beside {beside:.0f} s "

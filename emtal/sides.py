@@ -5,7 +5,7 @@
 import argparse
 import json
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -25,10 +25,13 @@ class SidesError(RuntimeError):
 class Worst:
     share: float = 0.0
     where: str = None
+    over: list = field(default_factory=list)      # (share, where) of every point past LIMIT
 
     def take(self, share, where):
         if self.where is None or share > self.share:
             self.share, self.where = share, where
+        if share > LIMIT:
+            self.over.append((share, where))
 
 
 # ------------------------------------------------------------------------------
@@ -211,6 +214,9 @@ def main(argv=None):
         over = found.share > LIMIT
         failed |= over
         print(f"{kind:10} {figure:12} {found.share:9.4%}  {'over' if over else 'within'} {LIMIT:.1%}  {found.where}")
+    for (kind, figure), found in worst.items():
+        for share, where in found.over:
+            print(f"over: {kind} {figure} {share:.4%} at {where}")
     print(f"{len(full)} timing groups of {args.liberty} against every side state of {args.full}: "
           f"{'over the limit' if failed else 'within the limit'}")
     return 1 if failed else 0

@@ -94,6 +94,12 @@ def test_slowest_of_either_order(tmp_path, order):
     assert run(tmp_path, first, second, kept, 0.2) == 0
 
 
+def test_every_point_past_the_limit_is_listed(tmp_path, capsys):
+    assert run(tmp_path, side(0.1), side(0.05), [0], 0.1 * 1.0011) == 1
+    over = [line for line in capsys.readouterr().out.splitlines() if line.startswith("over: committed delay")]
+    assert len(over) == len(SLEWS) * len(LOADS)
+
+
 def test_worst_point_is_kept_in_either_order():
     worst = sides.Worst()
     worst.take(0.002, "a")

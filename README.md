@@ -42,7 +42,7 @@ A machine with the chip toolchain (Magic, Netgen, KLayout, ngspice, OpenSTA, Yos
 | `make budget` | projects the characterisation time of a corner and of CI with every cell of the next release |
 | `make scale` | characterises one copy and four copies of the cells side by side at ss, for the growth of the rate with the deck (kept out of CI) |
 
-`make test`, which `.ci/run` calls, starts the two characterisation sessions, the routing and extraction of the blocks, the settling runs and the other tests that need no block side by side, each in its own folders and once (`make --jobs=6 --output-sync=target`, so that each step's output is printed whole when it ends). The tests of the routed blocks wait for the routing, and the sign-off waits for the Liberty and the blocks. `.ci/run` then prints `signoff/pending` and the start, end and length of each step.
+`make test`, which `.ci/run` calls, starts the two characterisation sessions and beside them the routing and extraction of the blocks, the settling runs and the other tests that need no block, each in its own folders and once (`make --output-sync=target`, so that each step's output is printed whole when it ends). On more than two cores up to six steps run at once. On two cores one step at a time runs beside the sessions, because with every step beside them a clean clone pinned to two cores took 985 s (commit 7a8f081) against 762 s with one (commit 5498aac), both on 2026-12-21. The tests of the routed blocks wait for the routing, and the sign-off waits for the Liberty and the blocks. `.ci/run` then prints `signoff/pending` and the start, end and length of each step.
 
 Both create a virtual environment in `build/venv` and install `requirements.txt` into it. Build output goes to `build/`, which git ignores. `make views` copies the LEF, Liberty and Verilog just built into `lef/`, `lib/` and `verilog/`, whose files are committed and which the sign-off compares with a fresh build.
 
@@ -52,7 +52,7 @@ Time steps follow the edges being measured. ngspice chooses each step by its tru
 
 Parallel fingers with the same terminals, device kind, W and L are simulated as one device of m fingers, ngspice's multiplier on the subcircuit line, and each merged line carries the mean area and perimeter of its side, so that the device sees their sums. W stays that of one finger, because the kit's models shift the threshold voltage with W, and a line of two fingers at twice the width and `nf` = 2 moved buf_2's delays by 1.2 % at ss and 100 C with a 20 fF load, in a deck run on 2026-12-21. Of today's cells only buf_2 has such fingers, and its output stage is simulated as 2 devices instead of 4. `tests/test_fingers.py` holds every delay, transition and energy of buf_2 within 0.1 % of the netlist as extracted, at the seven points of the settling test at ss. The sign-off check `arcs` simulates the netlists as extracted.
 
-An arc whose pin switches the output in several side states runs every side state at ten probe points: every input transition at the least load, where the slowest side state changes with the input ramp, and the two transitions at the ends and the middle point at the largest loads. At the other 39 points it runs only the fewest side states that stand for all of them at every probe point, with the slowest delay and the slowest transition within 0.02 % and the energy of the slowest delay within 0.02 % of the supply energy. The copies of the deck are planned for half of the further side states kept. CI characterises in this probed form. `make sides`, part of `make`, runs every side state at every index point of the probed tables at both corners (`--sides all`) and `python -m emtal.sides` holds each committed table against the slowest side state within 0.1 % at every point, with the energy against the point's supply energy. `python -m emtal.budget` projects the time of a corner from the gate description and the drawn cells, and each issue that adds cells reports the measured time beside it. It counts each cell's cases, the devices of its extracted netlist (or of its networks in Library Architecture section 10.1 where it is not drawn, and k times drive 1 at drive k) and the device-cases after merging and probing, and takes the seconds a device-case of the last measured run of each corner from `doc/budget.toml` (or `--statistics build/char`). Every device of the deck is evaluated at every time point and the runs of one simulation share their time points, so the rate grows with the deck. `make scale` measures that growth on four renamed copies of every cell against one, and the budget applies it as a power of the device-cases.
+An arc whose pin switches the output in several side states runs every side state at ten probe points: every input transition at the least load, where the slowest side state changes with the input ramp, and the two transitions at the ends and the middle point at the largest loads. At the other 39 points it runs only the fewest side states that stand for all of them at every probe point, with the slowest delay and the slowest transition within 0.02 % and the energy of the slowest delay within 0.02 % of the supply energy. The copies of the deck are planned for half of the further side states kept. CI characterises in this probed form. `make sides`, part of `make`, runs every side state at every index point of the probed tables at both corners (`--sides all`) and `python -m emtal.sides` holds each committed table against the slowest side state within 0.1 % at every point, with the energy against the point's supply energy, and lists every point past that. In its run of 2026-12-21 the kept side states stood within 0.007 % of every side state at both corners and the committed tables within 0.062 % at ss, but two tt delays of a few picoseconds stood 0.18 % and 0.63 % off, on arcs of one side state (`signoff/pending`, design review section 9). `python -m emtal.budget` projects the time of a corner from the gate description and the drawn cells, and each issue that adds cells reports the measured time beside it. It counts each cell's cases, the devices of its extracted netlist (or of its networks in Library Architecture section 10.1 where it is not drawn, and k times drive 1 at drive k) and the device-cases after merging and probing, and takes the seconds a device-case of the last measured run of each corner from `doc/budget.toml` (or `--statistics build/char`). Every device of the deck is evaluated at every time point and the runs of one simulation share their time points, so the rate grows with the deck. `make scale` measures that growth on four renamed copies of every cell against one, and the budget applies it as a power of the device-cases.
 
 `tests/test_settling.py` runs every arc and side state of every characterised cell with arcs at seven table points at ss, on the deck of the probed characterisation, once more with every step halved and once with the time after the edge doubled, and holds every delay and transition within 0.1 % and every internal energy within 0.1 % of the point's supply energy (internal energy plus the load's C VDD^2). `tests/test_energy_cycle.py` compares the rise and fall energies of nor2_1 B and th23w2s_1 A with one full input cycle of each cell at fixed steps of 1 ps. `make benchmark`, kept out of CI, reads the logic cells of commit 852cec0 (main before the one-session characteriser) from its own code, refuses before any run when a netlist is missing, the commit does not exist or this tree lacks one of those cells, and then runs that characteriser and this one at ss on those cells at the same time, each on its own core. It prints both times, the cases, the ratio, the seconds a case and a device-case of each side and the largest delay change.
 
