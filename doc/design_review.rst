@@ -416,7 +416,7 @@ Section 5 of the Design Review of the Library Architecture found the cases below
      - high
      - ``make test`` ran the routing, pytest and the sign-off after the characterisation, so pinned to two cores the library would take 110 to 140 minutes, and CI stops at 120.
      - ``make test`` starts the two sessions, the routing, the settling runs and the other tests that need no block side by side (``make --jobs=6``), the block tests after the routing and the sign-off after the Liberty. ``.ci/run`` prints each step's start and end.
-     - The step table that ``.ci/run`` prints. Clean clones on 2026-12-21 took 400 s on eight cores (commit 7a8f081, the characterisation 294 s, the settling runs 189 s and the other tests 180 s beside it, the sign-off 73 s after it) and 762 s pinned to two (commit 5498aac), against 976 s and 742 s on 07ed67c. With every step beside the two sessions on two cores, a clean clone of commit 7a8f081 took 985 s pinned, because the sessions stretched to 803 s, so two cores now run one step at a time beside the sessions.
+     - The step table that ``.ci/run`` prints. Clean clones on 2026-12-21 took 400 s on eight cores (commit 7a8f081, the characterisation 294 s, the settling runs 189 s and the other tests 180 s beside it, the sign-off 73 s after it) and 762 s pinned to two (commit 5498aac), against 976 s and 742 s on 07ed67c. Clean clones of commit a39f68c, the same steps with the budget's record and the documents, took 262 s on eight cores (the characterisation 196 s) and 543 s pinned to two (the characterisation 325 s), which shows how far this machine's times move from run to run. With every step beside the two sessions on two cores, a clean clone of commit 7a8f081 took 985 s pinned, because the sessions stretched to 803 s, so two cores now run one step at a time beside the sessions.
    * - P3
      - high
      - A committed ff Liberty in ``lib/`` has no built twin in CI, so the ``[[rebuilt]]`` entries of ``central.toml`` would fail.
