@@ -117,14 +117,10 @@ def device_counts(extracted, names):
         raise BenchmarkError(f"no extracted netlist of {', '.join(missing)} in {extracted}; "
                              f"run make extract first")
     for name in names:
-        path = Path(extracted) / f"{name}.spice"
-        text = path.read_text()
         try:
-            counts[name] = (fingers.devices(text), fingers.devices(fingers.merge(text)))
+            counts[name] = fingers.cell_devices(Path(extracted) / f"{name}.spice", name)
         except fingers.FingerError as error:
-            raise BenchmarkError(f"{path}: {error}") from None
-        if not all(counts[name]):
-            raise BenchmarkError(f"{path} has no transistor")
+            raise BenchmarkError(str(error)) from None
     return counts
 
 

@@ -133,18 +133,9 @@ def library_names(path):
 def netlist_devices(path, name):
     """(devices, devices after merging) of an extracted netlist."""
     try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise BudgetError(f"{path} is missing (run make extract)") from None
-    if not any(line.split()[:2] == [".subckt", name] for line in text.splitlines()):
-        raise BudgetError(f"{path}: no .subckt {name}")
-    try:
-        counts = fingers.devices(text), fingers.devices(fingers.merge(text))
+        return fingers.cell_devices(path, name)
     except fingers.FingerError as error:
-        raise BudgetError(f"{path}: {error}") from None
-    if not counts[0]:
-        raise BudgetError(f"{path}: no transistor")
-    return counts
+        raise BudgetError(str(error)) from None
 
 
 def drawn_rows(names, cells, extracted):

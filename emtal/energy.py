@@ -518,6 +518,7 @@ class LibertyCell:
     timing:   list              # (related, when, output, edge, delay, transition)
     power:    list              # (related, when, output, edge, energy)
     leakage:  float             # nW
+    edges:    dict = field(default_factory=dict)    # pin: {rise, fall: capacitance in pF}
 
 
 def text(value):
@@ -545,7 +546,7 @@ def read_liberty(path):
     for group in library.get_groups("cell"):
         name = text(group.args[0])
         where = f"{path}: {name}"
-        inputs, outputs, timing, power = {}, {}, [], []
+        inputs, outputs, timing, power, edges = {}, {}, [], [], {}
         for pin in group.get_groups("pin"):
             pin_name = text(pin.args[0])
             direction = text(pin.get("direction", ""))
@@ -553,6 +554,8 @@ def read_liberty(path):
                 if pin.get("capacitance") is None:
                     raise EnergyError(f"{where}: pin {pin_name} has no capacitance")
                 inputs[pin_name] = float(pin["capacitance"])
+                edges[pin_name] = {edge: float(pin[f"{edge}_capacitance"]) for edge in ("rise", "fall")
+                                   if pin.get(f"{edge}_capacitance") is not None}
                 continue
             if direction != "output":
                 raise EnergyError(f"{where}: pin {pin_name} has direction '{direction}'")
@@ -572,7 +575,8 @@ def read_liberty(path):
                     if tables:
                         power.append((related, when, pin_name, edge, read_table(tables[0], where)))
         leak = group.get("cell_leakage_power")
-        cells[name] = LibertyCell(name, inputs, outputs, timing, power, float(leak) if leak is not None else 0.0)
+        cells[name] = LibertyCell(name, inputs, outputs, timing, power, float(leak) if leak is not None else 0.0,
+                                  edges)
     if not cells:
         raise EnergyError(f"{path}: no cell")
     return cells

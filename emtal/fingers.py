@@ -122,3 +122,19 @@ def devices_by_cell(text):
         elif name is not None and transistor(line):
             counts[name] += 1
     return counts
+
+
+def cell_devices(path, name):
+    """(devices as extracted, devices with fingers merged) of one cell's
+    netlist, which must hold the cell and at least one transistor."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise FingerError(f"{path} is missing (run make extract)") from None
+    counts = devices_by_cell(text)
+    merged = devices_by_cell(merge(text))
+    if name not in counts:
+        raise FingerError(f"{path}: no .subckt {name}")
+    if not counts[name]:
+        raise FingerError(f"{path}: no transistor in {name}")
+    return counts[name], merged[name]

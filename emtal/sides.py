@@ -8,13 +8,12 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from . import energy
 from .characterise import PROBES
+from .characterise import slowest as pick
 
 LIMIT = 1e-3                # share of a delay, transition or capacitance; of the supply energy for energy
 FIGURES = ("delay", "slew", "energy")
-TABLES = {"delay": "cell_{edge}", "slew": "{edge}_transition", "energy": "{edge}_power"}
 
 
 class SidesError(RuntimeError):
@@ -74,53 +73,32 @@ def kept_sides(statistics, path):
         raise SidesError(f"{path}: no kept side states to read ({error!r})") from None
 
 
-def text(value):
-    return str(value).strip('"')
-
-
 def liberty_tables(path):
     """Tables of every timing and power group and the rise and fall
     capacitance of every input, from a Liberty file."""
     try:
-        library = parse_liberty(Path(path).read_text())
-    except OSError:
-        raise SidesError(f"{path}: no Liberty file") from None
-    except Exception as error:
-        raise SidesError(f"{path}: not read as Liberty ({str(error).splitlines()[0][:80]})") from None
+        cells = energy.read_liberty(path)
+    except energy.EnergyError as error:
+        raise SidesError(str(error)) from None
     tables, capacitance = {}, {}
-    for cell in library.get_groups("cell"):
-        name = text(cell.args[0])
-        for pin in cell.get_groups("pin"):
-            pin_name = text(pin.args[0])
-            for edge in ("rise", "fall"):
-                value = pin.get(f"{edge}_capacitance")
-                if value is not None:
-                    capacitance[(name, pin_name, edge)] = float(value)
-            for kind in ("timing", "internal_power"):
-                for group in pin.get_groups(kind):
-                    related = text(group["related_pin"])
-                    when = text(group["when"]) if group.get("when") is not None else None
-                    for edge in ("rise", "fall"):
-                        for figure, pattern in TABLES.items():
-                            if (figure == "energy") != (kind == "internal_power"):
-                                continue
-                            for table in group.get_groups(pattern.format(edge=edge)):
-                                tables[(name, related, when, edge, figure)] = read_table(table, path)
+    for name, cell in cells.items():
+        for related, when, _, edge, delay, transition in cell.timing:
+            tables[(name, related, when, edge, "delay")] = as_lists(delay)
+            tables[(name, related, when, edge, "slew")] = as_lists(transition)
+        for related, when, _, edge, table in cell.power:
+            tables[(name, related, when, edge, "energy")] = as_lists(table)
+        for pin, edges in cell.edges.items():
+            for edge, value in edges.items():
+                capacitance[(name, pin, edge)] = value
     if not tables:
         raise SidesError(f"{path}: no table")
     return tables, capacitance
 
 
-def read_table(group, path):
-    try:
-        slews = [float(value) for row in group.get_array("index_1") for value in row]
-        loads = [float(value) for row in group.get_array("index_2") for value in row]
-        rows = [[float(value) for value in row] for row in group.get_array("values")]
-    except (KeyError, TypeError, ValueError, AttributeError) as error:
-        raise SidesError(f"{path}: garbled table ({error!r})") from None
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise SidesError(f"{path}: a table does not match its indices")
-    return slews, loads, rows
+def as_lists(table):
+    if table.values.shape != (len(table.slews), len(table.loads)):
+        raise SidesError("a table does not match its indices")
+    return list(table.slews), list(table.loads), table.values.tolist()
 
 
 # ------------------------------------------------------------------------------
@@ -128,12 +106,8 @@ def read_table(group, path):
 # ------------------------------------------------------------------------------
 
 def slowest(sides, chosen, i, j):
-    """The slowest delay of the chosen side states at one point, with the
-    energy of that side state, and their slowest transition."""
-    delay = max(sides[index]["delay"][i][j] for index in chosen)
-    first = next(index for index in chosen if sides[index]["delay"][i][j] == delay)
-    return {"delay": delay, "slew": max(sides[index]["slew"][i][j] for index in chosen),
-            "energy": sides[first]["energy"][i][j]}
+    """The characteriser's pick over the chosen side states at one point."""
+    return pick([{figure: sides[index][figure][i][j] for figure in FIGURES} for index in chosen])
 
 
 def change(figure, got, expected, load, vdd):

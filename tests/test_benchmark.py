@@ -103,19 +103,15 @@ def test_garbled_baseline_cells_fail(tmp_path):
         benchmark.baseline_cells(tree)
 
 
-def test_cells_read_from_another_tree_fail(tmp_path):
+@pytest.mark.parametrize("added, message", [
+    ("__file__ = '/nokit/emtal/characterise.py'\n", "imported /nokit/emtal/characterise.py"),
+    ("listed = core_cells\n\ndef core_cells():\n    print('nokit')\n    return listed()\n", "unparsed line 'nokit'"),
+], ids=["another tree", "unparsed line"])
+def test_baseline_that_reads_wrong_fails(tmp_path, added, message):
     tree = baseline_tree(tmp_path / "baseline")
     with open(tree / "emtal" / "characterise.py", "a") as module:
-        module.write("__file__ = '/nokit/emtal/characterise.py'\n")
-    with pytest.raises(BenchmarkError, match="imported /nokit/emtal/characterise.py"):
-        benchmark.baseline_cells(tree)
-
-
-def test_unparsed_line_of_the_baseline_fails(tmp_path):
-    tree = baseline_tree(tmp_path / "baseline")
-    with open(tree / "emtal" / "characterise.py", "a") as module:
-        module.write("listed = core_cells\n\ndef core_cells():\n    print('nokit')\n    return listed()\n")
-    with pytest.raises(BenchmarkError, match="unparsed line 'nokit'"):
+        module.write(added)
+    with pytest.raises(BenchmarkError, match=message):
         benchmark.baseline_cells(tree)
 
 

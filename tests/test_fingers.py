@@ -122,3 +122,16 @@ def test_merged_buf_2_figures_match(buf_2, figure):
             change = abs(a[figure] - b[figure]) / abs(b[figure])
         assert change <= LIMIT, (f"{figure} of buf_2 {run.arc.edge} at {run.slew} ns, {run.load} pF moves by "
                                  f"{change:.3%} when merged")
+
+
+def test_cell_devices_of_a_netlist(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text(PAIR)
+    assert fingers.cell_devices(path, "pair") == (4, 3)
+    with pytest.raises(FingerError, match="no .subckt nokit_cell"):
+        fingers.cell_devices(path, "nokit_cell")
+    with pytest.raises(FingerError, match="is missing"):
+        fingers.cell_devices(tmp_path / "none.spice", "pair")
+    path.write_text(".subckt pair A Y\n.ends pair\n")
+    with pytest.raises(FingerError, match="no transistor"):
+        fingers.cell_devices(path, "pair")

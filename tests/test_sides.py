@@ -43,7 +43,7 @@ def liberty(path, delay, slew=0.1, energy=0.01, capacitance=0.002):
                 f'index_2 ("{", ".join(map(str, LOADS))}"); values ({rows}); }}')
     text = f"""library (test) {{
   cell ("emtal_nand2_1") {{
-    pin ("B") {{ direction : input; rise_capacitance : {capacitance}; fall_capacitance : 0.002; }}
+    pin ("B") {{ direction : input; capacitance : 0.002; rise_capacitance : {capacitance}; fall_capacitance : 0.002; }}
     pin ("Y") {{
       direction : output;
       timing () {{ related_pin : "B"; {table("cell_rise", delay)} {table("rise_transition", slew)}
