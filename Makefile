@@ -14,10 +14,10 @@ LOGIC      := $(CORE_LOGIC) emtal_th12_1 emtal_th13_1
 CORE       := $(CORE_LOGIC) emtal_tap emtal_fill_1
 CENTRAL    := emtal_nand2_1 emtal_aoi21_1 emtal_oai21_1 emtal_th23w2_1 emtal_th23w2s_1 emtal_tap emtal_fill_1
 
-.PHONY: all cells extract characterise sides benchmark budget scale models views benches complex-gates spread energy mult4 \
-        blocks signoff settling pytest-cells pytest-blocks pytest test ci clean
+.PHONY: all cells extract characterise interpolation sides benchmark budget scale models views benches complex-gates \
+        spread energy mult4 blocks signoff settling pytest-cells pytest-blocks pytest test ci clean
 
-all: models mult4 blocks signoff sides
+all: models mult4 blocks signoff interpolation sides
 
 # Start and end of a step in build/times, which .ci/run prints
 started = mkdir -p $(BUILD)/times && date +%s > $(BUILD)/times/$(1).start
@@ -60,6 +60,22 @@ characterise: extract
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	cat $(foreach corner,$(CORNERS),$(BUILD)/char-$(corner).out); exit $$status
 	@$(call ended,characterise)
+
+# The committed Liberty between its index points against fresh transients of
+# every side state. Each corner shares its cells over four ngspice sessions on
+# any machine, because a smaller deck costs less a device: at tt one session
+# took 35 min of a core and four 14 min (2026-12-22).
+CHECK_SESSIONS := 4
+
+interpolation: extract
+	@$(call started,interpolation)
+	@pids=""; for corner in $(CORNERS); do \
+		$(VPY) -m emtal.interpolation $$corner --sessions $(CHECK_SESSIONS) --build $(BUILD)/interpolation \
+			> $(BUILD)/interpolation-$$corner.out 2>&1 & \
+		pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(foreach corner,$(CORNERS),$(BUILD)/interpolation-$(corner).out); exit $$status
+	@$(call ended,interpolation)
 
 # Every side state in full at both corners, on the index points of the probed
 # tables, held against the committed Liberty; kept out of CI.
@@ -267,7 +283,7 @@ CI_JOBS := $(shell cores=$$(nproc); if [ $$cores -gt 2 ]; then echo 6; else echo
 test: $(VENV)/stamp
 	@$(MAKE) --no-print-directory --jobs=$(CI_JOBS) --output-sync=target ci
 
-ci: characterise settling blocks pytest-cells pytest-blocks signoff
+ci: characterise interpolation settling blocks pytest-cells pytest-blocks signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -205,7 +205,8 @@ class Corner:
 class Steps:
     setup: float
     settling: float
-    beside: float                  # steps beside the characterisation, settling apart
+    interpolation: float           # the check between index points, both corners
+    beside: float                  # steps beside the characterisation, settling and the check apart
     after: float
     run: str
 
@@ -282,7 +283,8 @@ def read_record(path):
         table = section(data, "ci").get(machine)
         if not isinstance(table, dict):
             raise BudgetError(f"{where} is missing")
-        ci[machine] = Steps(*(number(table, key, where) for key in ("setup", "settling", "beside", "after")),
+        ci[machine] = Steps(*(number(table, key, where)
+                              for key in ("setup", "settling", "interpolation", "beside", "after")),
                             run_name(table, "run", where))
     where = f"{path} [scale]"
     table = section(data, "scale")
@@ -375,6 +377,15 @@ def corner_seconds(load, rate, device_cases, measured=None, growth=None, beyond=
     return load + rate * factor * device_cases
 
 
+def beside_sessions(machine, steps, factor):
+    """Seconds of the steps beside the two sessions. The settling runs and
+    the check between index points run every side state, so they grow by
+    factor with the nominal device-cases; on eight cores they and the other
+    steps run side by side, pinned to two they share the cores."""
+    grown = (steps.settling * factor, steps.interpolation * factor)
+    return max(*grown, steps.beside) if machine == "eight" else sum(grown) + steps.beside
+
+
 def eight_cores(setup, tt, ss, beside, after):
     return setup + max(tt, ss, beside) + after
 
@@ -465,14 +476,12 @@ def report(rows, corners, ci, growth, source, extracted):
     times = {}
     for machine, pick in (("eight", eight_cores), ("two", pinned_two)):
         steps = ci[machine]
-        settling = steps.settling * scale * growth.factor(scale)
-        # on eight cores the settling runs and the other steps run side by side
-        beside = max(settling, steps.beside) if machine == "eight" else settling + steps.beside
+        beside = beside_sessions(machine, steps, scale * growth.factor(scale))
         times[machine] = pick(steps.setup, tt, ss, beside, steps.after)
         lines.append(f"CI {'on eight cores' if machine == 'eight' else 'pinned to two':<15} "
                      f"setup {steps.setup:.0f} s, tt {tt:.0f} s, ss {ss:.0f} s, beside {beside:.0f} s "
-                     f"(settling {steps.settling:.0f} s times {scale:.2f} and the rate's growth), "
-                     f"after {steps.after:.0f} s: "
+                     f"(settling {steps.settling:.0f} s and interpolation {steps.interpolation:.0f} s, each "
+                     f"times {scale:.2f} and the rate's growth), after {steps.after:.0f} s: "
                      f"{minutes(times[machine]).strip()}  [steps from {steps.run}]")
     pinned_verdict = "within" if times["two"] <= PINNED_LIMIT else "over"
     stopped = [label for machine, label in (("eight", "eight cores"), ("two", "pinned to two"))
@@ -480,8 +489,9 @@ def report(rows, corners, ci, growth, source, extracted):
     lines.append(f"Pinned to two against the limit of {PINNED_LIMIT / 60:.0f} min: {pinned_verdict}. "
                  f"CI stops at {CI_STOP / 60:.0f} min: "
                  + (f"over on {' and '.join(stopped)}." if stopped else "within on both."))
-    lines.append("Not projected: the routing of mult8 and the growth of the sign-off with the cells; "
-                 "setup, the rest of beside and after are taken as measured.")
+    lines.append("Not projected: the routing of mult8, the growth of the sign-off with the cells and the index "
+                 "points that the bend probes add to the tables of new cells; setup, the rest of beside and after "
+                 "are taken as measured.")
     return "\n".join(lines), ss, times["two"]
 
 

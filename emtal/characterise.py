@@ -25,9 +25,14 @@ TRANSITIONS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]   
 LOADS = [0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636]  # pF
 REFERENCE = (3, 3)          # table point of the pin capacitance
 SLEW_SPAN = 0.6             # 20 to 80 % of a straight ramp
-BEND_LIMIT = 0.04           # midpoint error of linear interpolation that adds a point
-BEND_FLOOR = 2e-12          # s, smaller errors never add a point
+# Bends. The brief allows 5 % or 2 ps; a fifth is kept back, because a
+# geometric midpoint sees about 95 % of the largest error of a quadratic
+# bend and the probes run at coarser steps.
+BEND_LIMIT = 0.04           # error of the bilinear reading that adds a point
+BEND_FLOOR = 1.6e-3         # ns, smaller errors never add a point
 BEND_FINENESS = 0.5         # steps of the probes against those of the tables
+BEND_ROUNDS = 3             # rounds of added points before the misses left are reported
+BEND_SCREEN = 0.5           # share of the allowance an estimated error needs for a probe
 
 # Side states. Every side state of an arc runs at the probe points, and only
 # those that stand for the slowest there run at the other points. The slowest
@@ -868,8 +873,7 @@ def characterise(cells, corner, netlists, folder, bends=True, steps=None, sides=
             second = renumber(second, 0)
             collect(second, simulator.simulate([run for _, run in second]))
             table_runs += [run for _, run in second]
-        if bends and indexes is None:
-            refine(simulator, cells, records)
+        bent = refine(simulator, cells, records) if bends and indexes is None else None
     finally:
         simulator.close()
 
@@ -883,7 +887,7 @@ def characterise(cells, corner, netlists, folder, bends=True, steps=None, sides=
     out = assemble(cells, corner, records, leakage, per_side=sides == "all")
     on_grid = [run for run in table_runs if (run.slew, run.load) in grid]
     out["statistics"] = {**simulator.stats, "seconds": dict(simulator.session.seconds),
-                         "sides": sides, "merged": merge, "devices": simulator.devices,
+                         "sides": sides, "merged": merge, "devices": simulator.devices, "bends": bent,
                          "device_cases": sum(simulator.devices[cells[run.cell].name] for run in on_grid) / len(grid),
                          "arcs": [{"cell": cells[record.cell].name, "pin": arc.pin, "edge": arc.edge,
                                    "sides": len(arc.sides),
@@ -939,55 +943,217 @@ def collect(runs, results):
         record.points.setdefault(key, {})[run.side_index] = results[run.number]
 
 
-def refine(simulator, cells, records):
-    """Adds an index point wherever linear interpolation between two points
-    of the slowest side state misses a fresh simulation by more than 4 %."""
-    probes = []
-    middle_slew, middle_load = TRANSITIONS[REFERENCE[0]], LOADS[REFERENCE[1]]
-    for record in records:
-        for arc in record.arcs:
-            edge = arc.out_edge
-            for axis, values in (("slew", TRANSITIONS), ("load", LOADS)):
-                for low, high in zip(values, values[1:]):
-                    at_low = (edge, low, middle_load) if axis == "slew" else (edge, middle_slew, low)
-                    here = record.points[at_low]
-                    kept = record.kept.get(edge, range(len(arc.sides)))
-                    side = max((index for index in here if index in kept), key=lambda index: here[index]["delay"])
-                    if axis == "slew":
-                        slew, load = math.sqrt(low * high), middle_load
-                    else:
-                        slew, load = middle_slew, math.sqrt(low * high)
-                    one = Arc(arc.pin, arc.edge, [arc.sides[side]], arc.when, arc.out_edge)
-                    probe = Record(record.cell, arc.pin, arc.when, [one], [], [])
-                    for run in arc_runs_for(probe, cells, [(slew, load)], len(probes)):
-                        probes.append((record, axis, low, high, side, run))
-    # a probe decides on a 4 % error, so it runs at twice the steps
-    results = simulator.simulate([probe[-1] for probe in probes], Steps(fineness=BEND_FINENESS))
-    added = {}
-    for record, axis, low, high, side, run in probes:
-        got = results[run.number]["delay"]
-        edge = run.arc.out_edge
-        if axis == "slew":
-            a = record.points[(edge, low, run.load)][side]["delay"]
-            b = record.points[(edge, high, run.load)][side]["delay"]
-            fraction = (run.slew - low) / (high - low)
+def placed(slews, loads):
+    """Points of a grid away from its index points, by place, with the
+    interval or index that each lies at along either axis: the centre of
+    each cell, the midpoints along the transition axis at each index load
+    and those along the load axis at each index transition. Midpoints are
+    geometric, because the index points are spaced by ratios."""
+    for values in (slews, loads):
+        if len(values) < 2 or min(values) <= 0 or list(values) != sorted(set(values)):
+            raise CharacteriseError(f"index {list(values)} is not rising and positive")
+    slew_mids = [round(math.sqrt(low * high), 7) for low, high in zip(slews, slews[1:])]
+    load_mids = [round(math.sqrt(low * high), 7) for low, high in zip(loads, loads[1:])]
+    return ([("centre", i, j, slew, load) for i, slew in enumerate(slew_mids) for j, load in enumerate(load_mids)]
+            + [("slew", i, j, slew, load) for i, slew in enumerate(slew_mids) for j, load in enumerate(loads)]
+            + [("load", i, j, slew, load) for i, slew in enumerate(slews) for j, load in enumerate(load_mids)])
+
+
+def between(slews, loads):
+    """The points of placed(), by place, transition and load."""
+    return [(place, slew, load) for place, _, _, slew, load in placed(slews, loads)]
+
+
+def bilinear(slews, loads, values, slew, load):
+    """A table read as STA reads it between its index points: linear in each
+    index."""
+    def interval(axis, x):
+        for low in range(len(axis) - 1):
+            if axis[low] <= x <= axis[low + 1]:
+                return low, (x - axis[low]) / (axis[low + 1] - axis[low])
+        raise CharacteriseError(f"{x} lies outside the index {axis}")
+    i, u = interval(slews, slew)
+    j, v = interval(loads, load)
+    return ((1 - u) * ((1 - v) * values[i][j] + v * values[i][j + 1])
+            + u * ((1 - v) * values[i + 1][j] + v * values[i + 1][j + 1]))
+
+
+def excess(table, fresh):
+    """The figure whose reading from the tables misses a fresh simulation by
+    the larger share of its allowance, with that share; above 1 adds a
+    point."""
+    shares = {figure: abs(table[figure] - fresh[figure]) / allowance(fresh[figure]) for figure in ("delay", "slew")}
+    figure = max(shares, key=lambda name: (shares[name], name == "delay"))
+    return figure, shares[figure]
+
+
+def tables_of(record, arc, cell):
+    """The delay and transition tables of one output edge, from the slowest
+    kept side state at each index point, as assemble writes them."""
+    kept = record.kept.get(arc.out_edge)
+    picks = [[pick(record.points.get((arc.out_edge, s, l)), cell, arc, s, l, kept) for l in record.loads]
+             for s in record.slews]
+    return {figure: [[p[figure] for p in row] for row in picks] for figure in ("delay", "slew")}
+
+
+def predicted(axis, values, low):
+    """Error of the straight line between axis[low] and axis[low + 1] at
+    their geometric midpoint, against a quadratic through that interval and
+    the next index point on one side; the larger of the two sides, or None
+    where the axis has no third point."""
+    a, b = axis[low], axis[low + 1]
+    middle = math.sqrt(a * b)
+    line = values[low] + (values[low + 1] - values[low]) * (middle - a) / (b - a)
+    errors = []
+    for first in (low - 1, low):
+        if first >= 0 and first + 2 < len(axis):
+            xs, ys = axis[first:first + 3], values[first:first + 3]
+            curve = sum(ys[k] * math.prod((middle - xs[m]) / (xs[k] - xs[m]) for m in range(3) if m != k)
+                        for k in range(3))
+            errors.append(line - curve)
+    return max(errors, key=abs) if errors else None
+
+
+def screen(record, tables):
+    """The error that each figure is estimated to have at every point between
+    index points, from the tables alone, as a part along each axis: a
+    quadratic along an edge and, at a centre, the mean of its two edges on
+    each axis. A part that cannot be estimated is None."""
+    slews, loads = record.slews, record.loads
+    found = {}
+    for place, i, j, slew, load in placed(slews, loads):
+        parts = {}
+        for figure, values in tables.items():
+            def along_slew(column):
+                return predicted(slews, [row[column] for row in values], i)
+
+            def along_load(row):
+                return predicted(loads, values[row], j)
+
+            if place == "slew":
+                parts[figure] = (along_slew(j), 0.0)
+            elif place == "load":
+                parts[figure] = (0.0, along_load(i))
+            else:
+                edges_s, edges_l = (along_slew(j), along_slew(j + 1)), (along_load(i), along_load(i + 1))
+                parts[figure] = (None if None in edges_s else sum(edges_s) / 2,
+                                 None if None in edges_l else sum(edges_l) / 2)
+        found[(slew, load)] = (place, parts)
+    return found
+
+
+def allowance(value):
+    return max(BEND_LIMIT * abs(value), BEND_FLOOR)
+
+
+def candidates(record, tables, estimates):
+    """Points whose estimated error reaches BEND_SCREEN of the allowance in
+    either figure, or cannot be estimated."""
+    chosen = []
+    for (slew, load), (_, parts) in estimates.items():
+        for figure, (along_slew, along_load) in parts.items():
+            if along_slew is None or along_load is None:
+                chosen.append((slew, load))
+                break
+            reading = bilinear(record.slews, record.loads, tables[figure], slew, load)
+            if abs(along_slew) + abs(along_load) >= BEND_SCREEN * allowance(reading):
+                chosen.append((slew, load))
+                break
+    return chosen
+
+
+def splits(record, arc, cell, probed):
+    """Index points to add to a timing group, and the probed points that
+    miss. A miss along an edge splits its interval. The error at a centre is
+    about the parts of both axes added, so a miss there splits the axis
+    whose estimated part is the larger, and the next round sees what is
+    left of the other."""
+    tables = tables_of(record, arc, cell)
+    estimates = screen(record, tables)
+    slews, loads, missed = set(), set(), []
+    for (slew, load), (place, parts) in estimates.items():
+        results = probed.get((id(record), arc.out_edge, slew, load))
+        if not results:
+            continue
+        fresh = slowest(list(results.values()))
+        table = {figure: bilinear(record.slews, record.loads, values, slew, load) for figure, values in tables.items()}
+        figure, share = excess(table, fresh)
+        if share <= 1:
+            continue
+        missed.append((cell.name, arc.pin, arc.when, arc.out_edge, place, slew, load, share))
+        along_slew, along_load = (abs(part) if part is not None else math.inf for part in parts[figure])
+        if place == "slew" or (place == "centre" and along_slew >= along_load):
+            slews.add(slew)
         else:
-            a = record.points[(edge, run.slew, low)][side]["delay"]
-            b = record.points[(edge, run.slew, high)][side]["delay"]
-            fraction = (run.load - low) / (high - low)
-        error = abs(a + (b - a) * fraction - got)
-        if error > BEND_LIMIT * abs(got) and error * 1e-9 > BEND_FLOOR:
-            value = round(run.slew if axis == "slew" else run.load, 7)
-            added.setdefault(id(record), (record, set(), set()))[1 if axis == "slew" else 2].add(value)
-    extra = []
-    for record, slews, loads in added.values():
-        record.slews = sorted(set(record.slews) | slews)
-        record.loads = sorted(set(record.loads) | loads)
-        missing = [(s, l) for s in record.slews for l in record.loads
-                   if (record.arcs[0].out_edge, s, l) not in record.points]
-        extra += [(record, run) for run in arc_runs_for(record, cells, missing, len(extra))]
-    if extra:
+            loads.add(load)
+    return slews, loads, missed
+
+
+def refine(simulator, cells, records):
+    """Adds index points until the bilinear reading of every delay and
+    transition table misses a fresh simulation by no more than BEND_LIMIT
+    or BEND_FLOOR at every point between index points that the screen
+    picks, in at most BEND_ROUNDS rounds. Each probe runs the kept side
+    states of its arc.
+    A point that one timing group needs is added to all of them, because a
+    simulation runs every copy of the deck whether it switches or not, so
+    the other groups take the point at almost no cost and every table keeps
+    one grid. Returns the probes, the points added and the misses left."""
+    probed = {}
+    added = {"slews": set(), "loads": set()}
+    rounds = []
+    for round_ in range(BEND_ROUNDS + 1):
+        before = dict(simulator.stats)
+        probes = []
+        for record in records:
+            for arc in record.arcs:
+                tables = tables_of(record, arc, cells[record.cell])
+                points = [point for point in candidates(record, tables, screen(record, tables))
+                          if (id(record), arc.out_edge, *point) not in probed]
+                one = Record(record.cell, arc.pin, arc.when, [arc], [], [],
+                             kept={arc.out_edge: record.kept.get(arc.out_edge, range(len(arc.sides)))})
+                probes += [(record, run) for run in arc_runs_for(one, cells, points, len(probes))]
+        # a probe decides on a 4 % error, so it runs at twice the steps
+        results = simulator.simulate([run for _, run in probes], Steps(fineness=BEND_FINENESS))
+        rounds.append({"probes": len(probes), "probe_transients": simulator.stats["transients"] - before["transients"],
+                       "probe_points": simulator.stats["points"] - before["points"]})
+        for record, run in probes:
+            key = (id(record), run.arc.out_edge, run.slew, run.load)
+            probed.setdefault(key, {})[run.side_index] = results[run.number]
+
+        new_slews, new_loads, missed = set(), set(), []
+        for record in records:
+            for arc in record.arcs:
+                slews, loads, misses = splits(record, arc, cells[record.cell], probed)
+                new_slews |= slews
+                new_loads |= loads
+                missed += misses
+        rounds[-1]["missed"] = len(missed)
+        if round_ == BEND_ROUNDS or not (new_slews or new_loads):
+            break
+        added["slews"] |= new_slews
+        added["loads"] |= new_loads
+        # The kept side states were chosen at the kit's transitions, and at an
+        # added one another side state can give the slowest transition, so
+        # every side state runs at the added points.
+        extra = []
+        for record in records:
+            record.slews = sorted(set(record.slews) | new_slews)
+            record.loads = sorted(set(record.loads) | new_loads)
+            missing = [(s, l) for s in record.slews for l in record.loads
+                       if (record.arcs[0].out_edge, s, l) not in record.points]
+            every = Record(record.cell, record.pin, record.when, record.arcs, [], [])
+            extra += [(record, run) for run in arc_runs_for(every, cells, missing, len(extra))]
+        before = dict(simulator.stats)
         collect(extra, simulator.simulate([run for _, run in extra]))
+        rounds[-1].update({"slews": sorted(new_slews), "loads": sorted(new_loads), "table_runs": len(extra),
+                           "table_transients": simulator.stats["transients"] - before["transients"],
+                           "table_points": simulator.stats["points"] - before["points"]})
+    return {"probes": len(probed), "slews": sorted(added["slews"]), "loads": sorted(added["loads"]),
+            "rounds": rounds,
+            "missed": [{"cell": cell, "pin": pin, "when": when, "edge": edge, "place": place,
+                        "slew": slew, "load": load, "share": share}
+                       for cell, pin, when, edge, place, slew, load, share in missed]}
 
 
 def assemble(cells, corner, records, leakage, per_side=False):
@@ -1081,12 +1247,7 @@ def main(argv=None):
         if unknown:
             sys.exit(f"characterisation failed: no cell {', '.join(unknown)} in the library")
         cells = [cell for cell in cells if cell.name in args.cells]
-    netlists = []
-    for cell in cells:
-        path = Path(args.extracted) / f"{cell.name}.spice"
-        cell.ports = subckt_ports(path, cell.name)
-        cell.area = area(cell.name)
-        netlists.append(path)
+    netlists = attach_netlists(cells, args.extracted)
     folder = Path(args.build) / corner["name"]
     started = time.monotonic()
     try:
@@ -1106,6 +1267,18 @@ def main(argv=None):
     print(f"characterised {len(cells)} cells at {corner['name']} into {out}: {summary(statistics)}")
 
 
+def attach_netlists(cells, extracted):
+    """The extracted netlist of each cell, whose ports and the cell's area it
+    takes."""
+    netlists = []
+    for cell in cells:
+        path = Path(extracted) / f"{cell.name}.spice"
+        cell.ports = subckt_ports(path, cell.name)
+        cell.area = area(cell.name)
+        netlists.append(path)
+    return netlists
+
+
 def cases(cells):
     """Edges of a pin in a side state that switch the output."""
     return sum(len(arc.sides) for cell in cells for arc in cell.arcs)
@@ -1117,6 +1290,10 @@ def summary(statistics):
     arcs = [arc for arc in statistics.get("arcs", []) if arc["sides"] > 1]
     kept = (f", {sum(arc['kept'] for arc in arcs)} of {sum(arc['sides'] for arc in arcs)} side states of "
             f"{len(arcs)} arcs kept off the probes" if statistics.get("sides") == "probed" else "")
+    bends = statistics.get("bends")
+    if bends:
+        kept += (f", {bends['probes']} bend probes, index points added at {bends['slews']} ns and "
+                 f"{bends['loads']} pF, {len(bends['missed'])} probes still past the bend limit")
     return (f"{statistics['cases']} cases{kept}, {statistics['device_cases']:.0f} device-cases in "
             f"{seconds['total']:.0f} s, {statistics['sessions']} ngspice "
             f"session, {statistics['transients']} transients ({statistics['extended']} run again for "

@@ -73,6 +73,20 @@ def kept_sides(statistics, path):
         raise SidesError(f"{path}: no kept side states to read ({error!r})") from None
 
 
+def added_points(statistics, path):
+    """Transitions and loads that the bend probes of the probed run added,
+    at which it ran every side state."""
+    if "bends" not in statistics:
+        raise SidesError(f"{path}: no record of the bend probes")
+    bends = statistics["bends"]
+    if bends is None:
+        return set(), set()
+    try:
+        return set(map(float, bends["slews"])), set(map(float, bends["loads"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SidesError(f"{path}: added index points not read ({error!r})") from None
+
+
 def liberty_tables(path):
     """Tables of every timing and power group and the rise and fall
     capacitance of every input, from a Liberty file."""
@@ -118,13 +132,15 @@ def change(figure, got, expected, load, vdd):
     return abs(got - expected) / abs(expected)
 
 
-def compare(full, kept, liberty, vdd):
+def compare(full, kept, liberty, vdd, added=(set(), set())):
     """The worst share of each figure by which the kept side states stand
     off every side state in the full run (selection), and by which the
-    committed tables stand off the full run (committed)."""
+    committed tables stand off the full run (committed). At the probe points
+    and at the added transitions and loads every side state ran."""
     worst = {(kind, figure): Worst() for kind in ("selection", "committed") for figure in FIGURES}
     worst[("committed", "capacitance")] = Worst()
     probes = set(PROBES)
+    added_slews, added_loads = added
     for (cell, pin, when), arc in full.items():
         slews, loads = arc["index_1"], arc["index_2"]
         for edge, sides in arc["sides"].items():
@@ -144,7 +160,8 @@ def compare(full, kept, liberty, vdd):
                 for j, load in enumerate(loads):
                     where = f"{cell} {pin} when {when} {edge} at {slew} ns, {load} pF"
                     all_sides = slowest(sides, every, i, j)
-                    probed = all_sides if (slew, load) in probes else slowest(sides, chosen, i, j)
+                    every_side = (slew, load) in probes or slew in added_slews or load in added_loads
+                    probed = all_sides if every_side else slowest(sides, chosen, i, j)
                     for figure in FIGURES:
                         worst[("selection", figure)].take(change(figure, probed[figure], all_sides[figure], load, vdd),
                                                           where)
@@ -176,9 +193,10 @@ def main(argv=None):
     try:
         data = read_json(args.full, "characterisation of every side state")
         vdd, full = full_arcs(data, args.full)
-        kept = kept_sides(read_json(args.kept, "statistics"), args.kept)
+        statistics = read_json(args.kept, "statistics")
+        kept = kept_sides(statistics, args.kept)
         tables, capacitance = liberty_tables(args.liberty)
-        worst = compare(full, kept, tables, vdd)
+        worst = compare(full, kept, tables, vdd, added_points(statistics, args.kept))
         compare_capacitance(data, capacitance, worst[("committed", "capacitance")])
     except SidesError as error:
         print(f"side states not compared: {error}", file=sys.stderr)

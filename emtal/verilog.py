@@ -5,6 +5,7 @@
 import argparse
 import re
 import sys
+from bisect import bisect_left
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
@@ -14,6 +15,7 @@ import sympy
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
+from .characterise import LOADS, REFERENCE, TRANSITIONS
 from .files import write_whole
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -23,10 +25,16 @@ RULE      = "// " + "=" * 78
 TITLE     = "// " + "-" * 78
 
 TIME_UNITS    = {"1ns": 1.0, "100ps": 0.1, "10ps": 0.01, "1ps": 0.001}
+LOAD_UNITS    = {"pf": 1.0, "ff": 0.001}
 STATE_INPUT   = {"L": "0", "H": "1", "-": "?"}
 STATE_PRESENT = {"L": "0", "H": "1", "-": "?"}
 STATE_NEXT    = {"L": "0", "H": "1", "N": "-", "X": "x"}
 UDP_INPUTS    = 9
+
+# Point at which every path delay is read, the kit's middle table point
+REFERENCE_TRANSITION = TRANSITIONS[REFERENCE[0]]      # ns
+REFERENCE_LOAD       = LOADS[REFERENCE[1]]            # pF
+AXIS_UNITS           = {"input_net_transition": "ns", "total_output_net_capacitance": "pF"}
 
 
 class VerilogError(ValueError):
@@ -39,8 +47,16 @@ class VerilogError(ValueError):
 
 @dataclass(frozen=True)
 class Table:
-    where:  str
-    values: np.ndarray
+    where:     str
+    values:    np.ndarray
+    index_1:   tuple = None         # in ns or pF, as its variable
+    index_2:   tuple = None
+    variables: tuple = ()           # one for each index list
+
+    def __post_init__(self):
+        for name, index in (("index_1", self.index_1), ("index_2", self.index_2)):
+            if index is not None and not all(low < high for low, high in zip(index, index[1:])):
+                raise VerilogError(f"{self.where}: {name} {list(index)} is not rising")
 
     @property
     def low(self):
@@ -50,8 +66,62 @@ class Table:
     def high(self):
         return float(self.values.max())
 
-    def middle(self):
-        return float(self.values[tuple((size - 1) // 2 for size in self.values.shape)])
+    def read_at(self, transition, load):
+        """The table at one input transition (ns) and load (pF), bilinear between
+        its index points as STA reads it, and never past its first or last point."""
+        indexes = [index for index in (self.index_1, self.index_2) if index is not None]
+        if self.values.shape != index_shape(self.index_1, self.index_2) or len(self.variables) != len(indexes):
+            raise VerilogError(f"{self.where}: {self.values.shape[0]} x {self.values.shape[1]} values "
+                               f"do not match index lists {[list(index) for index in indexes]} "
+                               f"of variables {list(self.variables)}")
+        for variable in self.variables:
+            if variable not in AXIS_UNITS:
+                raise VerilogError(f"{self.where}: variable '{variable}' is none of {', '.join(AXIS_UNITS)}")
+
+        # scalar table: its one value at any point
+        if not indexes:
+            return float(self.values[0, 0])
+
+        # A one-axis table holds one row along index_1, read at whichever point its
+        # variable names. The library has none, but the reading costs no more.
+        point = {"input_net_transition": transition, "total_output_net_capacitance": load}
+        shares = [interval(index, point[variable], variable, self.where)
+                  for index, variable in zip(indexes, self.variables)]
+        rows, columns = shares if len(shares) == 2 else ([(0, 1.0)], shares[0])
+        return float(sum(row_share * column_share * self.values[row, column]
+                         for row, row_share in rows for column, column_share in columns))
+
+
+def index_shape(index_1, index_2):
+    # a scalar table holds one value, a one-axis table one row along index_1
+    if index_1 is None:
+        return (1, 1)
+    if index_2 is None:
+        return (1, len(index_1))
+    return (len(index_1), len(index_2))
+
+
+def interval(index, value, variable, where):
+    """The index points around one value, each with its share: one point at
+    share 1 where the value lies on it, otherwise the two either side."""
+    unit = AXIS_UNITS[variable]
+    if not index[0] <= value <= index[-1]:
+        raise VerilogError(f"{where}: {variable} {value} {unit} lies outside the index "
+                           f"{index[0]} to {index[-1]} {unit}")
+    high = bisect_left(index, value)
+    if index[high] == value:
+        return [(high, 1.0)]
+    share = (value - index[high - 1]) / (index[high] - index[high - 1])
+    return [(high - 1, 1.0 - share), (high, share)]
+
+
+@dataclass(frozen=True)
+class Units:
+    time: float             # ns in one library time unit
+    load: float             # pF in one library load unit
+
+    def of(self, variable):
+        return {"ns": self.time, "pF": self.load}[AXIS_UNITS[variable]]
 
 
 @dataclass
@@ -131,6 +201,23 @@ def time_scale(library, where):
     return TIME_UNITS[unit]
 
 
+def load_scale(library, where):
+    values = library.get_attributes("capacitive_load_unit")
+    if len(values) != 1:
+        raise VerilogError(f"{where}: capacitive_load_unit is given {len(values)} times, "
+                           f"the load index needs it once")
+    entries = values[0] if isinstance(values[0], list) else [values[0]]
+    written = ", ".join(text(entry) for entry in entries)
+    try:
+        size, unit = float(text(entries[0])), text(entries[1]).lower()
+    except (IndexError, ValueError):
+        size, unit = None, None
+    if len(entries) != 2 or size is None or not 0 < size < np.inf or unit not in LOAD_UNITS:
+        raise VerilogError(f"{where}: capacitive_load_unit ({written}) is not a size in "
+                           f"{' or '.join(LOAD_UNITS)}")
+    return size * LOAD_UNITS[unit]
+
+
 # ------------------------------------------------------------------------------
 # Delay tables
 # ------------------------------------------------------------------------------
@@ -147,7 +234,7 @@ def axis(group, key, where):
     return numbers(entries[0], f"{where} {key}")
 
 
-def read_table(group, templates, scale, where):
+def read_table(group, templates, units, where):
     template = text(group.args[0]) if group.args else ""
     if template != "scalar" and template not in templates:
         raise VerilogError(f"{where}: table template '{template}' is not defined in the library")
@@ -155,18 +242,28 @@ def read_table(group, templates, scale, where):
     # the table's own index lists override the template's
     index_1 = axis(group, "index_1", where)
     index_2 = axis(group, "index_2", where)
+    variables = []
     if template != "scalar":
         index_1 = index_1 if index_1 is not None else axis(templates[template], "index_1", where)
         index_2 = index_2 if index_2 is not None else axis(templates[template], "index_2", where)
+        variables = [attribute(templates[template], key, where) for key in ("variable_1", "variable_2")]
     if index_1 is None and index_2 is not None:
         raise VerilogError(f"{where}: has index_2 but no index_1")
-    if index_1 is None:
-        shape = (1, 1)
-    elif index_2 is None:
-        shape = (1, len(index_1))
-    else:
-        shape = (len(index_1), len(index_2))
 
+    # index lists in ns or pF, by the variable of each
+    indexes = [index for index in (index_1, index_2) if index is not None]
+    variables = tuple(variables[:len(indexes)])
+    for number, variable in enumerate(variables, 1):
+        if variable is None:
+            raise VerilogError(f"{where}: template '{template}' gives no variable_{number}")
+        if variable not in AXIS_UNITS:
+            raise VerilogError(f"{where}: template '{template}' variable_{number} '{variable}' "
+                               f"is none of {', '.join(AXIS_UNITS)}")
+    if len(set(variables)) != len(variables):
+        raise VerilogError(f"{where}: template '{template}' gives variable '{variables[0]}' to both indexes")
+    scaled = [tuple(value * units.of(variable) for value in index) for index, variable in zip(indexes, variables)]
+
+    shape = index_shape(index_1, index_2)
     rows = group.get_attributes("values")
     if len(rows) != 1 or not isinstance(rows[0], list) or not rows[0]:
         raise VerilogError(f"{where}: has no values list")
@@ -174,13 +271,14 @@ def read_table(group, templates, scale, where):
     if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
         found = f"{len(values)} rows of {', '.join(str(len(row)) for row in values)} values"
         raise VerilogError(f"{where}: values hold {found}, the index lists call for {shape[0]} x {shape[1]}")
-    return Table(where, np.array(values) * scale)
+    index_1, index_2 = scaled + [None] * (2 - len(scaled))
+    return Table(where, np.array(values) * units.time, index_1, index_2, variables)
 
 
-def slowest_middle(tables):
-    # The value at the middle index point of each table, and of those the slowest,
+def slowest_at_reference(tables):
+    # Each table read at the reference point, and of those the slowest,
     # so an arc with several when conditions gets its slowest side state.
-    return max(table.middle() for table in tables)
+    return max(table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) for table in tables)
 
 
 def delay_text(value):
@@ -364,7 +462,7 @@ def udp_text(cell, table):
 # Cells
 # ------------------------------------------------------------------------------
 
-def read_cell(group, templates, scale, where):
+def read_cell(group, templates, units, where):
     if len(group.args) != 1:
         raise VerilogError(f"{where}: a cell group needs exactly one name")
     name = plain_name(group.args[0], where)
@@ -452,7 +550,7 @@ def read_cell(group, templates, scale, where):
                 if len(groups) > 1:
                     raise VerilogError(f"{here}: has {len(groups)} cell_{edge} tables")
                 if groups:
-                    found[edge] = read_table(groups[0], templates, scale, f"{here} cell_{edge}")
+                    found[edge] = read_table(groups[0], templates, units, f"{here} cell_{edge}")
             if not found:
                 raise VerilogError(f"{here}: has neither a cell_rise nor a cell_fall table")
             for source in sources:
@@ -486,12 +584,12 @@ def read_library(path):
     if library.group_name != "library":
         raise VerilogError(f"{path}: top group is '{library.group_name}', not library")
 
-    scale = time_scale(library, str(path))
     templates = {text(group.args[0]): group for group in library.get_groups("lu_table_template") if group.args}
     groups = library.get_groups("cell")
     if not groups:
         raise VerilogError(f"{path}: holds no cell")
-    cells = [read_cell(group, templates, scale, str(path)) for group in groups]
+    units = Units(time_scale(library, str(path)), load_scale(library, str(path)))
+    cells = [read_cell(group, templates, units, str(path)) for group in groups]
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise VerilogError(f"{path}: a cell name is given twice in {names}")
@@ -531,7 +629,7 @@ def module_text(cell):
             for source in sorted(cell.inputs):
                 arc = cell.arcs.get((source, output))
                 if arc is not None:
-                    path = specify_path(arc, slowest_middle(arc.rise), slowest_middle(arc.fall))
+                    path = specify_path(arc, slowest_at_reference(arc.rise), slowest_at_reference(arc.fall))
                     lines.append(f"    {path}")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
@@ -551,8 +649,9 @@ def models_text(cells, source, name="emtal.v"):
              f"// {name} : generated by {GENERATOR} from {source}; do not edit",
              RULE,
              "",
-             "// Path delays are the cell_rise and cell_fall values at the middle index point of",
-             "// each table, in ns. Where an arc has several when conditions, the slowest is used.",
+             f"// Path delays are the cell_rise and cell_fall tables read at {REFERENCE_TRANSITION} ns input",
+             f"// transition and {REFERENCE_LOAD} pF load, in ns. Where an arc has several when conditions,",
+             "// the slowest is used.",
              "",
              "`timescale 1ns / 1ps",
              ""]

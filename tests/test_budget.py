@@ -72,6 +72,15 @@ def test_ss_target_with_growth_one_device_case_past():
     assert len(budget.failures(budget.corner_seconds(5.0, 0.5, 1427, 100, growth, beyond=True), 0)) == 1
 
 
+def test_steps_beside_the_sessions_by_hand():
+    steps = budget.Steps(setup=0, settling=100, interpolation=150, beside=200, after=0, run="test")
+    # eight cores: the longest of 2 x 100, 2 x 150 and 200; two: their sum
+    assert budget.beside_sessions("eight", steps, 2.0) == 300
+    assert budget.beside_sessions("two", steps, 2.0) == 200 + 300 + 200
+    longer = budget.Steps(setup=0, settling=160, interpolation=150, beside=200, after=0, run="test")
+    assert budget.beside_sessions("eight", longer, 2.0) == 320
+
+
 def test_ci_takes_the_longest_in_either_order():
     assert budget.eight_cores(10, 100, 200, 50, 5) == budget.eight_cores(10, 200, 100, 50, 5) == 215
     assert budget.eight_cores(10, 100, 200, 300, 5) == 315
@@ -216,7 +225,8 @@ RECORD_CHANGES = {
     "load over total": ("seconds_total = 605.0", "seconds_total = 4.0"),
     "no ci two":       ("[ci.two]", "[ci.three]"),
     "not toml":        ("[ci.eight]", "[ci.eight"),
-    "text figure":     ("setup    = 60", 'setup    = "60"'),
+    "text figure":     ("setup         = 60", 'setup         = "60"'),
+    "no check":        ("interpolation = 20\n", ""),
     "no scale":        ("[scale]", "[nokit]"),
     "one replica":     ("replicas      = 4", "replicas      = 1"),
     "zero rate":       ("rate_single   = 0.5", "rate_single   = 0"),

@@ -29,10 +29,10 @@ def full_run(path, first, second):
     return path
 
 
-def statistics(path, kept):
+def statistics(path, kept, bends=None):
     arcs = [{"cell": "emtal_nand2_1", "pin": "B", "when": None, "edge": edge, "out_edge": out, "kept_sides": kept}
             for edge, out in (("fall", "rise"), ("rise", "fall"))]
-    path.write_text(json.dumps({"arcs": arcs}))
+    path.write_text(json.dumps({"arcs": arcs, "bends": bends}))
     return path
 
 
@@ -57,9 +57,9 @@ def liberty(path, delay, slew=0.1, energy=0.01, capacitance=0.002):
     return path
 
 
-def run(tmp_path, first, second, kept, committed, **figures):
+def run(tmp_path, first, second, kept, committed, bends=None, **figures):
     return sides.main(["--full", str(full_run(tmp_path / "full.json", first, second)),
-                       "--kept", str(statistics(tmp_path / "statistics.json", kept)),
+                       "--kept", str(statistics(tmp_path / "statistics.json", kept, bends)),
                        "--liberty", str(liberty(tmp_path / "cell.lib", committed, **figures))])
 
 
@@ -85,6 +85,30 @@ def test_selection_that_drops_the_slowest_side_fails(tmp_path, capsys):
     assert run(tmp_path, side(0.1), side(0.2), [0], 0.2) == 1
     line = next(line for line in capsys.readouterr().out.splitlines() if line.split()[:2] == ["selection", "delay"])
     assert "50.0000%  over" in line and "at 0.01 ns, 0.05 pF" in line
+
+
+def test_added_points_ran_every_side_state(tmp_path, capsys):
+    # side 1 is slower everywhere and only side 0 was kept, but the bend
+    # probes added 0.3 ns and 0.05 pF, where every side state ran
+    bends = {"slews": [0.3], "loads": [0.05]}
+    assert run(tmp_path, side(0.1), side(0.2), [0], 0.2, bends=bends) == 0
+    capsys.readouterr()
+    bends = {"slews": [0.3], "loads": []}
+    assert run(tmp_path, side(0.1), side(0.2), [0], 0.2, bends=bends) == 1
+    line = next(line for line in capsys.readouterr().out.splitlines() if line.split()[:2] == ["selection", "delay"])
+    assert "at 0.01 ns, 0.05 pF" in line
+
+
+@pytest.mark.parametrize("bends", ["missing", {"slews": [0.3]}, {"slews": ["fast"], "loads": []}])
+def test_garbled_record_of_the_bend_probes_fails(tmp_path, capsys, bends):
+    path = statistics(tmp_path / "statistics.json", [0], None if bends == "missing" else bends)
+    if bends == "missing":
+        path.write_text(json.dumps({key: value for key, value in json.loads(path.read_text()).items()
+                                    if key != "bends"}))
+    assert sides.main(["--full", str(full_run(tmp_path / "full.json", side(0.1), side(0.05))), "--kept", str(path),
+                       "--liberty", str(liberty(tmp_path / "cell.lib", 0.1))]) == 1
+    error = capsys.readouterr().err
+    assert "bend probes" in error or "added index points" in error
 
 
 @pytest.mark.parametrize("order", [(0.1, 0.2), (0.2, 0.1)])

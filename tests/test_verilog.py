@@ -11,14 +11,28 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from emtal.verilog import (Arc, Table, VerilogError, main, next_states, read_library,
-                           slowest_middle, specify_path, write_models)
+from emtal.verilog import (REFERENCE_LOAD, REFERENCE_TRANSITION, Arc, Table, VerilogError, main, next_states,
+                           read_library, slowest_at_reference, specify_path, write_models)
 
 CASES  = Path(__file__).resolve().parent / "cases"
 CASE   = CASES / "verilog_central.lib"
 ROOT   = Path(__file__).resolve().parent.parent
-MIDDLE = 0.072
 POWER  = {"VGND": "0", "VNB": "0", "VPB": "1", "VPWR": "1"}
+
+# The case file's tables are base + 0.012 i + 0.004 j^2 ns on index points that miss the
+# reference point, which lies between 0.1 and 0.2 ns and between 0.005 and 0.01 pF.
+SLEW_SHARE   = (0.122474 - 0.1) / (0.2 - 0.1)
+LOAD_SHARE   = (0.00912787 - 0.005) / (0.01 - 0.005)
+AT_REFERENCE = 0.012 * (3 + SLEW_SHARE) + 0.004 * (9 + 7 * LOAD_SHARE)
+
+# index points of the kit, and those of a refined tt table
+KIT_SLEWS     = (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5)
+KIT_LOADS     = (0.0005, 0.00131655, 0.00346659, 0.00912787, 0.0240345, 0.0632852, 0.166636)
+REFINED_SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851,
+                 1.217365, 1.5)
+REFINED_LOADS = (0.0005, 0.00131655, 0.0021363, 0.00346659, 0.0056252, 0.00912787, 0.0148116, 0.0240345,
+                 0.0390004, 0.0632852, 0.166636)
+DELAY_AXES    = ("input_net_transition", "total_output_net_capacitance")
 
 # the boolean cells as the architecture states them
 FUNCTIONS = {
@@ -351,33 +365,143 @@ def test_state_function_form_gives_same_model(tmp_path):
 # Path delays
 # ------------------------------------------------------------------------------
 
-def test_specify_delays_are_middle_points(models):
+def test_specify_delays_are_read_at_reference(models):
     delays = specify_lines(models.read_text())
     assert set(delays) == set(BASES)
     for key, (rise, fall) in BASES.items():
-        assert delays[key] == pytest.approx((rise + MIDDLE, fall + MIDDLE), abs=1e-9), key
+        assert delays[key] == pytest.approx((rise + AT_REFERENCE, fall + AT_REFERENCE), abs=1e-9), key
 
 
-def test_time_unit_scales_delays(tmp_path):
+def test_header_states_reference_point(models):
+    assert "read at 0.122474 ns input\n// transition and 0.00912787 pF load" in models.read_text()
+
+
+def test_time_unit_scales_delays_and_transitions(tmp_path):
+    # In 100 ps units the transition index runs 0.001 to 0.15 ns, so the reference
+    # lies between its last two points, 0.05 and 0.15 ns.
     case = tmp_path / "verilog_100ps.lib"
     case.write_text(CASE.read_text().replace('time_unit : "1ns";', 'time_unit : "100ps";'))
     write_models(case, tmp_path / "emtal.v")
     rise, fall = specify_lines((tmp_path / "emtal.v").read_text())[("emtal_nand2_1", "A")]
-    assert (rise, fall) == pytest.approx((0.00921, 0.00872), abs=1e-12)
+    step = 0.012 * (5 + (0.122474 - 0.05) / (0.15 - 0.05)) + 0.004 * (9 + 7 * LOAD_SHARE)
+    assert (rise, fall) == pytest.approx((0.1 * (0.0201 + step), 0.1 * (0.0152 + step)), abs=1e-12)
+
+
+def test_load_unit_scales_loads(tmp_path, models):
+    # the same loads written in fF give the same delays
+    text = CASE.read_text().replace('capacitive_load_unit (1, "pf");', 'capacitive_load_unit (1, "ff");')
+    text = text.replace('index_2 ("0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05");',
+                        'index_2 ("0.5, 1, 2, 5, 10, 20, 50");')
+    case = tmp_path / "verilog_ff.lib"
+    case.write_text(text)
+    write_models(case, tmp_path / "emtal.v")
+    written = specify_lines((tmp_path / "emtal.v").read_text())
+    expected = specify_lines(models.read_text())
+    assert written.keys() == expected.keys()
+    for key, delays in expected.items():
+        assert written[key] == pytest.approx(delays, abs=1e-12), key
+
+
+def kit_table(where, values, slews=KIT_SLEWS, loads=KIT_LOADS):
+    return Table(where, np.array(values), tuple(slews), tuple(loads), DELAY_AXES)
 
 
 def grid(base):
-    return Table(f"base {base}", np.array([[base + 0.012 * i + 0.004 * j * j for j in range(7)] for i in range(7)]))
+    return kit_table(f"base {base}", [[base + 0.012 * i + 0.004 * j * j for j in range(7)] for i in range(7)])
 
 
 @pytest.mark.parametrize("order", [(0.050, 0.030), (0.030, 0.050)])
 def test_slowest_side_state_in_both_orders(order):
-    assert slowest_middle([grid(base) for base in order]) == pytest.approx(0.050 + MIDDLE)
+    assert slowest_at_reference([grid(base) for base in order]) == pytest.approx(0.050 + 0.072)
 
 
-def test_middle_point_of_uneven_grids():
-    assert Table("1 x 4", np.array([[1.0, 2.0, 3.0, 4.0]])).middle() == 2.0
-    assert Table("3 x 2", np.array([[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]])).middle() == 3.0
+def test_kit_table_gives_its_point_3_3_exactly():
+    values = np.random.default_rng(7).uniform(0.01, 0.5, (7, 7))
+    assert kit_table("kit", values).read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == values[3, 3]
+
+
+def test_refined_table_gives_value_at_reference():
+    def delay(slew, load):
+        return 0.02 + 0.3 * np.sqrt(slew) + 4.0 * load + 2.0 * slew * load ** 0.7
+    values = [[delay(slew, load) for load in REFINED_LOADS] for slew in REFINED_SLEWS]
+    table = kit_table("refined", values, REFINED_SLEWS, REFINED_LOADS)
+    assert table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == delay(0.122474, 0.00912787)
+
+
+def test_bilinear_table_read_between_index_points():
+    # Bilinear values are read exactly between any index points. The grid holds
+    # neither 0.122474 ns nor 0.00912787 pF.
+    slews = (0.01, 0.03, 0.09, 0.15, 0.4, 1.5)
+    loads = (0.0005, 0.002, 0.006, 0.012, 0.05, 0.166636)
+    values = [[0.015 + 0.21 * slew + 3.7 * load + 5.3 * slew * load for load in loads] for slew in slews]
+    expected = 0.015 + 0.21 * 0.122474 + 3.7 * 0.00912787 + 5.3 * 0.122474 * 0.00912787
+    table = kit_table("between", values, slews, loads)
+    assert table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == pytest.approx(expected, rel=1e-12)
+
+
+def end_indexes(axis, end):
+    # the kit's index points, one axis cut to start or end at the reference
+    indexes = [list(KIT_SLEWS), list(KIT_LOADS)]
+    indexes[axis] = indexes[axis][3:] if end == "first" else indexes[axis][:4]
+    return indexes
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("end", ["first", "last"])
+def test_reference_on_index_end(axis, end):
+    indexes = end_indexes(axis, end)
+    values = np.random.default_rng(3).uniform(0.01, 0.5, (len(indexes[0]), len(indexes[1])))
+    point = [3, 3]
+    point[axis] = 0 if end == "first" else 3
+    table = kit_table("end", values, *indexes)
+    assert table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == values[tuple(point)]
+
+
+@pytest.mark.parametrize("axis", [0, 1])
+@pytest.mark.parametrize("end, factor", [("first", 1 + 1e-9), ("last", 1 - 1e-9)])
+def test_reference_just_past_index_end_fails(axis, end, factor):
+    indexes = end_indexes(axis, end)
+    indexes[axis][0 if end == "first" else -1] *= factor
+    table = kit_table("past", np.full((len(indexes[0]), len(indexes[1])), 0.05), *indexes)
+    with pytest.raises(VerilogError, match=f"past: {DELAY_AXES[axis]} .* lies outside the index"):
+        table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
+
+
+def test_scalar_table_gives_its_value():
+    assert Table("scalar", np.array([[0.0417]])).read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == 0.0417
+
+
+@pytest.mark.parametrize("variable, index, expected", [
+    ("input_net_transition",         KIT_SLEWS[2:5], 0.02),
+    ("total_output_net_capacitance", (0.005, 0.01, 0.02), 0.01 + 0.01 * LOAD_SHARE)])
+def test_one_axis_table_read_along_its_variable(variable, index, expected):
+    table = Table("one axis", np.array([[0.01, 0.02, 0.03]]), tuple(index), None, (variable,))
+    assert table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("index_1, index_2", [
+    (KIT_SLEWS[::-1],                 KIT_LOADS),
+    (KIT_SLEWS,                       KIT_LOADS[:3] * 2 + (1.0,)),
+    (KIT_SLEWS[:3] + KIT_SLEWS[2:6],  KIT_LOADS)])
+def test_index_not_rising_fails(index_1, index_2):
+    with pytest.raises(VerilogError, match="is not rising"):
+        kit_table("garbled", np.zeros((7, 7)), index_1, index_2)
+
+
+@pytest.mark.parametrize("values, index_1, index_2, variables", [
+    (np.zeros((7, 6)), KIT_SLEWS, KIT_LOADS, DELAY_AXES),
+    (np.zeros((1, 7)), KIT_SLEWS, KIT_LOADS, DELAY_AXES),
+    (np.zeros((7, 7)), KIT_SLEWS, KIT_LOADS, DELAY_AXES[:1]),
+    (np.zeros((2, 2)), None, None, ())])
+def test_values_off_their_index_fail(values, index_1, index_2, variables):
+    with pytest.raises(VerilogError, match="do not match index lists"):
+        Table("mismatch", values, index_1, index_2, variables).read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
+
+
+def test_unknown_variable_fails():
+    table = Table("length", np.array([[0.01, 0.02, 0.03]]), (0.1, 1.0, 10.0), None, ("output_net_length",))
+    with pytest.raises(VerilogError, match="length: variable 'output_net_length' is none of"):
+        table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
 
 
 def test_specify_delay_takes_effect(tmp_path, models):
@@ -400,8 +524,8 @@ def test_specify_delay_takes_effect(tmp_path, models):
     (tmp_path / "tb.v").write_text(bench_text)
     events = sorted((name, int(time), value)
                     for name, time, value in simulate(tmp_path, [models, tmp_path / "tb.v"], specify=True))
-    nand_rise, nand_fall = (round((base + MIDDLE) * 1000) for base in BASES[("emtal_nand2_1", "A")])
-    gate_rise, gate_fall = (round((base + MIDDLE) * 1000) for base in BASES[("emtal_th23w2_1", "A")])
+    nand_rise, nand_fall = (round((base + AT_REFERENCE) * 1000) for base in BASES[("emtal_nand2_1", "A")])
+    gate_rise, gate_fall = (round((base + AT_REFERENCE) * 1000) for base in BASES[("emtal_th23w2_1", "A")])
     assert events == [("Y", nand_rise, "1"), ("Y", 10000 + nand_fall, "0"), ("Y", 20000 + nand_rise, "1"),
                       ("Z", gate_fall, "0"), ("Z", 10000 + gate_rise, "1"), ("Z", 20000 + gate_fall, "0")]
 
@@ -454,6 +578,7 @@ def test_missing_edge_is_refused():
 CELL_RISE = re.compile(r' *cell_rise \("delay_7x7"\) \{.*?\n *\}\n', re.S)
 PG_PIN    = re.compile(r' *pg_pin \("\w+"\) \{.*?\n *\}\n', re.S)
 STATE     = "emtal_th23w2_1"
+SLEWS     = '"0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.5"'
 
 GARBLED = {
     "no cell_rise table":       (lambda: edited("emtal_nand2_1", CELL_RISE, ""),
@@ -477,6 +602,27 @@ GARBLED = {
                                  "not finite"),
     "undefined template":       (lambda: edited("emtal_nand2_1", 'cell_rise ("delay_7x7")', 'cell_rise ("delay_9x9")'),
                                  "template 'delay_9x9' is not defined"),
+    "index not rising":         (lambda: edited("emtal_nand2_1", SLEWS, '"0.01, 0.05, 0.02, 0.1, 0.2, 0.5, 1.5"'),
+                                 "index_1 .* is not rising"),
+    "index short of reference": (lambda: edited("emtal_nand2_1", SLEWS,
+                                                '"0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1"'),
+                                 "input_net_transition 0.122474 ns lies outside the index 0.001 to 0.1 ns"),
+    "unknown table variable":   (lambda: CASE.read_text().replace('variable_1 : "input_net_transition"',
+                                                                  'variable_1 : "related_pin_transition"'),
+                                 "variable_1 'related_pin_transition' is none of"),
+    "no table variable":        (lambda: CASE.read_text().replace('variable_2 : "total_output_net_capacitance";', ""),
+                                 "gives no variable_2"),
+    "variable on both indexes": (lambda: CASE.read_text().replace('variable_2 : "total_output_net_capacitance"',
+                                                                  'variable_2 : "input_net_transition"'),
+                                 "gives variable 'input_net_transition' to both indexes"),
+    "no load unit":             (lambda: CASE.read_text().replace('capacitive_load_unit (1, "pf");', ""),
+                                 "capacitive_load_unit is given 0 times"),
+    "unknown load unit":        (lambda: CASE.read_text().replace('capacitive_load_unit (1, "pf");',
+                                                                  'capacitive_load_unit (1, "nf");'),
+                                 "capacitive_load_unit \\(1, nf\\) is not a size in pf or ff"),
+    "zero load unit":           (lambda: CASE.read_text().replace('capacitive_load_unit (1, "pf");',
+                                                                  'capacitive_load_unit (0, "pf");'),
+                                 "capacitive_load_unit \\(0, pf\\) is not a size"),
     "related pin not an input": (lambda: edited("emtal_nand2_1", 'related_pin : "B";', 'related_pin : "D";'),
                                  "related_pin 'D' is not an input"),
     "no related pin":           (lambda: edited("emtal_nand2_1", 'related_pin : "B";', ""),

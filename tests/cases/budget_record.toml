@@ -19,18 +19,20 @@ kept_share    = 0.25
 run           = "test case, ss"
 
 [ci.eight]
-setup    = 60
-settling = 100
-beside   = 200
-after    = 300
-run      = "test case, eight cores"
+setup         = 60
+settling      = 100
+interpolation = 20
+beside        = 200
+after         = 300
+run           = "test case, eight cores"
 
 [ci.two]
-setup    = 120
-settling = 100
-beside   = 400
-after    = 600
-run      = "test case, pinned to two"
+setup         = 120
+settling      = 100
+interpolation = 40
+beside        = 400
+after         = 600
+run           = "test case, pinned to two"
 
 [scale]
 replicas      = 4

@@ -2,8 +2,10 @@
  * verilog_central.lib : made-up Liberty of the central cells
  * ============================================================================== */
 
-/* Delay tables are base + 0.012 i + 0.004 j^2 ns, so the middle point (3, 3) is
- * base + 0.072 ns and the range base to base + 0.216 ns. */
+/* Delay tables are base + 0.012 i + 0.004 j^2 ns at index point (i, j), so the
+ * range is base to base + 0.216 ns, and the reference point of the specify
+ * delays (0.122474 ns, 0.00912787 pF) lies between i = 3 and 4 and between
+ * j = 3 and 4. */
 
 library ("verilog_central") {
     delay_model : "table_lookup";
