@@ -553,4 +553,4 @@ The cases below were filed as issues after their parts had landed. The table giv
 
 The added points cost time. On 2026-12-22, with the two corners side by side on this machine, the characterisation took 683 s at tt and 471 s at ss against 201 s and 202 s without them, because the tables grow from 49 points to 121 (tt) and 80 (ss), every side state runs at the added points, and the probes take 156 and 124 simulations. Probing every point between index points instead of those that the estimate picks took 6,240 probes and 550 s at each corner for the first round alone. On the tables of 85b0ef0 and the check's figures of them, the estimate picked every figure that missed 4 %, 116 at tt and 25 at ss, in a calculation that is not kept. At the first grid of tt the kept side states missed the slowest transition of th23w2s_1 A fall at the added 0.429 ns by 0.37 % (``make sides``), so every side state now runs at the added points, and the second ``make sides`` found the selection within 0.007 %.
 
-The check between index points grows with every side state and every point between index points. On the committed tt tables one session took 2,175 s, two sessions 587 s (16 min of a core) and four sessions 233 s (14 min of a core), each beside other runs, because the time a device takes grows with the deck. ``make interpolation`` therefore runs four sessions a corner on any machine. ``python -m emtal.budget`` takes the check into its CI projection, grown with the nominal device-cases as the settling runs are.
+The check between index points grows with every side state and every point between index points. On the committed tt tables one session took 2,175 s, two sessions 587 s (16 min of a core) and four sessions 233 s (14 min of a core), each beside other runs, because the time a device takes grows with the deck. ``make interpolation`` therefore runs four sessions a corner on any machine. ``python -m emtal.budget`` takes the check into its CI projection, grown with the nominal device-cases as the settling runs are. Clean clones of commit de3c87c took 956 s on eight cores (the characterisation 866 s, the check 307 s beside it) and 1,878 s pinned to two cores (the characterisation 1,656 s, the check 968 s), against 292 s and 543 s before this change.
