@@ -1237,16 +1237,11 @@ def main(argv=None):
     parser.add_argument("--indexes", help="characterisation whose index points every table takes")
     args = parser.parse_args(argv)
 
-    known = corners(args.limits)
-    if args.corner not in known:
-        sys.exit(f"unknown corner {args.corner}; {args.limits} has {', '.join(known)}")
-    corner = known[args.corner]
-    cells = library_cells()
-    if args.cells:
-        unknown = sorted(set(args.cells) - {cell.name for cell in cells})
-        if unknown:
-            sys.exit(f"characterisation failed: no cell {', '.join(unknown)} in the library")
-        cells = [cell for cell in cells if cell.name in args.cells]
+    try:
+        corner = corner_named(args.limits, args.corner)
+        cells = chosen_cells(library_cells(), args.cells)
+    except CharacteriseError as error:
+        sys.exit(f"characterisation failed: {error}")
     netlists = attach_netlists(cells, args.extracted)
     folder = Path(args.build) / corner["name"]
     started = time.monotonic()
@@ -1265,6 +1260,23 @@ def main(argv=None):
     out.write_text(json.dumps(data, indent=1) + "\n")
     (folder / "statistics.json").write_text(json.dumps(statistics, indent=1) + "\n")
     print(f"characterised {len(cells)} cells at {corner['name']} into {out}: {summary(statistics)}")
+
+
+def corner_named(limits, name):
+    known = corners(limits)
+    if name not in known:
+        raise CharacteriseError(f"unknown corner {name}; {limits} has {', '.join(known)}")
+    return known[name]
+
+
+def chosen_cells(cells, names):
+    """The cells named, in library order, or all of them without names."""
+    if not names:
+        return cells
+    unknown = sorted(set(names) - {cell.name for cell in cells})
+    if unknown:
+        raise CharacteriseError(f"no cell {', '.join(unknown)} in the library")
+    return [cell for cell in cells if cell.name in names]
 
 
 def attach_netlists(cells, extracted):

@@ -15,8 +15,9 @@ from pathlib import Path
 import numpy as np
 
 from . import energy
-from .characterise import (CharacteriseError, Simulator, arc_runs_for, attach_netlists, between, corners,
-                           library_cells, plan_slots, renumber, simulated_devices, slowest, timing_groups)
+from .characterise import (CharacteriseError, Simulator, arc_runs_for, attach_netlists, between, chosen_cells,
+                           corner_named, library_cells, plan_slots, renumber, simulated_devices, slowest,
+                           timing_groups)
 from .measure import MeasureError
 
 LIMIT = 0.05                # share of the simulated delay or transition
@@ -214,6 +215,7 @@ def check(cells, corner, netlists, tables, folder, places=PLACES, sessions=1):
     the netlists as extracted, with the cells split over several ngspice
     sessions, each in a folder of its own. netlists maps a cell to its
     netlist."""
+    # every table is matched to an arc before any session starts
     plan(cells, tables, places)
     shutil.rmtree(folder, ignore_errors=True)
     devices = simulated_devices(cells, [netlists[cell.name] for cell in cells])
@@ -267,17 +269,9 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        known = corners(args.limits)
-        if args.corner not in known:
-            raise InterpolationError(f"unknown corner {args.corner}; {args.limits} has {', '.join(known)}")
-        corner = known[args.corner]
+        corner = corner_named(args.limits, args.corner)
         liberty = Path(args.liberty or f"lib/emtal_{args.corner}.lib")
-        cells = [cell for cell in library_cells() if cell.arcs]
-        if args.cells:
-            unknown = sorted(set(args.cells) - {cell.name for cell in cells})
-            if unknown:
-                raise InterpolationError(f"no cell with arcs named {', '.join(unknown)}")
-            cells = [cell for cell in cells if cell.name in args.cells]
+        cells = chosen_cells([cell for cell in library_cells() if cell.arcs], args.cells)
         if args.sessions < 1:
             raise InterpolationError(f"{args.sessions} sessions")
         netlists = dict(zip((cell.name for cell in cells), attach_netlists(cells, args.extracted)))

@@ -5,7 +5,6 @@
 import argparse
 import re
 import sys
-from bisect import bisect_left
 from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
@@ -15,7 +14,7 @@ import sympy
 from liberty.boolean_functions import parse_boolean_function
 from liberty.parser import parse_liberty
 
-from .characterise import LOADS, REFERENCE, TRANSITIONS
+from .characterise import LOADS, REFERENCE, TRANSITIONS, CharacteriseError, bilinear
 from .files import write_whole
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -34,7 +33,7 @@ UDP_INPUTS    = 9
 # Point at which every path delay is read, the kit's middle table point
 REFERENCE_TRANSITION = TRANSITIONS[REFERENCE[0]]      # ns
 REFERENCE_LOAD       = LOADS[REFERENCE[1]]            # pF
-AXIS_UNITS           = {"input_net_transition": "ns", "total_output_net_capacitance": "pF"}
+DELAY_AXES           = ("input_net_transition", "total_output_net_capacitance")
 
 
 class VerilogError(ValueError):
@@ -47,16 +46,10 @@ class VerilogError(ValueError):
 
 @dataclass(frozen=True)
 class Table:
-    where:     str
-    values:    np.ndarray
-    index_1:   tuple = None         # in ns or pF, as its variable
-    index_2:   tuple = None
-    variables: tuple = ()           # one for each index list
-
-    def __post_init__(self):
-        for name, index in (("index_1", self.index_1), ("index_2", self.index_2)):
-            if index is not None and not all(low < high for low, high in zip(index, index[1:])):
-                raise VerilogError(f"{self.where}: {name} {list(index)} is not rising")
+    where:  str
+    values: np.ndarray
+    slews:  tuple = None            # ns, none for a scalar table
+    loads:  tuple = None            # pF
 
     @property
     def low(self):
@@ -67,61 +60,14 @@ class Table:
         return float(self.values.max())
 
     def read_at(self, transition, load):
-        """The table at one input transition (ns) and load (pF), bilinear between
-        its index points as STA reads it, and never past its first or last point."""
-        indexes = [index for index in (self.index_1, self.index_2) if index is not None]
-        if self.values.shape != index_shape(self.index_1, self.index_2) or len(self.variables) != len(indexes):
-            raise VerilogError(f"{self.where}: {self.values.shape[0]} x {self.values.shape[1]} values "
-                               f"do not match index lists {[list(index) for index in indexes]} "
-                               f"of variables {list(self.variables)}")
-        for variable in self.variables:
-            if variable not in AXIS_UNITS:
-                raise VerilogError(f"{self.where}: variable '{variable}' is none of {', '.join(AXIS_UNITS)}")
-
-        # scalar table: its one value at any point
-        if not indexes:
+        """The table at one input transition (ns) and load (pF), read as STA
+        reads it between index points, and never past the first or last."""
+        if self.slews is None:
             return float(self.values[0, 0])
-
-        # A one-axis table holds one row along index_1, read at whichever point its
-        # variable names. The library has none, but the reading costs no more.
-        point = {"input_net_transition": transition, "total_output_net_capacitance": load}
-        shares = [interval(index, point[variable], variable, self.where)
-                  for index, variable in zip(indexes, self.variables)]
-        rows, columns = shares if len(shares) == 2 else ([(0, 1.0)], shares[0])
-        return float(sum(row_share * column_share * self.values[row, column]
-                         for row, row_share in rows for column, column_share in columns))
-
-
-def index_shape(index_1, index_2):
-    # a scalar table holds one value, a one-axis table one row along index_1
-    if index_1 is None:
-        return (1, 1)
-    if index_2 is None:
-        return (1, len(index_1))
-    return (len(index_1), len(index_2))
-
-
-def interval(index, value, variable, where):
-    """The index points around one value, each with its share: one point at
-    share 1 where the value lies on it, otherwise the two either side."""
-    unit = AXIS_UNITS[variable]
-    if not index[0] <= value <= index[-1]:
-        raise VerilogError(f"{where}: {variable} {value} {unit} lies outside the index "
-                           f"{index[0]} to {index[-1]} {unit}")
-    high = bisect_left(index, value)
-    if index[high] == value:
-        return [(high, 1.0)]
-    share = (value - index[high - 1]) / (index[high] - index[high - 1])
-    return [(high - 1, 1.0 - share), (high, share)]
-
-
-@dataclass(frozen=True)
-class Units:
-    time: float             # ns in one library time unit
-    load: float             # pF in one library load unit
-
-    def of(self, variable):
-        return {"ns": self.time, "pF": self.load}[AXIS_UNITS[variable]]
+        try:
+            return float(bilinear(self.slews, self.loads, self.values.tolist(), transition, load))
+        except CharacteriseError as error:
+            raise VerilogError(f"{self.where}: {error}") from None
 
 
 @dataclass
@@ -234,7 +180,7 @@ def axis(group, key, where):
     return numbers(entries[0], f"{where} {key}")
 
 
-def read_table(group, templates, units, where):
+def read_table(group, templates, time_unit, load_unit, where):
     template = text(group.args[0]) if group.args else ""
     if template != "scalar" and template not in templates:
         raise VerilogError(f"{where}: table template '{template}' is not defined in the library")
@@ -242,28 +188,22 @@ def read_table(group, templates, units, where):
     # the table's own index lists override the template's
     index_1 = axis(group, "index_1", where)
     index_2 = axis(group, "index_2", where)
-    variables = []
     if template != "scalar":
         index_1 = index_1 if index_1 is not None else axis(templates[template], "index_1", where)
         index_2 = index_2 if index_2 is not None else axis(templates[template], "index_2", where)
-        variables = [attribute(templates[template], key, where) for key in ("variable_1", "variable_2")]
-    if index_1 is None and index_2 is not None:
-        raise VerilogError(f"{where}: has index_2 but no index_1")
+    if (index_1 is None) != (index_2 is None):
+        raise VerilogError(f"{where}: a delay table needs both index lists or neither")
+    shape = (1, 1) if index_1 is None else (len(index_1), len(index_2))
 
-    # index lists in ns or pF, by the variable of each
-    indexes = [index for index in (index_1, index_2) if index is not None]
-    variables = tuple(variables[:len(indexes)])
-    for number, variable in enumerate(variables, 1):
-        if variable is None:
-            raise VerilogError(f"{where}: template '{template}' gives no variable_{number}")
-        if variable not in AXIS_UNITS:
-            raise VerilogError(f"{where}: template '{template}' variable_{number} '{variable}' "
-                               f"is none of {', '.join(AXIS_UNITS)}")
-    if len(set(variables)) != len(variables):
-        raise VerilogError(f"{where}: template '{template}' gives variable '{variables[0]}' to both indexes")
-    scaled = [tuple(value * units.of(variable) for value in index) for index, variable in zip(indexes, variables)]
+    # a delay table's axes, in the order that the characteriser writes them
+    if index_1 is not None:
+        variables = tuple(attribute(templates[template], key, where) for key in ("variable_1", "variable_2"))
+        if variables != DELAY_AXES:
+            raise VerilogError(f"{where}: template '{template}' has variables {variables}, not {DELAY_AXES}")
+        for name, index in (("index_1", index_1), ("index_2", index_2)):
+            if not all(low < high for low, high in zip(index, index[1:])):
+                raise VerilogError(f"{where}: {name} {list(index)} is not rising")
 
-    shape = index_shape(index_1, index_2)
     rows = group.get_attributes("values")
     if len(rows) != 1 or not isinstance(rows[0], list) or not rows[0]:
         raise VerilogError(f"{where}: has no values list")
@@ -271,8 +211,10 @@ def read_table(group, templates, units, where):
     if len(values) != shape[0] or any(len(row) != shape[1] for row in values):
         found = f"{len(values)} rows of {', '.join(str(len(row)) for row in values)} values"
         raise VerilogError(f"{where}: values hold {found}, the index lists call for {shape[0]} x {shape[1]}")
-    index_1, index_2 = scaled + [None] * (2 - len(scaled))
-    return Table(where, np.array(values) * units.time, index_1, index_2, variables)
+    if index_1 is None:
+        return Table(where, np.array(values) * time_unit)
+    return Table(where, np.array(values) * time_unit, tuple(value * time_unit for value in index_1),
+                 tuple(value * load_unit for value in index_2))
 
 
 def slowest_at_reference(tables):
@@ -462,7 +404,7 @@ def udp_text(cell, table):
 # Cells
 # ------------------------------------------------------------------------------
 
-def read_cell(group, templates, units, where):
+def read_cell(group, templates, time_unit, load_unit, where):
     if len(group.args) != 1:
         raise VerilogError(f"{where}: a cell group needs exactly one name")
     name = plain_name(group.args[0], where)
@@ -550,7 +492,7 @@ def read_cell(group, templates, units, where):
                 if len(groups) > 1:
                     raise VerilogError(f"{here}: has {len(groups)} cell_{edge} tables")
                 if groups:
-                    found[edge] = read_table(groups[0], templates, units, f"{here} cell_{edge}")
+                    found[edge] = read_table(groups[0], templates, time_unit, load_unit, f"{here} cell_{edge}")
             if not found:
                 raise VerilogError(f"{here}: has neither a cell_rise nor a cell_fall table")
             for source in sources:
@@ -588,8 +530,8 @@ def read_library(path):
     groups = library.get_groups("cell")
     if not groups:
         raise VerilogError(f"{path}: holds no cell")
-    units = Units(time_scale(library, str(path)), load_scale(library, str(path)))
-    cells = [read_cell(group, templates, units, str(path)) for group in groups]
+    time_unit, load_unit = time_scale(library, str(path)), load_scale(library, str(path))
+    cells = [read_cell(group, templates, time_unit, load_unit, str(path)) for group in groups]
     names = [cell.name for cell in cells]
     if len(set(names)) != len(names):
         raise VerilogError(f"{path}: a cell name is given twice in {names}")

@@ -32,7 +32,6 @@ REFINED_SLEWS = (0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.42
                  1.217365, 1.5)
 REFINED_LOADS = (0.0005, 0.00131655, 0.0021363, 0.00346659, 0.0056252, 0.00912787, 0.0148116, 0.0240345,
                  0.0390004, 0.0632852, 0.166636)
-DELAY_AXES    = ("input_net_transition", "total_output_net_capacitance")
 
 # the boolean cells as the architecture states them
 FUNCTIONS = {
@@ -403,7 +402,7 @@ def test_load_unit_scales_loads(tmp_path, models):
 
 
 def kit_table(where, values, slews=KIT_SLEWS, loads=KIT_LOADS):
-    return Table(where, np.array(values), tuple(slews), tuple(loads), DELAY_AXES)
+    return Table(where, np.array(values), tuple(slews), tuple(loads))
 
 
 def grid(base):
@@ -463,45 +462,12 @@ def test_reference_just_past_index_end_fails(axis, end, factor):
     indexes = end_indexes(axis, end)
     indexes[axis][0 if end == "first" else -1] *= factor
     table = kit_table("past", np.full((len(indexes[0]), len(indexes[1])), 0.05), *indexes)
-    with pytest.raises(VerilogError, match=f"past: {DELAY_AXES[axis]} .* lies outside the index"):
+    with pytest.raises(VerilogError, match="past: .* lies outside the index"):
         table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
 
 
 def test_scalar_table_gives_its_value():
     assert Table("scalar", np.array([[0.0417]])).read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == 0.0417
-
-
-@pytest.mark.parametrize("variable, index, expected", [
-    ("input_net_transition",         KIT_SLEWS[2:5], 0.02),
-    ("total_output_net_capacitance", (0.005, 0.01, 0.02), 0.01 + 0.01 * LOAD_SHARE)])
-def test_one_axis_table_read_along_its_variable(variable, index, expected):
-    table = Table("one axis", np.array([[0.01, 0.02, 0.03]]), tuple(index), None, (variable,))
-    assert table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD) == pytest.approx(expected, rel=1e-12)
-
-
-@pytest.mark.parametrize("index_1, index_2", [
-    (KIT_SLEWS[::-1],                 KIT_LOADS),
-    (KIT_SLEWS,                       KIT_LOADS[:3] * 2 + (1.0,)),
-    (KIT_SLEWS[:3] + KIT_SLEWS[2:6],  KIT_LOADS)])
-def test_index_not_rising_fails(index_1, index_2):
-    with pytest.raises(VerilogError, match="is not rising"):
-        kit_table("garbled", np.zeros((7, 7)), index_1, index_2)
-
-
-@pytest.mark.parametrize("values, index_1, index_2, variables", [
-    (np.zeros((7, 6)), KIT_SLEWS, KIT_LOADS, DELAY_AXES),
-    (np.zeros((1, 7)), KIT_SLEWS, KIT_LOADS, DELAY_AXES),
-    (np.zeros((7, 7)), KIT_SLEWS, KIT_LOADS, DELAY_AXES[:1]),
-    (np.zeros((2, 2)), None, None, ())])
-def test_values_off_their_index_fail(values, index_1, index_2, variables):
-    with pytest.raises(VerilogError, match="do not match index lists"):
-        Table("mismatch", values, index_1, index_2, variables).read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
-
-
-def test_unknown_variable_fails():
-    table = Table("length", np.array([[0.01, 0.02, 0.03]]), (0.1, 1.0, 10.0), None, ("output_net_length",))
-    with pytest.raises(VerilogError, match="length: variable 'output_net_length' is none of"):
-        table.read_at(REFERENCE_TRANSITION, REFERENCE_LOAD)
 
 
 def test_specify_delay_takes_effect(tmp_path, models):
@@ -606,15 +572,17 @@ GARBLED = {
                                  "index_1 .* is not rising"),
     "index short of reference": (lambda: edited("emtal_nand2_1", SLEWS,
                                                 '"0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1"'),
-                                 "input_net_transition 0.122474 ns lies outside the index 0.001 to 0.1 ns"),
+                                 r"0.122474 lies outside the index \(0.001, .*, 0.1\)"),
     "unknown table variable":   (lambda: CASE.read_text().replace('variable_1 : "input_net_transition"',
                                                                   'variable_1 : "related_pin_transition"'),
-                                 "variable_1 'related_pin_transition' is none of"),
+                                 "has variables \\('related_pin_transition', 'total_output_net_capacitance'\\), not"),
     "no table variable":        (lambda: CASE.read_text().replace('variable_2 : "total_output_net_capacitance";', ""),
-                                 "gives no variable_2"),
-    "variable on both indexes": (lambda: CASE.read_text().replace('variable_2 : "total_output_net_capacitance"',
-                                                                  'variable_2 : "input_net_transition"'),
-                                 "gives variable 'input_net_transition' to both indexes"),
+                                 "has variables \\('input_net_transition', None\\), not"),
+    "variables swapped":        (lambda: CASE.read_text().replace('variable_1 : "input_net_transition"', "SWAP")
+                                 .replace('variable_2 : "total_output_net_capacitance"',
+                                          'variable_2 : "input_net_transition"')
+                                 .replace("SWAP", 'variable_1 : "total_output_net_capacitance"'),
+                                 "has variables \\('total_output_net_capacitance', 'input_net_transition'\\), not"),
     "no load unit":             (lambda: CASE.read_text().replace('capacitive_load_unit (1, "pf");', ""),
                                  "capacitive_load_unit is given 0 times"),
     "unknown load unit":        (lambda: CASE.read_text().replace('capacitive_load_unit (1, "pf");',
