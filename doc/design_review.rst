@@ -550,6 +550,11 @@ The cases below were filed as issues after their parts had landed. The table giv
      - Issue 45. The bend probes ran along the middle row and the middle column of each table only, so the bilinear reading of the 7 by 7 tables went unchecked elsewhere. At tt it read inv_1 A fall at 0.988 ns and 5.63 fF 7.2 % fast, and 52 of 12,480 figures between index points lay past 5 % and 2 ps (1 at ss), every one a delay of a falling output at a slow input.
      - The characteriser estimates the error at every centre and edge midpoint of each grid from the tables, probes the points whose estimate reaches half of the allowance of 4 % or 1.6 ps, and adds index points to every table of the corner until no probe misses (README section 2.1).
      - ``make interpolation`` in CI, which runs every side state at every point between index points of the committed Liberty in sessions of its own. On 2026-12-22 it found none of 33,280 figures past the limit at tt and none of 21,320 at ss. ``tests/test_interpolation.py`` finds the issue's miss on the tables of 85b0ef0, matches a second ngspice deck, and holds each limit of the check and of the probes just inside and past it.
+   * - L2
+     - low
+     - Issue 46. README overstated three figures: th23w2_1's history effect as a bound, aoi21_1's ratio of 2.0 without its conditions, and leakage without its gmin.
+     - README sections 1 and 2 narrowed.
+     - Documents only.
 
 The added points cost time. On 2026-12-22, with the two corners side by side on this machine, the characterisation took 683 s at tt and 471 s at ss against 201 s and 202 s without them, because the tables grow from 49 points to 121 (tt) and 80 (ss), every side state runs at the added points, and the probes take 156 and 124 simulations. Probing every point between index points instead of those that the estimate picks took 6,240 probes and 550 s at each corner for the first round alone. On the tables of 85b0ef0 and the check's figures of them, the estimate picked every figure that missed 4 %, 116 at tt and 25 at ss, in a calculation that is not kept. At the first grid of tt the kept side states missed the slowest transition of th23w2s_1 A fall at the added 0.429 ns by 0.37 % (``make sides``), so every side state now runs at the added points, and the second ``make sides`` found the selection within 0.007 %.
 

@@ -23,7 +23,7 @@ The cells drawn so far are listed below with the kit's cell of the same function
 | emtal_tap | VPWR to nwell, VGND to substrate | 1 | 0.46 | 1.0948 | tapvpwrvgnd_1 | 1.2512 |
 | emtal_fill_1 | filler | 1 | 0.46 | 1.0948 | fill_1 | 1.2512 |
 
-aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 7 sites, with its X node routed on li1 and met1 inside the cell on tracks 1, 3, 4 and 5 (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
+aoi21_1 takes 5 sites, not the 4 of its area goal, because its B1 nMOS is drawn at L = 0.50 um and its A1 and A2 nMOS at 0.18 um to keep its rise and fall delays within a ratio of 2.0 at 50 ps input transition and 5 fF load. The goal stands open in `signoff/pending`. th23w2_1 takes 11 sites, one more than its target, and routes inside the cell on met1 (design review finding T7). th22_1 takes 7 sites, with its X node routed on li1 and met1 inside the cell on tracks 1, 3, 4 and 5 (design review finding T12). The threshold gates are drawn by `emtal/slots.py` from a column list and a routing table, and th22_1 and th23w2_1 label their internal node X for the benches.
 
 The NCL threshold gates are described once, in `emtal/gates.py`, by name, inputs and set function (for example th23w2 on A, B and C with A + BC), for all 27 gates of the set. Their Liberty statetables, characterisation arcs with their `when` conditions, leakage states and hold patterns are derived from that table, and the Verilog models from the Liberty, so a gate that gains a layout generator joins the characterisation and the hold bench without another list. TH12 and TH13 have no held pattern, because every input pattern either sets them or is NULL, so th12_1 and th13_1 are static ORs: a NOR of the inputs and an output inverter, with a plain Liberty function and a Verilog assign. th12_1 is 12 % smaller than the kit's or2_1. th13_1 takes 6 sites and is 5 % larger than or3_1. Every gate pad sits in the one gate-contact band, so pads of different nets need a pitch of 0.48 um against the 0.42 um of contacted gates, and the NOR devices share their supply column with the inverter, which leaves the inverter's gate beside Z at the row end. The output pin then misses its track crossing by 0.10 to 0.12 um in 5 sites (4 sites for th12_1), by the rule table's widths.
 
@@ -62,7 +62,7 @@ An arc whose pin switches the output in several side states runs every side stat
 | tt_025C_1v80 | tt | 1.80 V | 25 C | `lib/emtal_tt_025C_1v80.lib` |
 | ss_100C_1v60 | ss | 1.60 V | 100 C | `lib/emtal_ss_100C_1v60.lib` |
 
-The same characterisation also gives `build/lib/central/` and `build/lib/core/`, Liberty files of the central cells and of the twelve core cells alone at each corner, because `signoff/central.toml` and `signoff/emtal.toml` judge every cell of the Liberty that they name. Tables start from the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %, and take the further index points of section 2.1. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved reads th23w2_1 up to 4 % fast at ss, because those nodes settle through leakage. A delay is the output's 50 % crossing less the input's, so it is negative where a slow input switches a gate before it reaches 50 % itself (inv_1 fall at 1.5 ns input transition and the least load, as in the kit's own tables). The tie has one leakage state and no arcs, and its HI and LO pins carry the functions 1 and 0. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown, and th12_1 and th13_1 as assigns.
+The same characterisation also gives `build/lib/central/` and `build/lib/core/`, Liberty files of the central cells and of the twelve core cells alone at each corner, because `signoff/central.toml` and `signoff/emtal.toml` judge every cell of the Liberty that they name. Tables start from the 7 input transitions and 7 loads of the kit's nand2_1, with delays at 50 % and transitions from 20 % to 80 %, and take the further index points of section 2.1. Every arc starts from the operating point of its side state, so the inputs that stand during the edge stand from the start. A threshold gate takes the held value of Z from a nodeset on its output, which settles the inner nodes of its set and reset stacks. An edge 0.2 ns after the side inputs moved read th23w2_1 C fall with A and B low 3.3 % fast at ss (0.0878 ns input transition, 6.3 fF, design review row T13), because those nodes settle through leakage. That is the only point measured, and the figure is no bound over the table. A delay is the output's 50 % crossing less the input's, so it is negative where a slow input switches a gate before it reaches 50 % itself (inv_1 fall at 1.5 ns input transition and the least load, as in the kit's own tables). Leakage is the supply current of an operating point in each leakage state at ngspice's default gmin of 1e-12 S, where the gmin conductances across the junctions carry more current than the off devices, most of all at tt, so a sum of the leakage tables overstates standby power. The tie has one leakage state and no arcs, and its HI and LO pins carry the functions 1 and 0. `verilog/emtal.v` holds a model of every cell, with th22_1 and th23w2_1 as user-defined primitives that hold their state and start unknown, and th12_1 and th13_1 as assigns.
 
 The benches in `benches/` run on the extracted netlists under `signoff run`. `hold.sp` holds every partial input pattern of th22_1 and th23w2_1 for 100 us with each held value of Z, once for each input whose change reaches it: a rise from the pattern with one input fewer while Z is low, and a fall from the pattern with one input more while Z is high. It reports the droop of Z and of the internal node X of each gate. The charge left on the stack nodes depends on the last input that moved, so the earlier order of changes is not held again (design review row N1). The gates take 4 and 6 windows, against 4 and 12 when every order of monotonic changes was held, and the 24 gates with held patterns of the whole set take 609 windows against 2,169. `skew.sp` measures the rise and fall delays of nand2_1, aoi21_1 and oai21_1 from every pin under every side state, at 50 ps input transition and 5 fF load. `hold_central.sp` is the same bench on th23w2_1 alone, for `signoff/central.toml`. `python -m emtal.benches` writes the three decks, and `make complex-gates` runs the same skew measurement on nand2_1, aoi21_1, oai21_1, inv_1 and nor2_1 and on the kit's nand2_1, a21oi_1, o21ai_1, inv_1 and nor2_1 into `doc/complex_gates.rst`, with the kit's netlists from `signoff extract` on the installed models.
 
