@@ -1062,14 +1062,13 @@ def candidates(record, tables, estimates):
     return chosen
 
 
-def splits(record, arc, cell, probed):
+def splits(record, arc, cell, tables, estimates, probed):
     """Index points to add to a timing group, and the probed points that
-    miss. A miss along an edge splits its interval. The error at a centre is
-    about the parts of both axes added, so a miss there splits the axis
-    whose estimated part is the larger, and the next round sees what is
-    left of the other."""
-    tables = tables_of(record, arc, cell)
-    estimates = screen(record, tables)
+    miss, judged on the tables and estimates that chose the probes. A miss
+    along an edge splits its interval. The error at a centre is about the
+    parts of both axes added, so a miss there splits the axis whose
+    estimated part is the larger, and the next round sees what is left of
+    the other."""
     slews, loads, missed = set(), set(), []
     for (slew, load), (place, parts) in estimates.items():
         results = probed.get((id(record), arc.out_edge, slew, load))
@@ -1104,11 +1103,13 @@ def refine(simulator, cells, records):
     rounds = []
     for round_ in range(BEND_ROUNDS + 1):
         before = dict(simulator.stats)
-        probes = []
+        probes, views = [], []
         for record in records:
             for arc in record.arcs:
                 tables = tables_of(record, arc, cells[record.cell])
-                points = [point for point in candidates(record, tables, screen(record, tables))
+                estimates = screen(record, tables)
+                views.append((record, arc, tables, estimates))
+                points = [point for point in candidates(record, tables, estimates)
                           if (id(record), arc.out_edge, *point) not in probed]
                 one = Record(record.cell, arc.pin, arc.when, [arc], [], [],
                              kept={arc.out_edge: record.kept.get(arc.out_edge, range(len(arc.sides)))})
@@ -1122,12 +1123,11 @@ def refine(simulator, cells, records):
             probed.setdefault(key, {})[run.side_index] = results[run.number]
 
         new_slews, new_loads, missed = set(), set(), []
-        for record in records:
-            for arc in record.arcs:
-                slews, loads, misses = splits(record, arc, cells[record.cell], probed)
-                new_slews |= slews
-                new_loads |= loads
-                missed += misses
+        for record, arc, tables, estimates in views:
+            slews, loads, misses = splits(record, arc, cells[record.cell], tables, estimates, probed)
+            new_slews |= slews
+            new_loads |= loads
+            missed += misses
         rounds[-1]["missed"] = len(missed)
         if round_ == BEND_ROUNDS or not (new_slews or new_loads):
             break

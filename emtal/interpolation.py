@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import energy
-from .characterise import (CharacteriseError, Simulator, arc_runs_for, attach_netlists, between, chosen_cells,
-                           corner_named, library_cells, plan_slots, renumber, simulated_devices, slowest,
+from .characterise import (CharacteriseError, Simulator, arc_runs_for, attach_netlists, between, cases,
+                           chosen_cells, corner_named, library_cells, plan_slots, renumber, simulated_devices, slowest,
                            timing_groups)
 from .measure import MeasureError
 
@@ -184,15 +184,11 @@ def parts(cells, devices, count):
     cases times its devices, the largest first into the lightest group."""
     groups = [[] for _ in range(min(count, len(cells)))]
     work = [0] * len(groups)
-    for cell in sorted(cells, key=lambda cell: (-cases_of(cell) * devices[cell.name], cell.name)):
+    for cell in sorted(cells, key=lambda cell: (-cases([cell]) * devices[cell.name], cell.name)):
         lightest = work.index(min(work))
         groups[lightest].append(cell)
-        work[lightest] += cases_of(cell) * devices[cell.name]
+        work[lightest] += cases([cell]) * devices[cell.name]
     return [group for group in groups if group]
-
-
-def cases_of(cell):
-    return sum(len(arc.sides) for arc in cell.arcs)
 
 
 def session(cells, corner, netlists, tables, folder, places):

@@ -140,16 +140,21 @@ def probes_of(record, function):
 CELL = ch.Cell("emtal_inv_1", "Y")
 
 
+def judged(record, arc, probed):
+    tables = ch.tables_of(record, arc, CELL)
+    return ch.splits(record, arc, CELL, tables, ch.screen(record, tables), probed)
+
+
 def test_straight_table_adds_nothing():
     straight = lambda slew, load: 0.02 + 0.3 * slew + 4.0 * load
     record, arc = grid_record(straight)
-    assert ch.splits(record, arc, CELL, probes_of(record, straight)) == (set(), set(), [])
+    assert judged(record, arc, probes_of(record, straight)) == (set(), set(), [])
 
 
 def test_bend_along_the_transitions_splits_them():
     bent = lambda slew, load: 0.05 + 0.4 * slew * slew + 4.0 * load
     record, arc = grid_record(bent)
-    slews, loads, missed = ch.splits(record, arc, CELL, probes_of(record, bent))
+    slews, loads, missed = judged(record, arc, probes_of(record, bent))
     assert 0.9879851 in slews and loads == set()
     assert min(slews) > 0.1
     assert {place for *_, place, _, _, _ in missed} == {"centre", "slew"}
@@ -158,7 +163,7 @@ def test_bend_along_the_transitions_splits_them():
 def test_bend_along_the_loads_splits_them():
     bent = lambda slew, load: 0.05 + 0.1 * slew + 2000.0 * load * load
     record, arc = grid_record(bent)
-    slews, loads, _ = ch.splits(record, arc, CELL, probes_of(record, bent))
+    slews, loads, _ = judged(record, arc, probes_of(record, bent))
     assert slews == set() and 0.1026917 in loads
 
 
@@ -172,7 +177,7 @@ def test_centre_splits_the_axis_with_the_larger_part(slew_bend, load_bend, split
         return 0.5 + slew_bend * (slew / 0.4) ** 2 + load_bend * (load / 0.04) ** 2
 
     record, arc = grid_record(bent, slews, loads)
-    found_slews, found_loads, missed = ch.splits(record, arc, CELL, probes_of(record, bent))
+    found_slews, found_loads, missed = judged(record, arc, probes_of(record, bent))
     assert [(place, slew, load) for *_, place, slew, load, _ in missed] == [("centre", 0.2828427, 0.0282843)]
     assert (found_slews, found_loads) == (({0.2828427}, set()) if split == "slew" else (set(), {0.0282843}))
 
@@ -189,7 +194,7 @@ def edge_bend(fresh):
 def test_bend_limit_just_inside_and_past(error, added):
     function = edge_bend(1.0 / (1 + error))
     record, arc = grid_record(function, [0.1, 0.4], [0.05, 0.2])
-    found, _, _ = ch.splits(record, arc, CELL, probes_of(record, function))
+    found, _, _ = judged(record, arc, probes_of(record, function))
     assert (MID in found) is added
 
 
@@ -199,7 +204,7 @@ def test_bend_floor_just_inside_and_past(error, added):
         return 0.01 + (error if (slew, load) == (MID, 0.05) else 0.0)
 
     record, arc = grid_record(lambda slew, load: 0.01, [0.1, 0.4], [0.05, 0.2])
-    found, _, _ = ch.splits(record, arc, CELL, probes_of(record, function))
+    found, _, _ = judged(record, arc, probes_of(record, function))
     assert (MID in found) is added
 
 
@@ -207,7 +212,7 @@ def test_point_without_a_probe_is_not_judged():
     bent = lambda slew, load: 0.05 + 0.4 * slew * slew + 4.0 * load
     record, arc = grid_record(bent)
     probes = {key: value for key, value in probes_of(record, bent).items() if key[2] < 0.6}
-    slews, _, missed = ch.splits(record, arc, CELL, probes)
+    slews, _, missed = judged(record, arc, probes)
     assert 0.9879851 not in slews and all(slew < 0.6 for *_, slew, _, _ in missed)
 
 
